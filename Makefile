@@ -1,0 +1,45 @@
+# ampexcite build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/ampexcite.toml
+BUILD = build
+
+.PHONY: all build logic decks function test pytest signoff pending clean
+
+all: build function
+
+build: $(BUILD)/logic_cosim.vvp logic
+
+# compile the logic for d_cosim and read it in Yosys
+$(BUILD)/logic_cosim.vvp: rtl/ampexcite_logic.sv benches/logic_cosim.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -s logic_cosim -o $@ benches/logic_cosim.sv rtl/ampexcite_logic.sv
+
+logic: rtl/ampexcite_logic.sv
+	mkdir -p $(BUILD)
+	yosys -q -l $(BUILD)/yosys.log -p "read_slang rtl/ampexcite_logic.sv; hierarchy -check -top ampexcite_logic; synth -top ampexcite_logic; stat" 
+	@grep -A3 "Number of cells" $(BUILD)/yosys.log | head -4
+
+# rewrite the transient decks after a change to their writer
+decks:
+	$(PYTHON) benches/generate.py
+
+# play the sine at typical and print its figures
+function: build
+	$(SIGNOFF) sim $(CONFIG) sine --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: build pytest signoff pending
+
+clean:
+	rm -rf $(BUILD)

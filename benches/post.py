@@ -1,0 +1,118 @@
+"""Figures from the transient benches' waveforms"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ampexcite import measure  # noqa: E402
+from benches import generate  # noqa: E402
+
+LOAD = 500.0
+LSB = 1e-6
+SETTLE_BAND = 0.5 * LSB
+SAMPLE_WINDOW = (25e-9, 5e-9)
+
+
+class PostError(RuntimeError):
+    """A waveform file that does not hold what the figure needs."""
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise PostError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise PostError(f"{path.name} holds no waveform")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise PostError(f"{path.name}: unreadable line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise PostError(f"{path.name}: {len(names)} names but rows of another width")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def column(waves, name, path):
+    if name not in waves:
+        raise PostError(f"{path}: no column {name}")
+    return waves[name]
+
+
+def step(folder):
+    path = folder / "step_output.txt"
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    current = column(waves, "v(ioutp)", path) / LOAD
+    figures = {}
+    for name, first in (("rise", 3), ("fall", 5), ("carry", 9)):
+        start = generate.falling(first + 1)
+        end = generate.falling(first + 3)
+        final = measure.window_mean(time, current, end - 40e-9, end - 5e-9)
+        inside = time <= end - 5e-9
+        figures[f"settle_{name}_ns"] = measure.settling_time(time[inside], current[inside], start, final, SETTLE_BAND) * 1e9
+        figures[f"level_{name}_ua"] = final * 1e6
+    figures["settle_ns"] = max(figures["settle_rise_ns"], figures["settle_fall_ns"])
+
+    path = folder / "step_latches.txt"
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    clock = column(waves, "v(xdut.xswitch.ck)", path)
+    outputs = [values for name, values in waves.items() if name.startswith("v(xdut.xswitch.gp")]
+    if len(outputs) != 67:
+        raise PostError(f"{path.name}: {len(outputs)} latch outputs, expected 67")
+    level = 0.5 * float(np.max(clock))
+    figures["early_moves"] = measure.moves_while_high(time, clock, outputs, level)
+    return figures
+
+
+def ripple(folder):
+    path = folder / "ripple_output.txt"
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    current = column(waves, "v(ioutp)", path) / LOAD
+    figures = {}
+    for name, start in zip(("avdd", "dvdd"), generate.ripple_windows()):
+        inside = (time >= start + generate.RIPPLE_PERIOD - 1e-12) & (time <= start + 2 * generate.RIPPLE_PERIOD + 1e-12)
+        figures[f"{name}_lsb"] = measure.tone(time[inside], current[inside], 10e3) / LSB
+    figures["full_scale_ua"] = measure.window_mean(time, current, generate.RIPPLE_START - 2e-6, generate.RIPPLE_START) * 1e6
+    return figures
+
+
+def sine(folder):
+    path = folder / "sine_output.txt"
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    current = column(waves, "v(ioutp)", path) / LOAD
+    codes = generate.sine_codes()
+    early, late = SAMPLE_WINDOW
+    samples = [measure.window_mean(time, current, generate.falling(cycle + 2) - early, generate.falling(cycle + 2) - late)
+               for cycle in range(len(codes))]
+    return {"error_lsb": measure.sample_error(codes, samples),
+            "sample_low_ua": min(samples) * 1e6, "sample_high_ua": max(samples) * 1e6}
+
+
+def main(bench):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    figures = {"step": step, "ripple": ripple, "sine": sine}[bench](folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("step", "ripple", "sine"):
+        print("usage: post.py step|ripple|sine", file=sys.stderr)
+        sys.exit(2)
+    try:
+        sys.exit(main(sys.argv[1]))
+    except (PostError, measure.MeasureError) as error:
+        print(f"post {sys.argv[1]} failed: {error}", file=sys.stderr)
+        sys.exit(1)

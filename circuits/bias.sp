@@ -1,0 +1,219 @@
+* bias: reference, trims and cascode bias
+
+.subckt bias AVDD AVSS DVDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU RB VBPU VBPB VBC
+
+* reference input
+XN0 NX0 IREF AVSS AVSS sg13_hv_nmos w=20u l=40u ng=25 as=3.92p ad=3.92p ps=30.6u pd=30.6u  $ 25 fingers of 0.64 uA, large area for low flicker noise
+XNC0 IREF VNC NX0 AVSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 0.25u per uA on every NMOS cascode
+
+* auxiliary currents, 4 uA each
+XNA1 VPA IREF AVSS AVSS sg13_hv_nmos w=5u l=40u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ quarter of N0
+XNA2 VPC IREF AVSS AVSS sg13_hv_nmos w=5u l=40u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XNA3 VBC IREF AVSS AVSS sg13_hv_nmos w=5u l=40u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XPA1 VPA VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPA2 VNC VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* NMOS cascode gate
+XNVC VNC VNC AVSS AVSS sg13_hv_nmos w=1u l=18u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds the mirrors 0.1 V or more above VDSAT
+
+* PMOS cascode gate
+XPVC VPC VPC AVDD AVDD sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ keeps the master PMOS about 0.2 V above VDSAT
+
+* array cascode gate
+* The long device runs in triode and sets the units' drain-source voltage, the short one replicates the cascode at 16 uA.
+XPBA NBC VBC AVDD AVDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ unit drains about 0.1 V above VDSAT at slow
+XPBB VBC VBC NBC AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ w=8u l=1u at 16 uA scaled to 4 uA
+
+* master current, TRIM_G legs
+* A leg that is off is steered into AVDD, so its mirror keeps conducting and the gate line load never changes.
+XNGB NGBS IREF AVSS AVSS sg13_hv_nmos w=73.6u l=40u ng=92 as=14.22p ad=13.98p ps=110.8u pd=108.6u  $ 92 fingers, 0.92 of the 64 uA master
+XNGBC VPM VNC NGBS AVSS sg13_hv_nmos w=14.72u l=1u ng=2 as=5.005p ad=2.797p ps=30.8u pd=15.48u
+XNG0A NGS0 IREF NG0_1 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.16 uA
+XNG0B NG0_1 IREF NG0_2 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNG0C NG0_2 IREF NG0_3 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNG0D NG0_3 IREF AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNGC0 NGD0 VNC NGS0 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XSG0 VPM ENG0 NGD0 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ NMOS, so no junction of an off switch can forward-bias
+XDG0 NGD0 ENG0 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNG1A NGS1 IREF NG1_1 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.32 uA
+XNG1B NG1_1 IREF AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNGC1 NGD1 VNC NGS1 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XSG1 VPM ENG1 NGD1 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDG1 NGD1 ENG1 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNG2 NGS2 IREF AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.64 uA
+XNGC2 NGD2 VNC NGS2 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XSG2 VPM ENG2 NGD2 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDG2 NGD2 ENG2 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNG3 NGS3 IREF AVSS AVSS sg13_hv_nmos w=1.6u l=40u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  $ 1.28 uA
+XNGC3 NGD3 VNC NGS3 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XSG3 VPM ENG3 NGD3 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDG3 NGD3 ENG3 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNG4 NGS4 IREF AVSS AVSS sg13_hv_nmos w=3.2u l=40u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u  $ 2.56 uA
+XNGC4 NGD4 VNC NGS4 AVSS sg13_hv_nmos w=0.64u l=1u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XSG4 VPM ENG4 NGD4 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDG4 NGD4 ENG4 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNG5 NGS5 IREF AVSS AVSS sg13_hv_nmos w=6.4u l=40u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u  $ 5.12 uA
+XNGC5 NGD5 VNC NGS5 AVSS sg13_hv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
+XSG5 VPM ENG5 NGD5 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDG5 NGD5 ENG5 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* master mirror, PMOS
+XPM NPM VPM AVDD AVDD sg13_hv_pmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ 64 uA
+XPMC VPM VPC NPM AVDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XPO NPO VPM AVDD AVDD sg13_hv_pmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XPOC VNU VPC NPO AVDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+* master into the NMOS side
+XNU NXU VNU AVSS AVSS sg13_hv_nmos w=80u l=40u ng=100 as=15.44p ad=15.2p ps=120.2u pd=118u  $ 100 fingers
+XNUC VNU VNC NXU AVSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+
+* unary reference sink, TRIM_U legs
+XNUB NUBS VNU AVSS AVSS sg13_hv_nmos w=73.6u l=40u ng=92 as=14.22p ad=13.98p ps=110.8u pd=108.6u  $ 92 fingers, 0.92 of 64 uA
+XNUBC VBPU VNC NUBS AVSS sg13_hv_nmos w=14.72u l=1u ng=2 as=5.005p ad=2.797p ps=30.8u pd=15.48u
+XNU0A NUS0 VNU NU0_1 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.32 uA
+XNU0B NU0_1 VNU AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNUC0 NUD0 VNC NUS0 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XSU0 VBPU ENU0 NUD0 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDU0 NUD0 ENU0 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNU1 NUS1 VNU AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.64 uA
+XNUC1 NUD1 VNC NUS1 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XSU1 VBPU ENU1 NUD1 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDU1 NUD1 ENU1 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNU2 NUS2 VNU AVSS AVSS sg13_hv_nmos w=1.6u l=40u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  $ 1.28 uA
+XNUC2 NUD2 VNC NUS2 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XSU2 VBPU ENU2 NUD2 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDU2 NUD2 ENU2 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNU3 NUS3 VNU AVSS AVSS sg13_hv_nmos w=3.2u l=40u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u  $ 2.56 uA
+XNUC3 NUD3 VNC NUS3 AVSS sg13_hv_nmos w=0.64u l=1u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XSU3 VBPU ENU3 NUD3 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDU3 NUD3 ENU3 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNU4 NUS4 VNU AVSS AVSS sg13_hv_nmos w=6.4u l=40u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u  $ 5.12 uA
+XNUC4 NUD4 VNC NUS4 AVSS sg13_hv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
+XSU4 VBPU ENU4 NUD4 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDU4 NUD4 ENU4 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* binary reference sink
+XNB NBS VNU AVSS AVSS sg13_hv_nmos w=4.8u l=40u ng=6 as=1.152p ad=0.912p ps=9.28u pd=7.08u  $ 4 uA as 6.25 fingers
+XNBQA NBS VNU NBQ_1 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNBQB NBQ_1 VNU NBQ_2 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNBQC NBQ_2 VNU NBQ_3 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNBQD NBQ_3 VNU AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNBCS VBPB VNC NBS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reference cascodes
+XPRU0 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPRU1 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPRU2 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPRU3 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPRB VBPB VBC RB AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* trim level shifters
+* EN is the bit at AVDD level and drives both switches of its leg, ENB only closes the latch.
+XIBG0P TG0B TG0 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBG0N TG0B TG0 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITG0P TG0T TG0B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITG0N TG0T TG0B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBG0N ENBG0 TG0T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEG0N ENG0 TG0B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBG0P ENBG0 ENG0 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEG0P ENG0 ENBG0 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XIBG1P TG1B TG1 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBG1N TG1B TG1 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITG1P TG1T TG1B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITG1N TG1T TG1B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBG1N ENBG1 TG1T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEG1N ENG1 TG1B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBG1P ENBG1 ENG1 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEG1P ENG1 ENBG1 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XIBG2P TG2B TG2 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBG2N TG2B TG2 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITG2P TG2T TG2B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITG2N TG2T TG2B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBG2N ENBG2 TG2T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEG2N ENG2 TG2B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBG2P ENBG2 ENG2 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEG2P ENG2 ENBG2 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XIBG3P TG3B TG3 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBG3N TG3B TG3 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITG3P TG3T TG3B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITG3N TG3T TG3B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBG3N ENBG3 TG3T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEG3N ENG3 TG3B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBG3P ENBG3 ENG3 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEG3P ENG3 ENBG3 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XIBG4P TG4B TG4 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBG4N TG4B TG4 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITG4P TG4T TG4B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITG4N TG4T TG4B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBG4N ENBG4 TG4T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEG4N ENG4 TG4B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBG4P ENBG4 ENG4 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEG4P ENG4 ENBG4 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XIBG5P TG5B TG5 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBG5N TG5B TG5 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITG5P TG5T TG5B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITG5N TG5T TG5B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBG5N ENBG5 TG5T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEG5N ENG5 TG5B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBG5P ENBG5 ENG5 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEG5P ENG5 ENBG5 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XIBU0P TU0B TU0 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBU0N TU0B TU0 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITU0P TU0T TU0B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITU0N TU0T TU0B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBU0N ENBU0 TU0T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEU0N ENU0 TU0B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBU0P ENBU0 ENU0 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEU0P ENU0 ENBU0 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XIBU1P TU1B TU1 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBU1N TU1B TU1 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITU1P TU1T TU1B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITU1N TU1T TU1B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBU1N ENBU1 TU1T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEU1N ENU1 TU1B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBU1P ENBU1 ENU1 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEU1P ENU1 ENBU1 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XIBU2P TU2B TU2 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBU2N TU2B TU2 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITU2P TU2T TU2B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITU2N TU2T TU2B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBU2N ENBU2 TU2T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEU2N ENU2 TU2B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBU2P ENBU2 ENU2 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEU2P ENU2 ENBU2 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XIBU3P TU3B TU3 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBU3N TU3B TU3 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITU3P TU3T TU3B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITU3N TU3T TU3B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBU3N ENBU3 TU3T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEU3N ENU3 TU3B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBU3P ENBU3 ENU3 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEU3P ENU3 ENBU3 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XIBU4P TU4B TU4 DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBU4N TU4B TU4 DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITU4P TU4T TU4B DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XITU4N TU4T TU4B DVSS DVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLBU4N ENBU4 TU4T AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLEU4N ENU4 TU4B AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBU4P ENBU4 ENU4 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XLEU4P ENU4 ENBU4 AVDD AVDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* decoupling
+XCDU VBPU AVDD cap_cmim w=40u l=40u
+XCDB VBPB AVDD cap_cmim w=20u l=20u
+XCDC VBC AVDD cap_cmim w=30u l=30u
+XCDM VPM AVDD cap_cmim w=20u l=20u
+XCDP VPC AVDD cap_cmim w=20u l=20u
+XCDI IREF AVSS cap_cmim w=20u l=20u
+XCDN VNU AVSS cap_cmim w=20u l=20u
+XCDK VNC AVSS cap_cmim w=20u l=20u
+
+* wire load
+XWVBPU VBPU AVSS cparasitic c=40f
+XWVBPB VBPB AVSS cparasitic c=40f
+XWVBC VBC AVSS cparasitic c=40f
+XWIREF IREF AVSS cparasitic c=20f
+XWVNC VNC AVSS cparasitic c=30f
+XWVNU VNU AVSS cparasitic c=20f
+
+.ends bias
