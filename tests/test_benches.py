@@ -29,12 +29,23 @@ def test_header_without_a_supply_fails():
 
 
 def test_stimulus_decodes_the_binary_bits():
-    lines = transfer.stimulus([0, 5, 16])
+    lines = transfer.stimulus()
     source = next(line for line in lines if line.startswith("Bb2 "))
     expression = source.split("V = ")[1].replace("v(dvdd)", "1").replace("v(code)", "code").replace("floor", "math.floor")
     for code in range(64):
         assert eval(expression, {"math": math, "code": code}) == (code >> 2 & 1)
-    assert "pwl(v(index), 0, 0, 1, 5, 2, 16)" in lines[1]
+    assert lines[0] == "Vcode code 0 0"
+
+
+def test_read_values_by_operating_code():
+    log = "noise\noperating code 0\ni(vmeter) = 1.5e-09\noperating code 512\ni(vmeter) = 5.12e-04\nv(ioutp) = 0.256\n"
+    found = transfer.read_values(log)
+    assert found[0]["i(vmeter)"] == 1.5e-09 and found[512]["v(ioutp)"] == 0.256
+
+
+def test_garbled_value_fails():
+    with pytest.raises(transfer.BenchError):
+        transfer.read_values("operating code 0\ni(vmeter) = banana\n")
 
 
 def test_trim_pins_follow_the_code():

@@ -1,0 +1,45 @@
+* Latch clock driver
+.subckt clock CLK CK CKB CKD DVDD DVSS
+
+* square up the pin
+XMN_N CLKN CLK DVSS DVSS sg13_lv_nmos w=0.84u l=0.13u ng=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u ; small pin load
+XMN_P CLKN CLK DVDD DVDD sg13_lv_pmos w=1.26u l=0.13u ng=1 as=0.4284p ad=0.4284p ps=3.2u pd=3.2u ; balanced threshold
+XMI_N CLKI CLKN DVSS DVSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives both phases and the CKD chain
+XMI_P CLKI CLKN DVDD DVDD sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; balanced threshold
+
+* split into two phases
+* The always-on pass gate stands in for one inverter delay, so both phases leave CLKI in step.
+XMC_N PHN CLKI DVSS DVSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; fan-out of about 4 into the line driver
+XMC_P PHN CLKI DVDD DVDD sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; balanced threshold
+XMT_N PHP DVDD CLKI DVSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; delay matched to XMC_N
+XMT_P PHP DVSS CLKI DVDD sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; delay matched to XMC_P
+
+* cross-coupled pair, pulls the two phases into step
+XMX1_N PHP PHN DVSS DVSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; weak, aligns without fighting
+XMX1_P PHP PHN DVDD DVDD sg13_lv_pmos w=0.62u l=0.13u ng=1 as=0.2108p ad=0.2108p ps=1.92u pd=1.92u ; weak
+XMX2_N PHN PHP DVSS DVSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; weak
+XMX2_P PHN PHP DVDD DVDD sg13_lv_pmos w=0.62u l=0.13u ng=1 as=0.2108p ad=0.2108p ps=1.92u pd=1.92u ; weak
+
+* line drivers into 67 latches
+XMD1_N CK PHN DVSS DVSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; about 0.5 pF of latch gates and wire
+XMD1_P CK PHN DVDD DVDD sg13_lv_pmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u ; equal rise and fall
+XMD2_N CKB PHP DVSS DVSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; same as XMD1_N
+XMD2_P CKB PHP DVDD DVDD sg13_lv_pmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u ; same as XMD1_P
+
+* delay CKD behind the latch clock
+* The chain is tapped from CK itself, so CKD can only rise after the latches have seen CK rise.
+XML1_N L1 CK DVSS DVSS sg13_lv_nmos w=0.42u l=1u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; long channel for delay
+XML1_P L1 CK DVDD DVDD sg13_lv_pmos w=0.42u l=1u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; long channel for delay
+XML2_N L2 L1 DVSS DVSS sg13_lv_nmos w=0.42u l=1u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; long channel for delay
+XML2_P L2 L1 DVDD DVDD sg13_lv_pmos w=0.42u l=1u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; long channel for delay
+XML3_N L3 L2 DVSS DVSS sg13_lv_nmos w=0.42u l=1u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; long channel for delay
+XML3_P L3 L2 DVDD DVDD sg13_lv_pmos w=0.42u l=1u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; long channel for delay
+
+* logic clock driver
+XMK_N CKD L3 DVSS DVSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 20 flip-flop clock pins and the route
+XMK_P CKD L3 DVDD DVDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; equal rise and fall
+
+* route to the logic, 300 um of Metal2 at 0.1 fF/um
+XCW_CKD CKD DVSS cparasitic c=30f
+
+.ends clock
