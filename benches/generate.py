@@ -9,7 +9,7 @@ FIRST_EDGE = 50e-9
 DATA_DELAY = 0.3e-9
 UNARY_LINES, BINARY_LINES = 63, 4
 STEP_CODES = [0, 0, 0, 1023, 1023, 0, 0, 511, 511, 512, 512, 512]
-SINE_SAMPLES, SINE_PERIOD = 64, 32
+SINE_SAMPLES, SINE_PERIOD = 32, 32
 BANNER = "* Written by benches/generate.py; edit that and run it again."
 
 
@@ -127,12 +127,17 @@ def power_measure(start, stop):
             "print power"]
 
 
+def clocked_head(name, codes):
+    """Title, supplies, running clock, reset and data, and the start of the control block."""
+    return [f"* ampexcite {name} bench", BANNER, "", ".include harness.sp", "", "* supplies, clock and data", *supplies(),
+            *clock_source(), *reset_source(), *data_sources(codes), "",
+            ".options klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6",
+            ".control", "set wr_singlescale", "set wr_vecnames"]
+
+
 def step_deck():
     stop = falling(len(STEP_CODES) + 1) + 10e-9
-    return ["* ampexcite step bench", BANNER, "", ".include harness.sp", "", "* supplies, clock and data", *supplies(),
-            *clock_source(), *reset_source(), *data_sources(STEP_CODES), "",
-            ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6",
-            ".control", "set wr_singlescale", "set wr_vecnames",
+    return [*clocked_head("step", STEP_CODES),
             f"tran 0.05n {seconds(stop)} 0 0.5n",
             "linearize v(ioutp) v(clk) v(xdut.xswitch.ck)",
             "wrdata step_output.txt v(ioutp) v(clk) v(xdut.xswitch.ck)",
@@ -145,11 +150,8 @@ def step_deck():
 def sine_deck():
     codes = sine_codes()
     stop = falling(len(codes) + 1) + 10e-9
-    return ["* ampexcite sine bench", BANNER, "", ".include harness.sp", "", "* supplies, clock and data", *supplies(),
-            *clock_source(), *reset_source(), *data_sources(codes), "",
-            ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6",
-            ".control", "set wr_singlescale", "set wr_vecnames",
-            f"tran 0.1n {seconds(stop)} 0 2n",
+    return [*clocked_head("sine", codes),
+            f"tran 1n {seconds(stop)}",
             *power_measure(falling(1), falling(len(codes) + 1)),
             "wrdata sine_output.txt v(ioutp)",
             ".endc"]
@@ -179,7 +181,7 @@ def ripple_deck():
             *burst("dvdd", "dvdd", dvdd), "Vdvdd dvdd_clean 0 {dvdd}", "",
             "* code 1023 registered, then CLK held low so the latches stay transparent",
             *clock_source(cycles=3), *reset_source(), *data_sources([1023]), "",
-            ".options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7",
+            ".options klu method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7",
             ".control", "set wr_singlescale", "set wr_vecnames",
             f"tran 50n {stop * 1e6:.1f}u 0 0.5u",
             "linearize v(ioutp)",

@@ -46,11 +46,15 @@ def column(waves, name, path):
     return waves[name]
 
 
-def step(folder):
-    path = folder / "step_output.txt"
+def output_current(folder, name):
+    """Time and load current from the IOUTP column of a waveform file."""
+    path = folder / name
     waves = read_waveforms(path)
-    time = column(waves, "time", path)
-    current = column(waves, "v(ioutp)", path) / LOAD
+    return column(waves, "time", path), column(waves, "v(ioutp)", path) / LOAD
+
+
+def step(folder):
+    time, current = output_current(folder, "step_output.txt")
     figures = {}
     for name, first in (("rise", 3), ("fall", 5), ("carry", 9)):
         start = generate.falling(first + 1)
@@ -74,10 +78,7 @@ def step(folder):
 
 
 def ripple(folder):
-    path = folder / "ripple_output.txt"
-    waves = read_waveforms(path)
-    time = column(waves, "time", path)
-    current = column(waves, "v(ioutp)", path) / LOAD
+    time, current = output_current(folder, "ripple_output.txt")
     figures = {}
     for name, start in zip(("avdd", "dvdd"), generate.ripple_windows()):
         inside = (time >= start + generate.RIPPLE_PERIOD - 1e-12) & (time <= start + 2 * generate.RIPPLE_PERIOD + 1e-12)
@@ -87,10 +88,7 @@ def ripple(folder):
 
 
 def sine(folder):
-    path = folder / "sine_output.txt"
-    waves = read_waveforms(path)
-    time = column(waves, "time", path)
-    current = column(waves, "v(ioutp)", path) / LOAD
+    time, current = output_current(folder, "sine_output.txt")
     codes = generate.sine_codes()
     early, late = SAMPLE_WINDOW
     samples = [measure.window_mean(time, current, generate.falling(cycle + 2) - early, generate.falling(cycle + 2) - late)

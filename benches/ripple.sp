@@ -26,7 +26,7 @@ Vd7 d7 0 pwl(0 {dvdd * 1})
 Vd8 d8 0 pwl(0 {dvdd * 1})
 Vd9 d9 0 pwl(0 {dvdd * 1})
 
-.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
+.options klu method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
 .control
 set wr_singlescale
 set wr_vecnames

@@ -20,7 +20,7 @@ Vd7 d7 0 pwl(0 {dvdd * 0} 987.8000n {dvdd * 0} 987.9000n {dvdd * 1} 1612.8000n {
 Vd8 d8 0 pwl(0 {dvdd * 0} 987.8000n {dvdd * 0} 987.9000n {dvdd * 1} 1612.8000n {dvdd * 1} 1612.9000n {dvdd * 0} 2237.8000n {dvdd * 0} 2237.9000n {dvdd * 1} 2862.8000n {dvdd * 1} 2862.9000n {dvdd * 0})
 Vd9 d9 0 pwl(0 {dvdd * 0} 987.8000n {dvdd * 0} 987.9000n {dvdd * 1} 1612.8000n {dvdd * 1} 1612.9000n {dvdd * 0} 2862.8000n {dvdd * 0} 2862.9000n {dvdd * 1})
 
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
+.options klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 .control
 set wr_singlescale
 set wr_vecnames

@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - R6
      - The planned runs came to 94 core-minutes before the planted faults, over 65 minutes on two cores.
      - medium
-     - Ripple with the clock held, transfer in one DC sweep per trim step, faults aimed at short benches.
+     - Ripple with the clock held, transfer from four operating points per trim setting, a sine of 32 samples, and the planted fault aimed at the typical-corner row alone.
      - The CPU time of each bench in the last whole run, in the README.
    * - R7
      - The locked configuration is of kind models, so nothing would check the drawn array's DRC, LVS or extraction.

@@ -56,8 +56,8 @@ def test_trim_pins_follow_the_code():
 
 def test_sine_codes_span_full_scale():
     codes = generate.sine_codes()
-    assert len(codes) == 64 and max(codes) == 1023 and min(codes) == 0
-    assert codes[0] == codes[32] and codes[8] == 1023 and codes[24] == 0
+    assert len(codes) == 32 and max(codes) == 1023 and min(codes) == 0
+    assert codes[0] == 512 and codes[8] == 1023 and codes[24] == 0 and codes[16] == 512
 
 
 def test_data_changes_just_after_the_rising_edge():

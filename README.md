@@ -1,0 +1,95 @@
+# ampexcite
+
+ampexcite is a 10-bit segmented current-steering DAC hard macro for IHP SG13G2. It sources a full-scale current of 1.023 mA at 3.2 MS/s into a grounded 500 Ω load in parallel with 10 pF, to excite LVDT and RVDT primaries between 1.5 and 10 kHz. Cascoded sg13_hv PMOS current sources run from AVDD (3.0 to 3.6 V). sg13_lv PMOS switch pairs, driven by sg13_lv retiming latches on DVDD (1.08 to 1.32 V), steer each source to IOUTP or to IOUTN, which is terminated inside the macro. Two static trims, set by a Python production procedure, match the unary partition to the binary one and set the full scale. The unit array is placed in a switching sequence derived for its own grid and pitch.
+
+```
+ D[9:0] ─►┌──────────────────┐ T1..T63    ┌──────────┐ GP/GN  ┌──────────┐
+ CLK ────►│ ampexcite_logic  │───────────►│  latch   │───────►│  steer   │──► IOUTP
+ RST_N ──►│ register, retime │  B0..B3    │ x67      │  x67   │ cascode+ │──► IOUTN ─ 500 Ω
+          │ and decoder      │            └────▲─────┘        │ switches │
+          └────────▲─────────┘                 │ CK/CKB       └────▲─────┘
+                   └──── CKD ◄──── clock ◄─────┴── CLK             │ U1..U63, BN0..BN3
+ IREF ──►┌──────────┐ VBPU VBPB ┌────────────────────────┐         │
+ TRIM_G ►│   bias   │──────────►│ csa: 360 units, refs,  │─────────┘
+ TRIM_U ►│ + trims  │ VBC ─────►│ dummy ring             │
+         └──────────┘           └────────────────────────┘
+```
+
+The six MSBs are unary (63 sources of 16 µA, each four 4 µA quarter units, one in each quadrant) and the four LSBs binary (1, 2, 4 and 8 µA from 1 µA units on their own gate line). The LSB is 1 µA.
+
+## Results
+
+These figures come from the transistor schematics (no layout is drawn yet), from `signoff sim` runs of single benches at single corners during the first design pass, as named in the last column. The full table of every row at every corner is written by `make test` to `spec/table.md`. Rows that are not met yet are listed in `signoff/pending`.
+
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| DNL after trim | ±0.5 LSB | 0.11 to 0.13 LSB | slow, 2 samples | schematic, built from channel currents | `signoff sim ... transfer --corner slow --samples 2` |
+| End-point INL after trim | ±1 LSB | 0.20 to 0.44 LSB | slow, 2 samples | schematic, built from channel currents | same run |
+| Full scale after trim | 1012.77 to 1033.23 µA | 1021.98 µA | tt | schematic | `signoff sim ... transfer --corner tt --samples 0` |
+| Full scale after trim | 1012.77 to 1033.23 µA | 1024.01 µA | slow | schematic | `signoff sim ... transfer --corner slow --samples 2` |
+| Untrimmed partition step | printed | -0.030 LSB | tt | schematic | `signoff sim ... transfer --corner tt --samples 0` |
+| Full-scale step settling to 0.5 LSB | 150 ns | 41.0 ns | tt | schematic (csa not drawn) | `signoff sim ... step --corner tt` |
+| Latch outputs moving while CLK is high | 0 | 0 | tt | schematic | `signoff sim ... step --corner tt` |
+| Ripple, 100 mV at 10 kHz on AVDD | 0.5 LSB | 0.128 LSB | tt | schematic | `signoff sim ... ripple --corner tt` |
+| Ripple, 100 mV at 10 kHz on DVDD | 0.5 LSB | 0.0011 LSB | tt | schematic | `signoff sim ... ripple --corner tt` |
+
+The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current in it, so the logic's share is left out until the flow's power report gives it.
+
+## Using it
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code model and Icarus library (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Python 3 with numpy and pytest (`requirements.txt`), and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the logic for d_cosim, reads the RTL in Yosys, and plays the sine at typical, printing its figures |
+| `make test` | what CI runs: the build, `signoff run signoff/ampexcite.toml` whole, pytest, and the pending list |
+| `make decks` | rewrites the transient decks from `benches/generate.py` |
+| `signoff sim signoff/ampexcite.toml BENCH --corner tt` | one bench at one corner |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| AVDD, AVSS | supply | 3.0 to 3.6 V |
+| DVDD, DVSS | supply | 1.08 to 1.32 V. The SPICE subcircuit names DVDD as VDDD (see the design notes) |
+| IREF | input | 16 µA into the pin, from an AVDD-referenced source of at least 100 MΩ at 10 kHz with at most 0.2 pF |
+| CLK | input | 3.2 MHz sample clock |
+| RST_N | input | asynchronous reset of the logic, active low (logic block) |
+| D[9:0] | input | code, straight binary, sampled on the rising edge of CLK at the pin (logic block) |
+| T1..T63, B0..B3 | input | decoder outputs into the switch latches (between the logic and the analog macro) |
+| CKD | output | late clock tap for the logic, after every latch has closed |
+| TRIM_G[5:0] | input | gain trim, code 32 nominal, 0.25% steps, must be driven |
+| TRIM_U[4:0] | input | partition trim, code 16 nominal, 0.5% steps, must be driven |
+| IOUTP | output | 0 to 1.023 mA into 500 Ω in parallel with 10 pF |
+| IOUTN | output | complementary current, terminated inside the macro by 500 Ω to AVSS, so it needs no load |
+
+## Timing
+
+D is sampled on the rising edge of CLK by the input register, clocked from the pin. A second register, clocked from CKD, retimes the code for the thermometer decoder. CKD rises about 1.4 ns after the latch clock, so the decoder moves only after every latch has closed. The latches become transparent when CLK falls, so every switch moves together half a period after the code was sampled. The benches change D 0.3 ns after each rising edge, as the sine-table logic on the same clock would.
+
+## Trim procedure
+
+`ampexcite/trim.py` acts as a production tester. It talks to any object with `set_trims(gain, unary)` and `measure(codes)`, which returns the DC output current at each code. At 27 C, AVDD 3.3 V and DVDD 1.2 V it measures the codes on both sides of every unary step, computes the mean unary source against sixteen binary LSBs, and picks TRIM_U. It then reads code 1023 and picks TRIM_G for 1.023 mA. Each pick is confirmed on the part and moved by a step where the reading asks for it. The codes are then held for every supply and temperature.
+
+## Switching sequence
+
+`python3 -m ampexcite.sequence` scores the candidate orders for the 18 by 16 grid at a pitch of 7.0 µm by 9.0 µm, against a linear gradient of 1% at every angle in 5° steps and a radial gradient of 1%, and keeps the smallest worst accumulated error. From its run during the first design pass:
+
+| Order | Linear, worst angle | Radial | Combined |
+|---|---|---|---|
+| row-column symmetrical | 0.0000 LSB | 0.4952 LSB | 0.4952 LSB |
+| hierarchical symmetrical | 0.0000 LSB | 0.2065 LSB | 0.2065 LSB |
+| Q² random walk, best of 64 seeds | 0.0406 LSB | 0.0772 LSB | 0.1111 LSB |
+| optimised local search (chosen) | 0.0181 LSB | 0.0166 LSB | 0.0190 LSB |
+
+`python3 -m ampexcite.csa_netlist` writes `circuits/csa.sp` from the chosen placement.
+
+## Bench CPU time
+
+Measured on single runs during the first design pass, one ngspice thread each: transfer about 150 s a run (three ngspice runs of four operating points), step about 60 s, ripple about 40 s, sine see `spec/table.md` of the last whole run.
+
+## Further documents
+
+- `doc/design_review.rst`: the cases found by reviewing the plan, with their fixes and the runs that cover them.
+- `doc/design_notes.md`: failures met in the design, with their causes and fixes.
+- `signoff/pending`: every row, part and fault that is not met or not built yet.
