@@ -123,8 +123,8 @@ def supplies():
 def power_measure(start, stop):
     return [f"meas tran avdd_current avg i(vavdd_meter) from={seconds(start)} to={seconds(stop)}",
             f"meas tran dvdd_current avg i(vdvdd_meter) from={seconds(start)} to={seconds(stop)}",
-            "let power = 1e3 * (avdd_current * v(avdd)[0] + dvdd_current * v(dvdd)[0])",
-            "print power"]
+            "let power_mw = 1e3 * (avdd_current * v(avdd)[0] + dvdd_current * v(dvdd)[0])",
+            "print power_mw"]
 
 
 def clocked_head(name, codes):
@@ -138,7 +138,7 @@ def clocked_head(name, codes):
 def step_deck():
     stop = falling(len(STEP_CODES) + 1) + 10e-9
     return [*clocked_head("step", STEP_CODES),
-            f"tran 0.05n {seconds(stop)} 0 0.5n",
+            f"tran 1n {seconds(stop)} 0 5n",
             "linearize v(ioutp) v(clk) v(xdut.xswitch.ck)",
             "wrdata step_output.txt v(ioutp) v(clk) v(xdut.xswitch.ck)",
             "setplot tran1",
@@ -151,7 +151,7 @@ def sine_deck():
     codes = sine_codes()
     stop = falling(len(codes) + 1) + 10e-9
     return [*clocked_head("sine", codes),
-            f"tran 1n {seconds(stop)}",
+            f"tran 2n {seconds(stop)} 0 10n",
             *power_measure(falling(1), falling(len(codes) + 1)),
             "wrdata sine_output.txt v(ioutp)",
             ".endc"]

@@ -24,10 +24,10 @@ Vd9 d9 0 pwl(0 {dvdd * 1} 5362.8000n {dvdd * 1} 5362.9000n {dvdd * 0})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 10528.7500n
+tran 2n 10528.7500n 0 10n
 meas tran avdd_current avg i(vavdd_meter) from=518.7500n to=10518.7500n
 meas tran dvdd_current avg i(vdvdd_meter) from=518.7500n to=10518.7500n
-let power = 1e3 * (avdd_current * v(avdd)[0] + dvdd_current * v(dvdd)[0])
-print power
+let power_mw = 1e3 * (avdd_current * v(avdd)[0] + dvdd_current * v(dvdd)[0])
+print power_mw
 wrdata sine_output.txt v(ioutp)
 .endc

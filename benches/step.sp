@@ -24,7 +24,7 @@ Vd9 d9 0 pwl(0 {dvdd * 0} 987.8000n {dvdd * 0} 987.9000n {dvdd * 1} 1612.8000n {
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 4278.7500n 0 0.5n
+tran 1n 4278.7500n 0 5n
 linearize v(ioutp) v(clk) v(xdut.xswitch.ck)
 wrdata step_output.txt v(ioutp) v(clk) v(xdut.xswitch.ck)
 setplot tran1

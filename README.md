@@ -24,16 +24,22 @@ These figures come from the transistor schematics (no layout is drawn yet), from
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | DNL after trim | ±0.5 LSB | 0.11 to 0.13 LSB | slow, 2 samples | schematic, built from channel currents | `signoff sim ... transfer --corner slow --samples 2` |
-| End-point INL after trim | ±1 LSB | 0.20 to 0.44 LSB | slow, 2 samples | schematic, built from channel currents | same run |
+| DNL after trim | ±0.5 LSB | 0.09 to 0.11 LSB | tt and fast, 2 samples each | schematic, built from channel currents | `signoff sim ... transfer --corner fast,tt --samples 2` |
+| End-point INL after trim | ±1 LSB | 0.20 to 0.44 LSB | slow, 2 samples | schematic, built from channel currents | `signoff sim ... transfer --corner slow --samples 2` |
+| End-point INL after trim | ±1 LSB | 0.15 to 0.41 LSB | tt and fast, 2 samples each | schematic, built from channel currents | `signoff sim ... transfer --corner fast,tt --samples 2` |
 | Full scale after trim | 1012.77 to 1033.23 µA | 1021.98 µA | tt | schematic | `signoff sim ... transfer --corner tt --samples 0` |
 | Full scale after trim | 1012.77 to 1033.23 µA | 1024.01 µA | slow | schematic | `signoff sim ... transfer --corner slow --samples 2` |
 | Untrimmed partition step | printed | -0.030 LSB | tt | schematic | `signoff sim ... transfer --corner tt --samples 0` |
-| Full-scale step settling to 0.5 LSB | 150 ns | 41.0 ns | tt | schematic (csa not drawn) | `signoff sim ... step --corner tt` |
 | Latch outputs moving while CLK is high | 0 | 0 | tt | schematic | `signoff sim ... step --corner tt` |
 | Ripple, 100 mV at 10 kHz on AVDD | 0.5 LSB | 0.128 LSB | tt | schematic | `signoff sim ... ripple --corner tt` |
 | Ripple, 100 mV at 10 kHz on DVDD | 0.5 LSB | 0.0011 LSB | tt | schematic | `signoff sim ... ripple --corner tt` |
+| Ripple on AVDD and DVDD | 0.5 LSB | 0.121 and 0.0010 LSB (slow), 0.133 and 0.0015 LSB (fast) | slow, fast | schematic | `signoff sim ... ripple --corner slow,fast` |
+| Full-scale step settling to 0.5 LSB | 150 ns | 37.1 ns (tt), 39.9 ns (slow) | tt, slow | schematic (csa not drawn) | `signoff sim ... step --corner slow,tt` |
+| Sine, largest sample error, gain and offset fitted | 0.5 LSB | 0.016 LSB | tt | schematic, logic in d_cosim | `signoff sim ... sine --corner tt` |
+| Sine, largest sample error | 0.5 LSB | 0.019 LSB (slow 0.019, fast 0.019) | slow, fast | schematic, logic in d_cosim | `signoff sim ... sine --corner slow,fast` |
+| Power while playing the sine | 8 mW | 4.18 mW | tt | schematic, logic not counted | `signoff sim ... sine --corner tt` |
 
-The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current in it, so the logic's share is left out until the flow's power report gives it.
+The transfer figures are built from the 67 channel currents at four operating points of the transistor circuit, as the design notes explain, and not from a sweep of every code. The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current in it, so the logic's share is left out until the flow's power report gives it.
 
 ## Using it
 
@@ -86,7 +92,7 @@ D is sampled on the rising edge of CLK by the input register, clocked from the p
 
 ## Bench CPU time
 
-Measured on single runs during the first design pass, one ngspice thread each: transfer about 150 s a run (three ngspice runs of four operating points), step about 60 s, ripple about 40 s, sine see `spec/table.md` of the last whole run.
+Measured on single runs during the first design pass, one ngspice thread each, with four to nine runs sharing eight cores: transfer about 150 s a run (three ngspice runs of four operating points), step 7 to 12 minutes, ripple about 3 minutes, sine about 19 minutes at tt.
 
 ## Further documents
 

@@ -37,3 +37,7 @@ Each entry is a failure met while building the circuit or its benches, with its 
 **DC sweep through the latches.** In a DC sweep of the whole circuit every latch that flips sends Newton's method into dynamic gmin stepping, about 550 iterations or 5 s a code, so 1024 codes would take 80 minutes a run. A transient sweep took 3.7 s a code. The `transfer` bench therefore solves four operating points (codes 0, 511, 512 and 1023) and builds every code from the 67 channel currents, each linear in the voltage of the output that it is steered into. The bench prints the difference between built and simulated outputs at those four codes (`superposition_error_lsb`), which was 0.0004 LSB at tt.
 
 **Singular-matrix warnings.** The first transfer bench failed on ngspice's warning "singular matrix: check node ...#NOI" during gmin stepping, although the operating point then converged. The bench now fails on errors, time-step failures and operating points that could not be found, and on any missing value.
+
+**Transient step limit.** The first step deck gave ngspice a print step of 50 ps and a largest step of 0.5 ns, and the first sine deck a print step of 1 ns with no largest step, which ngspice then takes as the print step. The step bench ran past 25 minutes at the slow corner and the sine bench past 20 minutes for 64 samples. The decks now give 1 ns and 2 ns print steps with largest steps of 5 ns and 10 ns, and the sine plays 32 samples, one whole period of the full-scale sine.
+
+**Power figure name.** The sine deck printed its power as `power`, which no row reads, so the power row found no figure. The deck now prints `power_mw`.
