@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/ampexcite.toml
 BUILD = build
 
-.PHONY: all build logic decks function test pytest signoff pending clean
+.PHONY: all build logic decks function blocks test pytest signoff pending clean
 
 all: build function
 
@@ -28,6 +28,18 @@ decks:
 # play the sine at typical and print its figures
 function: build
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
+
+# run the block check decks at tt, outside CI
+KIT = $(PDK_ROOT)/ihp-sg13g2
+blocks:
+	mkdir -p $(BUILD)/blocks
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+	  $(foreach model,psp103 psp103_nqs r3_cmc mosvar,'osdi $(KIT)/libs.tech/ngspice/osdi/$(model).osdi') \
+	  'setcs sourcepath = ( $$sourcepath $(KIT)/libs.tech/ngspice/models $(KIT)/libs.ref/sg13g2_stdcell/spice )' > $(BUILD)/blocks/.spiceinit
+	cd benches/blocks && for deck in *.sp; do \
+	  echo "== $$deck"; SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/blocks ngspice -b $$deck > $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log 2>&1 \
+	  || { echo "$$deck failed, see $(BUILD)/blocks/$${deck%.sp}.log"; exit 1; }; \
+	  grep -E "PASS|FAIL|RESULT" $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log | head -40; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
