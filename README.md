@@ -19,25 +19,22 @@ The six MSBs are unary (63 sources of 16 µA, each four 4 µA quarter units, one
 
 ## Results
 
-These figures come from the transistor schematics (no layout is drawn yet), from `signoff sim` runs of single benches at single corners during the first design pass, as named in the last column. The full table of every row at every corner is written by `make test` to `spec/table.md`. Rows that are not met yet are listed in `signoff/pending`.
+Every figure below comes from the transistor schematics (no layout is drawn yet), in the last whole run of `.ci/run` on a clean clone of commit 5750e9f, as `signoff run signoff/ampexcite.toml` wrote them to `build/signoff/ampexcite/spec/table.md`. Mismatch rows take 8 fixed-seed samples at each corner. Rows that are not met yet are listed in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| DNL after trim | ±0.5 LSB | 0.11 to 0.13 LSB | slow, 2 samples | schematic, built from channel currents | `signoff sim ... transfer --corner slow --samples 2` |
-| DNL after trim | ±0.5 LSB | 0.09 to 0.11 LSB | tt and fast, 2 samples each | schematic, built from channel currents | `signoff sim ... transfer --corner fast,tt --samples 2` |
-| End-point INL after trim | ±1 LSB | 0.20 to 0.44 LSB | slow, 2 samples | schematic, built from channel currents | `signoff sim ... transfer --corner slow --samples 2` |
-| End-point INL after trim | ±1 LSB | 0.15 to 0.41 LSB | tt and fast, 2 samples each | schematic, built from channel currents | `signoff sim ... transfer --corner fast,tt --samples 2` |
-| Full scale after trim | 1012.77 to 1033.23 µA | 1021.98 µA | tt | schematic | `signoff sim ... transfer --corner tt --samples 0` |
-| Full scale after trim | 1012.77 to 1033.23 µA | 1024.01 µA | slow | schematic | `signoff sim ... transfer --corner slow --samples 2` |
-| Untrimmed partition step | printed | -0.030 LSB | tt | schematic | `signoff sim ... transfer --corner tt --samples 0` |
-| Latch outputs moving while CLK is high | 0 | 0 | tt | schematic | `signoff sim ... step --corner tt` |
-| Ripple, 100 mV at 10 kHz on AVDD | 0.5 LSB | 0.128 LSB | tt | schematic | `signoff sim ... ripple --corner tt` |
-| Ripple, 100 mV at 10 kHz on DVDD | 0.5 LSB | 0.0011 LSB | tt | schematic | `signoff sim ... ripple --corner tt` |
-| Ripple on AVDD and DVDD | 0.5 LSB | 0.121 and 0.0010 LSB (slow), 0.133 and 0.0015 LSB (fast) | slow, fast | schematic | `signoff sim ... ripple --corner slow,fast` |
-| Full-scale step settling to 0.5 LSB | 150 ns | 37.1 ns (tt), 39.9 ns (slow) | tt, slow | schematic (csa not drawn) | `signoff sim ... step --corner slow,tt` |
-| Sine, largest sample error, gain and offset fitted | 0.5 LSB | 0.016 LSB | tt | schematic, logic in d_cosim | `signoff sim ... sine --corner tt` |
-| Sine, largest sample error | 0.5 LSB | 0.019 LSB (slow 0.019, fast 0.019) | slow, fast | schematic, logic in d_cosim | `signoff sim ... sine --corner slow,fast` |
-| Power while playing the sine | 8 mW | 4.18 mW | tt | schematic, logic not counted | `signoff sim ... sine --corner tt` |
+| Row | Limit | Worst | Where | Range over corners and samples |
+|---|---|---|---|---|
+| DNL after trim | ±0.5 LSB | 0.133 LSB | slow, sample 1 | 0.050 to 0.133 LSB |
+| End-point INL after trim | ±1 LSB | 0.441 LSB | slow, sample 1 | 0.110 to 0.441 LSB |
+| Full scale after trim | 1012.77 to 1033.23 µA | 1022 µA | tt | 1022 to 1024 µA |
+| Untrimmed partition step (printed only) | none | -0.030 LSB | tt | -0.032 to -0.029 LSB |
+| Full-scale step settling to 0.5 LSB | 150 ns | 39.9 ns | slow | 39.4 to 39.9 ns |
+| Ripple, 100 mV at 10 kHz on AVDD | 0.5 LSB | 0.133 LSB | fast | 0.121 to 0.133 LSB |
+| Ripple, 100 mV at 10 kHz on DVDD | 0.5 LSB | 0.0015 LSB | fast | 0.0010 to 0.0015 LSB |
+| Sine, largest sample error, gain and offset fitted (typical) | 0.5 LSB | 0.016 LSB | tt | |
+| Sine, largest sample error, every corner | 0.5 LSB | 0.019 LSB | fast | 0.016 to 0.019 LSB |
+| Power while playing the sine | 8 mW | 4.18 mW | tt | |
+| Latch outputs moving while CLK is high | 0 | 0 | every corner | |
+| SNR, SFDR, model agreement, logic bench and reset, flow | | not measured | | the model bench, logic bench and flow are not built |
 
 The transfer figures are built from the 67 channel currents at four operating points of the transistor circuit, as the design notes explain, and not from a sweep of every code. The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current in it, so the logic's share is left out until the flow's power report gives it.
 
@@ -50,6 +47,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `make` | builds the logic for d_cosim, reads the RTL in Yosys, and plays the sine at typical, printing its figures |
 | `make test` | what CI runs: the build, `signoff run signoff/ampexcite.toml` whole, pytest, and the pending list |
 | `make decks` | rewrites the transient decks from `benches/generate.py` |
+| `make blocks` | runs the block check decks in `benches/blocks` at tt, outside CI |
 | `signoff sim signoff/ampexcite.toml BENCH --corner tt` | one bench at one corner |
 
 ## Ports
@@ -92,7 +90,16 @@ D is sampled on the rising edge of CLK by the input register, clocked from the p
 
 ## Bench CPU time
 
-Measured on single runs during the first design pass, one ngspice thread each, with four to nine runs sharing eight cores: transfer about 150 s a run (three ngspice runs of four operating points), step 7 to 12 minutes, ripple about 3 minutes, sine about 19 minutes at tt.
+From the last whole run of `.ci/run` on a clean clone (eight cores, one ngspice thread a run), taken from the run folders' times:
+
+| Bench | Runs | Time a run | Total |
+|---|---|---|---|
+| transfer | 27 (3 corners, 8 mismatch samples and one plain run each) | 144 s on average, 190 s at most | 65 minutes |
+| step | 3 | 320 s | 16 minutes |
+| ripple | 3 | 155 s | 8 minutes |
+| sine | 3, and once more for the planted fault | 800 s | 40 minutes, and 13 for the fault |
+
+The spec check took 23 minutes of wall time, the planted fault 13 minutes, and the whole `.ci/run` 36 minutes.
 
 ## Further documents
 

@@ -12,7 +12,7 @@ Each entry is a failure met while building the circuit or its benches, with its 
 
 **Binary reference cascode in triode (open).** RB to VBPB is 0.09 V at tt and 0.04 V at fast, because one VBC serves the 4 µA array units and the 1 µA binary units, whose VSG is only about 1.1 V. The branch still carries its current, but the reference binary units' drains sit 0.2 to 0.3 V away from the array's. The error is a unary-to-binary ratio error that TRIM_U absorbs at 27 C. Its drift over corners is not yet separated from the rest.
 
-**Output noise over budget (open).** A scratch `.noise` run at tt puts about 19.5 nA rms from bias and 15.8 nA rms from the 16 reference quarter units at the output in 20 Hz to 20 kHz, against 16 nA for the whole macro. The largest contributors are the IREF diode and the PMOS master mirror. The model bench that turns this into the SNR row is not built yet.
+**Output noise over budget (open).** A `.noise` run at tt, whose deck is not in the repository, puts about 19.5 nA rms from bias and 15.8 nA rms from the 16 reference quarter units at the output in 20 Hz to 20 kHz, against 16 nA for the whole macro. The largest contributors are the IREF diode and the PMOS master mirror. The model bench that turns this into the SNR row is not built yet.
 
 ## Unit array and sequence
 
