@@ -9,12 +9,20 @@ BUILD = build
 
 all: build function
 
-build: $(BUILD)/logic_cosim.vvp logic
+build: $(BUILD)/logic_cosim.vvp logic $(BUILD)/gds/csa.gds
 
 # compile the logic for d_cosim and read it in Yosys
 $(BUILD)/logic_cosim.vvp: rtl/ampexcite_logic.sv benches/logic_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s logic_cosim -o $@ benches/logic_cosim.sv rtl/ampexcite_logic.sv
+
+# draw the unit array in the derived order
+$(BUILD)/gds/csa.gds: layout/csa.py ampexcite/sequence.py ampexcite/csa_netlist.py
+	$(PYTHON) layout/csa.py --output $@
+
+# render the picture of the array in doc/
+doc/csa_layout.png: $(BUILD)/gds/csa.gds layout/csa_png.py
+	klayout -zz -r layout/csa_png.py -rd gds=$(BUILD)/gds/csa.gds -rd png=$@
 
 logic: rtl/ampexcite_logic.sv
 	mkdir -p $(BUILD)
@@ -45,6 +53,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	$(SIGNOFF) run signoff/csa.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

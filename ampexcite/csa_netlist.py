@@ -13,9 +13,6 @@ UNIT_SIZE = "w=2u l=6u ng=1"
 # Single-finger junctions as the kit computes them: 2 um times z1 = 0.34 um
 UNIT_JUNCTIONS = "as=0.68p ad=0.68p ps=4.68u pd=4.68u"
 
-# Metal2 track plus its vias, per um of route
-WIRE_FF_PER_UM = 0.1
-
 REPOSITORY = Path(__file__).resolve().parent.parent
 DEFAULT_OUTPUT = REPOSITORY / "circuits" / "csa.sp"
 
@@ -30,51 +27,6 @@ GROUPS = (
     ("binary_reference", "binary reference"),
     ("dummy", "dummies"),
 )
-
-
-def edge_y(grid):
-    """Top edge of the dummy ring, where the drain routes leave the array for the switches."""
-    return (grid.rows / 2 + 1) * grid.pitch_y
-
-
-def drain_route_um(grid, units):
-    """Each unit runs straight up its column to the top edge, and a track along the edge joins them."""
-    if not units:
-        raise ValueError("a drain net needs at least one unit")
-    top = edge_y(grid)
-    vertical = sum(top - u.y for u in units)
-    xs = [u.x for u in units]
-    return vertical + (max(xs) - min(xs))
-
-
-def gate_route_um(grid, units):
-    """One track along every row that holds a unit of the net, from its first to its last unit,
-    plus a spine across those rows."""
-    if not units:
-        raise ValueError("a gate net needs at least one unit")
-    by_row = defaultdict(list)
-    for u in units:
-        by_row[u.row].append(u.x)
-    rows = sum(max(xs) - min(xs) + grid.pitch_x for xs in by_row.values())
-    ys = [u.y for u in units]
-    return rows + (max(ys) - min(ys)) + grid.pitch_y
-
-
-def wire_loads(grid, units):
-    """Estimated wire capacitance in fF for every long net of the array."""
-    drains = defaultdict(list)
-    gates = defaultdict(list)
-    for u in units:
-        if u.role == "dummy":
-            continue
-        drains[u.net].append(u)
-        gates[u.gate].append(u)
-    loads = {}
-    for net in ("VBPU", "VBPB"):
-        loads[net] = WIRE_FF_PER_UM * gate_route_um(grid, gates[net])
-    for net in PORTS[3:]:
-        loads[net] = WIRE_FF_PER_UM * drain_route_um(grid, drains[net])
-    return loads
 
 
 def device_line(unit):
@@ -114,10 +66,7 @@ def render(grid, units, family):
         lines.extend(device_line(u) for u in ordered[role])
 
     lines.append("")
-    lines.append(f"* wire loads at {WIRE_FF_PER_UM} fF/um")
-    lines.append("* Drains route up their columns to the switches above the top edge.")
-    for net, load in wire_loads(grid, units).items():
-        lines.append(f"XC{net} {net} AVDD cparasitic c={load:.1f}f")
+    lines.append("* No wire loads: the array is drawn (layout/csa.py), and its extraction carries them.")
     lines.append("")
     lines.append(".ends csa")
     return "\n".join(lines) + "\n"
@@ -144,8 +93,8 @@ def check_netlist(text):
             faults.append(f"m= found: {line}")
         if words[0].lower() == ".subckt":
             ports = words[2:]
-        elif words[0].upper().startswith("XC"):
-            continue
+        elif "cparasitic" in lower:
+            faults.append(f"estimated wire load in a drawn block: {line}")
         elif words[0].upper().startswith("X"):
             if len(words) < 6 or words[5] != UNIT_MODEL:
                 faults.append(f"unexpected device: {line}")

@@ -19,20 +19,21 @@ BINARY_SITES_PER_QUADRANT = 5
 GRID_COLUMNS = 18
 GRID_ROWS = 16
 
-# Unit pitch estimate for sg13_hv_pmos w=2u l=6u ng=1, channel length along y.
-# x: 2.0 um active, 2 x 0.2 um poly end caps, 0.3 um to the next active in the
-# shared n-well, and ten vertical tracks at 0.42 um give 6.9 um, rounded to
-# 7.0 um. The tracks carry the gate line, the AVDD strap and eight drain routes
-# on each of Metal2 and Metal4, enough for the 16 units of a column.
-# y: 6.0 um gate, 2 x 0.34 um contacted diffusion, 0.4 um active spacing and
-# three horizontal Metal3 tracks (gate line, AVDD, spare) at 0.42 um give
-# 8.3 um, rounded up to 9.0 um for the gate contacts.
+# Drawn unit pitch (layout/csa.py) for sg13_hv_pmos w=2u l=6u ng=1, whose kit PCell
+# puts the channel length along x. Every unit sits in one shared n-well.
+# x: 6.68 um of active (the 6 um gate and two 0.34 um contacted ends) and 0.32 um to
+# the next active give 7.0 um. Above it, Metal3 carries the 16 drain tracks of a
+# column at a 0.41 um pitch.
+# y: the 0.36 um n-well tap under the AVDD strap, 0.44 um to the active (its pSD),
+# 2.0 um of active, 0.37 um for the gate contact, 0.48 um for the VBPB line and
+# 0.25 um to the next strap give 3.9 um. VBPU and VBPB run on Metal2 over the gate
+# contacts, and each drain jogs on Metal2 across its device to its track.
 PITCH_X_UM = 7.0
-PITCH_Y_UM = 9.0
+PITCH_Y_UM = 3.9
 
 # smallest pitch that still holds the bare device
-UNIT_MIN_X_UM = 2.0 + 2 * 0.2
-UNIT_MIN_Y_UM = 6.0 + 2 * 0.34
+UNIT_MIN_X_UM = 6.0 + 2 * 0.34
+UNIT_MIN_Y_UM = 2.0 + 2 * 0.18
 
 # gradient sweep
 LINEAR_PERCENT = 1.0

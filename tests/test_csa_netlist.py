@@ -90,16 +90,10 @@ def test_port_order():
     assert net.PORTS[68:] == ["BN0", "BN1", "BN2", "BN3"]
 
 
-def test_every_long_net_has_a_wire_load(committed):
-    loads = {}
-    for line in logical_lines(committed):
-        words = line.split()
-        if words[0].upper().startswith("XC"):
-            assert words[2] == "AVDD" and words[3] == "cparasitic", line
-            loads[words[1]] = float(words[4].removeprefix("c=").removesuffix("f"))
-    assert set(loads) == set(net.PORTS[1:])
-    assert all(value > 0 for value in loads.values())
-    assert loads["VBPU"] > loads["VBPB"]
+def test_drawn_array_carries_no_wire_loads(generated, committed):
+    for text in (generated, committed):
+        assert "cparasitic" not in text
+        assert not [line for line in logical_lines(text) if line.split()[0].upper().startswith("XC")]
 
 
 @pytest.mark.parametrize("fault, expected", [
@@ -108,29 +102,11 @@ def test_every_long_net_has_a_wire_load(committed):
     (lambda t: re.sub(r"(?m)^(XU1_\S+ .*)w=2u", r"\1w=4u", t, count=1), "unit size differs"),
     (lambda t: t.replace(".ends csa", "garbage here\n.ends csa"), "unparsed line"),
     (lambda t: t.replace(" BN3\n", "\n", 1), "port list differs"),
+    (lambda t: t.replace(".ends csa", "XCU1 U1 AVDD cparasitic c=40f\n.ends csa"), "estimated wire load"),
 ])
 def test_check_netlist_reports_faults(generated, fault, expected):
     faults = net.check_netlist(fault(generated))
     assert any(expected in f for f in faults), faults
-
-
-def test_drain_route_known_answer():
-    # Edge at (16 / 2 + 1) * 9 = 81 um: 81 + 91 um up, 10 um along the edge
-    grid = seq.Grid()
-    units = [seq.Unit("a", "unary", 1, 1, 9, 10, 0.0, 0.0),
-             seq.Unit("b", "unary", 1, 4, 8, 11, 10.0, -10.0)]
-    assert net.drain_route_um(grid, units) == pytest.approx(182.0)
-    with pytest.raises(ValueError):
-        net.drain_route_um(grid, [])
-
-
-def test_gate_route_known_answer():
-    # Two rows, 14 + 7 um and 0 + 7 um, plus a 9 um spine and one pitch
-    grid = seq.Grid()
-    units = [seq.Unit("a", "unary", 1, 1, 9, 10, 0.0, 0.0),
-             seq.Unit("b", "unary", 2, 1, 9, 12, 14.0, 0.0),
-             seq.Unit("c", "unary", 3, 1, 10, 10, 0.0, 9.0)]
-    assert net.gate_route_um(grid, units) == pytest.approx(21.0 + 7.0 + 9.0 + 9.0)
 
 
 def _spiceinit(folder):

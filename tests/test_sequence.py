@@ -115,9 +115,9 @@ def _swapped_order(grid):
 def test_linear_gradient_known_answer(grid):
     # Source 1 sits at local column 0 in quadrants 1 and 4 and at column 8 in quadrants 2 and 3,
     # so its mean x is (2 * 3.5 - 2 * 59.5) / 4 = -28 um; source 63 gets +28 um. The INL holds at
-    # 16 * (-28 um) * 1% / 179.96 um (corner to corner) for codes 1 to 62.
+    # 16 * (-28 um) * 1% / 132.60 um (corner to corner) for codes 1 to 62.
     model = seq.GradientModel(grid, linear=1.0, quadratic=0.0)
-    diagonal = math.hypot(17 * 7.0, 15 * 9.0)
+    diagonal = math.hypot(17 * 7.0, 15 * 3.9)
     expected = 16 * 28 * 0.01 / diagonal
     (angle, value), quadratic, (c_angle, c_value) = model.score(_swapped_order(grid))
     assert quadratic == 0.0
@@ -197,7 +197,8 @@ def test_search_is_repeatable(grid):
     ({"pitch_y": -9.0}, "positive"),
     ({"pitch_x": float("nan")}, "positive"),
     ({"pitch_x": 1.5}, "smaller than the unit device"),
-    ({"pitch_y": 5.0}, "smaller than the unit device"),
+    ({"pitch_x": 6.5}, "smaller than the unit device"),
+    ({"pitch_y": 2.2}, "smaller than the unit device"),
     ({"pitch_x": "7"}, "number"),
     ({"columns": 0}, "positive"),
     ({"rows": -16}, "positive"),
