@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/ampexcite.toml
 BUILD = build
 
-.PHONY: all build logic decks function blocks test pytest signoff pending clean
+.PHONY: all build logic decks function blocks sweep transfer-reltol test pytest signoff pending clean
 
 all: build function
 
@@ -48,6 +48,14 @@ blocks:
 	  echo "== $$deck"; SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/blocks ngspice -b $$deck > $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log 2>&1 \
 	  || { echo "$$deck failed, see $(BUILD)/blocks/$${deck%.sp}.log"; exit 1; }; \
 	  grep -E "PASS|FAIL|RESULT" $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log | head -40; done
+
+# simulate every code of mismatch sample 1 at tt on 7 sessions, against the built transfer
+sweep: build
+	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --samples 2 -j 3 -D transfer_options="--sweep 7" --out $(BUILD)/sweep
+
+# the transfer at tt with the solver ten times tighter
+transfer-reltol: build
+	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --samples 0 -D transfer_options="--reltol 1e-7" --out $(BUILD)/transfer_reltol
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,7 @@
 """Transfer bench: trim at 27 C and 3.3 V, then every code at the corner"""
 
+import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -14,24 +16,36 @@ sys.path.insert(0, str(ROOT))
 from ampexcite import elements, measure, trim  # noqa: E402
 
 LEVELS = ["circuits/switch_array.sp", "circuits/ampexcite.sp"]
-TRIM_CONDITIONS = {"temp": 27.0, "vdd": 3.3, "dvdd": 1.2}
+TRIM_CONDITION = {"temp": 27.0, "vdd": 3.3, "dvdd": 1.2}
 UNARY_LINES, BINARY_LINES = 63, 4
-OPTIONS = ".options klu reltol=1e-6 abstol=1e-13 vntol=1e-7"
+RELTOL = 1e-6
+PRINT_CHUNK = 16
+
+# One operating point puts every channel at half scale, which is all the trim needs.
+TRIM_CODES = (511,)
+CORNER_CODES = (0, 511, 1023)
+MARGIN_CODES = (0, 1023)
+HELDOUT_CODES = (15, 16, 767, 768)
+UNIT = "w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
 
 
 class BenchError(RuntimeError):
     """The simulation could not give the figure."""
 
 
-def header_at(text, temp, vdd, dvdd):
-    """The corner's header with its temperature and supplies replaced, its models and seed kept."""
-    changes = [(r"(?m)^\.temp\s+\S+", f".temp {temp:g}"), (r"(?m)^\.param vdd=\S+", f".param vdd={vdd:g}"),
-               (r"(?m)^\.param dvdd=\S+", f".param dvdd={dvdd:g}")]
-    for pattern, line in changes:
-        text, found = re.subn(pattern, line, text)
-        if found != 1:
-            raise BenchError(f"the header has no single line for {line.split()[0]} {line.split()[1].split('=')[0]}")
-    return text
+def condition_of(header):
+    """Temperature and supplies that the corner's header sets."""
+    found = {}
+    for name, pattern in (("temp", r"(?m)^\.temp\s+(\S+)"), ("vdd", r"(?m)^\.param vdd=(\S+)"),
+                          ("dvdd", r"(?m)^\.param dvdd=(\S+)")):
+        values = re.findall(pattern, header)
+        if len(values) != 1:
+            raise BenchError(f"the header has {len(values)} lines for {name}, not one")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise BenchError(f"the header's {name} is not a number: {values[0]}") from None
+    return found
 
 
 def stimulus():
@@ -46,14 +60,32 @@ def stimulus():
     return lines
 
 
-def trim_pins(gain, unary):
-    """Static trim pins at DVDD levels through kit buffers."""
+def trim_pins():
+    """Static trim pins through kit buffers, set by alter."""
     lines = []
-    for prefix, code, bits in (("tg", gain, 6), ("tu", unary, 5)):
+    for prefix, bits in (("tg", 6), ("tu", 5)):
         for bit in range(bits):
-            level = "{dvdd}" if code >> bit & 1 else "0"
-            lines += [f"V{prefix}{bit} {prefix}in{bit} 0 {level}", f"X{prefix}{bit} {prefix}{bit} {prefix}in{bit} dvdd 0 sg13g2_buf_1"]
+            lines += [f"V{prefix}{bit} {prefix}in{bit} 0 0", f"X{prefix}{bit} {prefix}{bit} {prefix}in{bit} dvdd 0 sg13g2_buf_1"]
     return lines
+
+
+def trim_levels(gain, unary, dvdd):
+    """Alter commands that put the trim codes on the pins at DVDD levels."""
+    commands = []
+    for prefix, code, bits in (("tg", gain, 6), ("tu", unary, 5)):
+        if not 0 <= code < 1 << bits:
+            raise BenchError(f"trim code {code} does not fit {bits} bits")
+        for bit in range(bits):
+            commands.append(f"alter v{prefix}{bit} dc={dvdd if code >> bit & 1 else 0:g}")
+    return commands
+
+
+def replicas():
+    """One unit of each gate line at its bias, for the saturation voltage at the corner."""
+    return ["Bprobe_vbpu probe_vbpu 0 V = v(xdut.vbpu)", "Bprobe_u probe_u 0 V = v(xdut.u1)",
+            f"Xprobe_unary probe_u probe_vbpu avdd avdd sg13_hv_pmos {UNIT}",
+            "Bprobe_vbpb probe_vbpb 0 V = v(xdut.vbpb)", "Bprobe_b probe_b 0 V = v(xdut.bn3)",
+            f"Xprobe_binary probe_b probe_vbpb avdd avdd sg13_hv_pmos {UNIT}"]
 
 
 def harness():
@@ -68,9 +100,6 @@ def harness():
             "Vmeter ioutp load 0", "Rload load 0 500", "Cload load 0 10p"]
 
 
-OPERATING_CODES = (0, 511, 512, 1023)
-
-
 def channel_names():
     return [f"xsteer{source}" for source in range(1, UNARY_LINES + 1)] + [f"xsteerb{bit}" for bit in range(BINARY_LINES)]
 
@@ -79,115 +108,309 @@ def element_probe(name, side):
     return f"@n.xdut.xswitch.{name}.xm{side}.nsg13_lv_pmos[ids]"
 
 
-def read_values(log):
-    """Values of the lines 'name = number' after each 'operating code N' marker."""
-    found, code = {}, None
-    for line in log.splitlines():
-        marker = re.match(r"\s*operating code (\d+)\s*$", line)
-        if marker:
-            code = int(marker[1])
-            found[code] = {}
-            continue
+def device_probe(path, model, quantity):
+    return f"@n.xdut.{path}.n{model}[{quantity}]"
+
+
+# Drain nets of csa, read at its ports so that the extracted array serves as well
+ARRAY_NETS = [f"u{source}" for source in range(1, UNARY_LINES + 1)] + [f"bn{bit}" for bit in range(BINARY_LINES)]
+CASCODES = [f"xswitch.{name}.xmc" for name in channel_names()]
+REFERENCE_CASCODES = [f"xbias.xpru{index}" for index in range(4)] + ["xbias.xprb"]
+
+
+def margin_vectors():
+    vectors = ["v(xdut.vbpu)", "v(xdut.vbpb)", "v(xdut.ru)", "v(xdut.rb)"]
+    vectors += [f"v(xdut.{net})" for net in ARRAY_NETS]
+    vectors += [device_probe(path, "sg13_hv_pmos", quantity) for path in CASCODES + REFERENCE_CASCODES for quantity in ("vds", "vdss")]
+    vectors += [f"v(xdut.xswitch.{name}.com)" for name in channel_names()]
+    vectors += ["@n.xprobe_unary.nsg13_hv_pmos[vdss]", "@n.xprobe_binary.nsg13_hv_pmos[vdss]"]
+    return vectors
+
+
+def parse_values(lines):
+    """Values of the lines 'name = number', by lower-case name."""
+    found = {}
+    for line in lines:
         value = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if value and code is not None:
-            try:
-                found[code][value[1].lower()] = float(value[2])
-            except ValueError:
-                raise BenchError(f"unreadable value in '{line.strip()}'") from None
+        if not value:
+            continue
+        try:
+            found[value[1].lower()] = float(value[2])
+        except ValueError:
+            raise BenchError(f"unreadable value in '{line.strip()}'") from None
     return found
 
 
-class DcTester:
-    """A tester made of ngspice runs on one die: static trims, and the DC output at any code.
+FAILURES = re.compile(r"(?i)^\s*error|timestep too small|could not be simulated|no convergence|aborted|"
+                      r"not found|not available|no such (vector|parameter|device)|singular matrix.*(fatal|cannot)")
 
-    Each reading takes the operating points at a few codes and builds every other code from the
-    channels' currents, each linear in its output's voltage, because ngspice's Newton steps fail
-    wherever a latch flips in a DC sweep and fall back on gmin stepping at every code."""
 
-    def __init__(self, header, netlist, folder, label):
-        self.header, self.netlist, self.folder, self.label = header, netlist, Path(folder), label
-        self.trims, self.runs, self.direct = (trim.GAIN_NOMINAL, trim.UNARY_NOMINAL), 0, {}
+class Session:
+    """One ngspice process on one die, driven through its pipe, so the kit loads once and the mismatch stays drawn."""
+
+    def __init__(self, deck, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.marks = 0
+        self.run([])
+
+    def run(self, commands):
+        """Send commands and return what ngspice printed for them, failing on any error."""
+        self.marks += 1
+        mark = f"@@done{self.marks}"
+        try:
+            for command in commands:
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.write(f"echo {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError("ngspice stopped before its commands were sent") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            raise BenchError(f"ngspice stopped before {mark}, after: {''.join(lines[-3:]).strip()}")
+        bad = [line.strip() for line in lines if FAILURES.search(line)]
+        if bad:
+            raise BenchError(f"ngspice failed: {bad[0]}")
+        return lines
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+
+class Die:
+    """The whole analog core of one die with its latches transparent, at any condition, trim and code."""
+
+    def __init__(self, session):
+        self.session = session
+        self.condition = None
+        self.trims = (trim.GAIN_NOMINAL, trim.UNARY_NOMINAL)
+        self.operating_points = 0
+
+    def set_condition(self, temp, vdd, dvdd):
+        self.condition = {"temp": temp, "vdd": vdd, "dvdd": dvdd}
+        self.session.run([f"option temp={temp:g}", f"alter vavdd dc={vdd:g}", f"alter vdvdd dc={dvdd:g}",
+                          *trim_levels(*self.trims, dvdd)])
 
     def set_trims(self, gain, unary):
         self.trims = (gain, unary)
+        self.session.run(trim_levels(gain, unary, self.condition["dvdd"]))
 
-    def operating_points(self):
-        self.runs += 1
-        name = f"{self.label}{self.runs}"
-        deck = self.folder / f"{name}.sp"
-        probes = [element_probe(channel, side) for channel in channel_names() for side in ("p", "n")]
-        body = [f"* transfer {name}", self.header.rstrip(), f".include {self.netlist}"]
-        body += [f".include {ROOT / level}" for level in LEVELS]
-        body += [OPTIONS, *harness(), *trim_pins(*self.trims), *stimulus(), ".control"]
-        for code in OPERATING_CODES:
-            body += [f"alter vcode dc={code}", "op", f"echo operating code {code}", "print i(vmeter) v(ioutp) v(ioutn)"]
-            body += [f"print {probe}" for probe in probes]
-        body += [".endc", ".end"]
-        deck.write_text("\n".join(body) + "\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        bad = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|timestep too small|could not be simulated|no convergence|aborted", line)]
-        if done.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed in {deck.name}: {(bad or ['exit code %d' % done.returncode])[0]}")
-        found = read_values(log)
-        wanted = ["i(vmeter)", "v(ioutp)", "v(ioutn)", *(probe.lower() for probe in probes)]
-        for code in OPERATING_CODES:
-            missing = [key for key in wanted if key not in found.get(code, {})]
-            if missing:
-                raise BenchError(f"{name}.log: no {missing[0]} at code {code}")
+    def operate(self, code, extra=()):
+        """Operating point at one code: output, both output nodes, every channel's current and the extra vectors."""
+        if self.condition is None:
+            raise BenchError("no condition set before the operating point")
+        self.operating_points += 1
+        vectors = ["i(vmeter)", "v(ioutp)", "v(ioutn)", "v(avdd)", "v(dvdd)"]
+        vectors += [element_probe(channel, side) for channel in channel_names() for side in ("p", "n")]
+        vectors += list(extra)
+        commands = [f"alter vcode dc={code}", "op"]
+        commands += [f"print {' '.join(vectors[start:start + PRINT_CHUNK])}" for start in range(0, len(vectors), PRINT_CHUNK)]
+        found = parse_values(self.session.run(commands))
+        missing = [vector for vector in vectors if vector.lower() not in found]
+        if missing:
+            raise BenchError(f"no {missing[0]} at code {code}")
         return found
 
-    def channels(self, found):
-        points = [[] for _ in channel_names()]
-        for code, values in found.items():
-            states = elements.switched_on(code)
-            for index, channel in enumerate(channel_names()):
-                side, node = ("p", "v(ioutp)") if states[index] else ("n", "v(ioutn)")
-                points[index].append((values[node], values[element_probe(channel, side).lower()]))
-        return [elements.Channel.fit(readings) for readings in points]
+
+def channels_from(points):
+    """Each channel as a line through its current at the voltage of the output that it was steered into."""
+    readings = [[] for _ in channel_names()]
+    for code, values in points.items():
+        for index, (channel, on) in enumerate(zip(channel_names(), elements.switched_on(code))):
+            side, node = ("p", "v(ioutp)") if on else ("n", "v(ioutn)")
+            readings[index].append((values[node], values[element_probe(channel, side).lower()]))
+    return [elements.Channel.fit(reading) for reading in readings]
+
+
+class ChannelTester:
+    """The production tester on one die: operating points at a few codes, every other code built from the channels."""
+
+    def __init__(self, die, codes):
+        self.die, self.codes = die, tuple(codes)
+        self.points = {}
+
+    def set_trims(self, gain, unary):
+        self.die.set_trims(gain, unary)
 
     def measure(self, codes):
-        found = self.operating_points()
-        channels = self.channels(found)
-        leakage = found[0]["i(vmeter)"]
+        self.points = {code: self.die.operate(code) for code in self.codes}
+        leakage = self.points[0]["i(vmeter)"] if 0 in self.points else 0.0
         codes = sorted(set(int(code) for code in codes))
-        built = elements.transfer(channels, leakage, codes=codes)
-        self.direct = {code: values["i(vmeter)"] for code, values in found.items()}
-        self.built = dict(zip(codes, built))
+        built = elements.transfer(channels_from(self.points), leakage, codes=codes)
         return dict(zip(codes, (float(value) for value in built)))
 
-    def superposition_error(self):
-        """Largest difference, in LSB, between built and simulated outputs at the simulated codes."""
-        checked = [code for code in self.direct if code in self.built]
-        if not checked:
-            raise BenchError("no simulated code to check the built transfer against")
-        return max(abs(self.built[code] - self.direct[code]) for code in checked) / 1e-6
+
+def largest_difference_lsb(built, direct):
+    """Largest |built - direct| in LSB over the codes that both hold."""
+    codes = sorted(set(built) & set(direct))
+    if not codes:
+        raise BenchError("no simulated code to check the built transfer against")
+    return max(abs(built[code] - direct[code]) for code in codes) / measure.LSB
 
 
-def main():
+def margins(points):
+    """Smallest margins above saturation (array units, cascodes, reference devices) and of the off switches below DVDD.
+
+    Returns the figures and, for each, the device and code where it was found."""
+    worst = {}
+
+    def keep(name, value, where):
+        if name not in worst or value < worst[name][0]:
+            worst[name] = (value, where)
+
+    for code, values in points.items():
+        avdd, dvdd = values["v(avdd)"], values["v(dvdd)"]
+        unary_vdsat = values["@n.xprobe_unary.nsg13_hv_pmos[vdss]"]
+        binary_vdsat = values["@n.xprobe_binary.nsg13_hv_pmos[vdss]"]
+        for net in ARRAY_NETS:
+            vdsat = unary_vdsat if net.startswith("u") else binary_vdsat
+            keep("unit", avdd - values[f"v(xdut.{net})"] - vdsat, f"{net.upper()} source at code {code}")
+        keep("reference", avdd - values["v(xdut.ru)"] - unary_vdsat, f"RU reference units at code {code}")
+        keep("reference", avdd - values["v(xdut.rb)"] - binary_vdsat, f"RB reference units at code {code}")
+        for path in CASCODES:
+            vds, vdss = (values[device_probe(path, "sg13_hv_pmos", quantity).lower()] for quantity in ("vds", "vdss"))
+            keep("cascode", abs(vds) - abs(vdss), f"{path} at code {code}")
+        for path in REFERENCE_CASCODES:
+            vds, vdss = (values[device_probe(path, "sg13_hv_pmos", quantity).lower()] for quantity in ("vds", "vdss"))
+            keep("reference", abs(vds) - abs(vdss), f"{path} at code {code}")
+        # One switch of every pair is off, with its gate at DVDD and its source on the common node
+        for channel in channel_names():
+            keep("off_switch", dvdd - values[f"v(xdut.xswitch.{channel}.com)"], f"{channel} at code {code}")
+    if not worst:
+        raise BenchError("no operating point to take margins from")
+    return worst
+
+
+def sweep(deck, folder, condition, trims, workers, reference):
+    """Every code simulated directly, split over worker sessions that each load the same die.
+
+    Each worker first repeats one operating point of the main session and fails unless it agrees,
+    so a worker that drew another die cannot pass unseen."""
+    shares = [list(range(start, 1024, workers)) for start in range(workers)]
+    check_code, check_current = reference
+
+    def work(index):
+        session = Session(deck, folder / f"sweep{index}.log")
+        try:
+            die = Die(session)
+            die.set_condition(**condition)
+            die.set_trims(*trims)
+            repeat = die.operate(check_code)["i(vmeter)"]
+            if abs(repeat - check_current) > 1e-6 * abs(check_current) + 1e-12:
+                raise BenchError(f"sweep worker {index} gives {repeat:.9e} A at code {check_code}, "
+                                 f"not {check_current:.9e} A: another die")
+            found = {}
+            for code in shares[index]:
+                found[code] = die.operate(code)["i(vmeter)"]
+                print(f"sweep worker {index}: code {code} {found[code] * 1e6:.4f} uA", flush=True)
+            return found
+        finally:
+            session.close()
+
+    direct = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        for found in pool.map(work, range(workers)):
+            direct.update(found)
+    return direct
+
+
+def write_deck(folder, header, netlist, reltol):
+    body = ["* transfer, one die", header.rstrip(), f".include {netlist}"]
+    body += [f".include {ROOT / level}" for level in LEVELS]
+    body += [f".options klu noopiter reltol={reltol:g} abstol=1e-13 vntol=1e-7", *harness(), *trim_pins(), *stimulus(), *replicas(), ".end"]
+    deck = folder / "die.sp"
+    deck.write_text("\n".join(body) + "\n")
+    return deck
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim one die at 27 C and 3.3 V, then take its transfer at the corner.")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="solver tolerance of the operating points")
+    parser.add_argument("--sweep", type=int, default=0, metavar="WORKERS",
+                        help="also simulate all 1024 codes of one mismatch sample directly, on this many ngspice sessions")
+    parser.add_argument("--sweep-seed", default="1", help="the mismatch sample that the sweep takes")
+    args = parser.parse_args(argv)
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    seed = os.environ.get("SIGNOFF_SEED") or "none"
-    print(f"transfer at {os.environ.get('SIGNOFF_CORNER')}, mismatch sample {seed}", flush=True)
+    seed = os.environ.get("SIGNOFF_SEED") or None
+    corner = condition_of(header)
+    print(f"transfer at {os.environ.get('SIGNOFF_CORNER')}, mismatch sample {seed or 'none'}, reltol {args.reltol:g}", flush=True)
 
-    # trim the die at the production condition
-    trim_header = header_at(header, **TRIM_CONDITIONS)
-    tester = DcTester(trim_header, netlist, folder, "trim")
-    result = trim.run(tester, log=lambda line: print(line, flush=True))
-    print(f"trim codes TRIM_G {result.gain}, TRIM_U {result.unary} after {result.measurements} measurements", flush=True)
+    if args.sweep < 0:
+        raise BenchError("the sweep needs at least one worker")
+    deck = write_deck(folder, header, netlist, args.reltol)
+    session = Session(deck, folder / "die.log")
+    try:
+        die = Die(session)
 
-    # sweep every code at the corner with the codes held
-    corner = DcTester(header, netlist, folder, "corner")
-    corner.set_trims(result.gain, result.unary)
-    readings = corner.measure(range(1024))
-    current = np.array([readings[code] for code in range(1024)])
-    dnl, inl = measure.linearity(current)
-    direct = corner.direct
-    print(f"superposition_error_lsb = {corner.superposition_error():.4f}")
-    print(f"carry_dnl_direct_lsb = {(direct[512] - direct[511]) / ((direct[1023] - direct[0]) / 1023) - 1:.4f}")
+        # trim the die at the production condition
+        die.set_condition(**TRIM_CONDITION)
+        result = trim.run(ChannelTester(die, TRIM_CODES), log=lambda line: print(line, flush=True))
+        print(f"trim codes TRIM_G {result.gain}, TRIM_U {result.unary} after {result.measurements} measurements", flush=True)
 
+        # take the transfer at the corner with the codes held
+        die.set_condition(**corner)
+        die.set_trims(result.gain, result.unary)
+        points = {code: die.operate(code, margin_vectors() if code in MARGIN_CODES else ()) for code in CORNER_CODES}
+        leakage = points[0]["i(vmeter)"]
+        channels = channels_from(points)
+        current = elements.transfer(channels, leakage)
+        built = dict(enumerate(current))
+        dnl, inl = measure.linearity(current)
+        fitted = largest_difference_lsb(built, {code: values["i(vmeter)"] for code, values in points.items()})
+
+        # check the build at codes that it did not use
+        heldout = None
+        if seed is None:
+            direct = {code: die.operate(code)["i(vmeter)"] for code in HELDOUT_CODES}
+            heldout = largest_difference_lsb(built, direct)
+        worst = margins({code: points[code] for code in MARGIN_CODES})
+        print(f"{die.operating_points} operating points on one die", flush=True)
+    finally:
+        session.close()
+
+    # simulate every code of the sample, on request
+    swept = None
+    if args.sweep and seed != args.sweep_seed:
+        print(f"no sweep in this run: the sweep takes mismatch sample {args.sweep_seed}", flush=True)
+    elif args.sweep:
+        swept = sweep(deck, folder, corner, (result.gain, result.unary), args.sweep, (511, points[511]["i(vmeter)"]))
+        with open(folder / "sweep.csv", "w") as table:
+            table.write("code,direct_ua,built_ua\n")
+            for code in range(1024):
+                table.write(f"{code},{swept[code] * 1e6:.6f},{built[code] * 1e6:.6f}\n")
+
+    for name, (value, where) in sorted(worst.items()):
+        print(f"smallest {name.replace('_', ' ')} margin {value:.3f} V: {where}")
+    if swept is not None:
+        direct = np.array([swept[code] for code in range(1024)])
+        direct_dnl, direct_inl = measure.linearity(direct)
+        print(f"sweep_error_lsb = {largest_difference_lsb(built, swept):.4f}")
+        print(f"sweep_dnl_lsb = {np.max(np.abs(direct_dnl)):.4f}")
+        print(f"sweep_inl_lsb = {np.max(np.abs(direct_inl)):.4f}")
+    print(f"superposition_error_lsb = {fitted:.4f}")
+    if heldout is not None:
+        print(f"heldout_error_lsb = {heldout:.4f}")
+    print(f"headroom_v = {min(worst[name][0] for name in ('unit', 'cascode', 'reference')):.4f}")
+    print(f"unit_margin_v = {worst['unit'][0]:.4f}")
+    print(f"cascode_margin_v = {worst['cascode'][0]:.4f}")
+    print(f"reference_margin_v = {worst['reference'][0]:.4f}")
+    print(f"off_switch_margin_v = {worst['off_switch'][0]:.4f}")
     print(f"trim_g = {result.gain}")
     print(f"trim_u = {result.unary}")
     print(f"partition_step_lsb = {result.partition_step_lsb:.4f}")
@@ -201,6 +424,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, trim.TrimError, measure.MeasureError, KeyError, OSError) as error:
+    except (BenchError, trim.TrimError, measure.MeasureError, elements.ElementError, KeyError, OSError) as error:
         print(f"transfer bench failed: {error}", file=sys.stderr)
         sys.exit(1)

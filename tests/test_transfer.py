@@ -1,0 +1,155 @@
+"""Tests of the transfer bench's own helpers"""
+
+import math
+
+import pytest
+
+from ampexcite import elements
+from benches import transfer
+
+HEADER = """* tt
+.lib models mos_tt_mismatch
+.option seed=3
+.temp -40
+.param vdd=3
+.param dvdd=1.08
+"""
+
+
+def test_condition_is_read_from_the_header():
+    assert transfer.condition_of(HEADER) == {"temp": -40.0, "vdd": 3.0, "dvdd": 1.08}
+
+
+@pytest.mark.parametrize("broken", [HEADER.replace(".param dvdd=1.08\n", ""),
+                                    HEADER + ".temp 125\n",
+                                    HEADER.replace(".param vdd=3", ".param vdd=three")])
+def test_header_without_a_single_clear_condition_fails(broken):
+    with pytest.raises(transfer.BenchError):
+        transfer.condition_of(broken)
+
+
+def test_stimulus_decodes_the_binary_bits():
+    lines = transfer.stimulus()
+    source = next(line for line in lines if line.startswith("Bb2 "))
+    expression = source.split("V = ")[1].replace("v(dvdd)", "1").replace("v(code)", "code").replace("floor", "math.floor")
+    for code in range(64):
+        assert eval(expression, {"math": math, "code": code}) == (code >> 2 & 1)
+    assert lines[0] == "Vcode code 0 0"
+
+
+def test_trim_levels_follow_the_code():
+    commands = transfer.trim_levels(33, 16, 1.2)
+    assert "alter vtg0 dc=1.2" in commands and "alter vtg1 dc=0" in commands and "alter vtg5 dc=1.2" in commands
+    assert "alter vtu4 dc=1.2" in commands and "alter vtu3 dc=0" in commands
+    assert len(commands) == 11
+
+
+def test_trim_code_too_wide_fails():
+    with pytest.raises(transfer.BenchError):
+        transfer.trim_levels(64, 16, 1.2)
+    with pytest.raises(transfer.BenchError):
+        transfer.trim_levels(32, -1, 1.2)
+
+
+def test_parse_values_by_name():
+    found = transfer.parse_values(["noise", "i(vmeter) = 1.5e-09", "V(IOUTP) = 0.256"])
+    assert found == {"i(vmeter)": 1.5e-09, "v(ioutp)": 0.256}
+
+
+def test_garbled_value_fails():
+    with pytest.raises(transfer.BenchError):
+        transfer.parse_values(["i(vmeter) = banana"])
+
+
+def test_largest_difference_in_lsb_either_way():
+    built = {0: 0.0, 15: 15e-6, 16: 16e-6}
+    assert transfer.largest_difference_lsb(built, {15: 15.2e-6, 16: 16.05e-6}) == pytest.approx(0.2)
+    assert transfer.largest_difference_lsb(built, {15: 15.05e-6, 16: 15.8e-6}) == pytest.approx(0.2)
+
+
+def test_difference_with_no_common_code_fails():
+    with pytest.raises(transfer.BenchError):
+        transfer.largest_difference_lsb({0: 0.0}, {15: 15e-6})
+
+
+def operating_point(code, drains=2.0, cascode=(2.0, 0.3), reference_cascode=(0.5, 0.2), common=0.6):
+    values = {"v(avdd)": 3.3, "v(dvdd)": 1.2, "v(xdut.ru)": 2.0, "v(xdut.rb)": 2.0,
+              "@n.xprobe_unary.nsg13_hv_pmos[vdss]": 0.5, "@n.xprobe_binary.nsg13_hv_pmos[vdss]": 0.3}
+    for net in transfer.ARRAY_NETS:
+        values[f"v(xdut.{net})"] = drains
+    for path in transfer.CASCODES:
+        values[transfer.device_probe(path, "sg13_hv_pmos", "vds").lower()] = cascode[0]
+        values[transfer.device_probe(path, "sg13_hv_pmos", "vdss").lower()] = cascode[1]
+    for path in transfer.REFERENCE_CASCODES:
+        values[transfer.device_probe(path, "sg13_hv_pmos", "vds").lower()] = reference_cascode[0]
+        values[transfer.device_probe(path, "sg13_hv_pmos", "vdss").lower()] = reference_cascode[1]
+    for channel in transfer.channel_names():
+        values[f"v(xdut.xswitch.{channel}.com)"] = common
+    return values
+
+
+def test_margins_of_a_known_operating_point():
+    worst = transfer.margins({0: operating_point(0)})
+    assert worst["unit"][0] == pytest.approx(3.3 - 2.0 - 0.5)
+    assert worst["cascode"][0] == pytest.approx(1.7)
+    assert worst["reference"][0] == pytest.approx(0.3)
+    assert worst["off_switch"][0] == pytest.approx(0.6)
+
+
+def test_margins_take_the_worst_device_and_code_in_either_order():
+    low, high = operating_point(0), operating_point(1023)
+    high["v(xdut.u7)"] = 2.5
+    low["v(xdut.xswitch.xsteerb2.com)"] = 1.1
+    for points in ({0: low, 1023: high}, {1023: high, 0: low}):
+        worst = transfer.margins(points)
+        assert worst["unit"][0] == pytest.approx(0.3) and worst["unit"][1] == "U7 source at code 1023"
+        assert worst["off_switch"][0] == pytest.approx(0.1) and worst["off_switch"][1] == "xsteerb2 at code 0"
+
+
+def test_a_binary_drain_uses_the_binary_unit_saturation_voltage():
+    point = operating_point(0)
+    point["v(xdut.bn2)"] = 2.9
+    assert transfer.margins({0: point})["unit"][0] == pytest.approx(3.3 - 2.9 - 0.3)
+
+
+def test_reference_cascode_in_triode_shows_a_negative_margin():
+    worst = transfer.margins({0: operating_point(0, reference_cascode=(0.1, 0.2))})
+    assert worst["reference"][0] == pytest.approx(-0.1)
+
+
+def test_margins_with_a_missing_vector_fail():
+    point = operating_point(0)
+    del point["v(xdut.u63)"]
+    with pytest.raises(KeyError):
+        transfer.margins({0: point})
+    with pytest.raises(transfer.BenchError):
+        transfer.margins({})
+
+
+def test_channels_from_points_follow_the_side_that_is_on():
+    points = {}
+    for code, volts in ((0, 0.5), (1023, 0.5), (511, 0.25)):
+        values = {"v(ioutp)": volts if code else 0.0, "v(ioutn)": 0.5 - volts if code else 0.5}
+        for channel, on in zip(transfer.channel_names(), elements.switched_on(code)):
+            values[transfer.element_probe(channel, "p").lower()] = 16e-6 + 1e-9 * values["v(ioutp)"] if on else 0.0
+            values[transfer.element_probe(channel, "n").lower()] = 0.0 if on else 16e-6 + 1e-9 * values["v(ioutn)"]
+        points[code] = values
+    channels = transfer.channels_from(points)
+    assert channels[0].conductance == pytest.approx(1e-9, rel=1e-6)
+    assert channels[0].at(0.0) == pytest.approx(16e-6, rel=1e-9)
+
+
+def test_session_runs_commands_and_reports_values(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 1 0 3\nR1 1 2 1k\nR2 2 0 2k\n.end\n")
+    session = transfer.Session(deck, tmp_path / "divider.log")
+    try:
+        found = transfer.parse_values(session.run(["op", "print v(2)"]))
+        assert found["v(2)"] == pytest.approx(2.0)
+        session.run(["alter v1 dc=1.5", "op"])
+        assert transfer.parse_values(session.run(["print v(2)"]))["v(2)"] == pytest.approx(1.0)
+        with pytest.raises(transfer.BenchError):
+            session.run(["print v(nowhere)"])
+    finally:
+        session.close()
+    assert "v(2)" in (tmp_path / "divider.log").read_text()
