@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/ampexcite.toml
 BUILD = build
 
-.PHONY: all build logic decks function blocks sweep transfer-reltol test pytest signoff pending clean
+.PHONY: all build logic decks function blocks sweep transfer-reltol crossings test pytest signoff pending clean
 
 all: build function
 
@@ -56,6 +56,11 @@ sweep: build
 # the transfer at tt with the solver ten times tighter
 transfer-reltol: build
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --samples 0 -D transfer_options="--reltol 1e-7" --out $(BUILD)/transfer_reltol
+
+# the whole-DAC benches once at each crossing of the specification's ranges
+CROSSINGS = fast_hot_low,fast_slow_passives,slow_fast_passives,slow_hot
+crossings: build
+	$(SIGNOFF) sim benches/crossings.toml transfer step ripple --corner $(CROSSINGS) --samples 0 -j 8 --out $(BUILD)/crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests
