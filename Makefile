@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ampexcite.toml
+RECORDS = benches/records.toml
 BUILD = build
 
 .PHONY: all build logic decks function blocks sweep transfer-reltol crossings test pytest signoff pending clean
@@ -51,16 +52,16 @@ blocks:
 
 # simulate every code of mismatch sample 1 at tt on 7 sessions, against the built transfer
 sweep: build
-	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --samples 2 -j 3 -D transfer_options="--sweep 7" --out $(BUILD)/sweep
+	$(SIGNOFF) sim $(RECORDS) transfer --corner tt --samples 2 -j 3 -D transfer_options="--sweep 7" --out $(BUILD)/sweep
 
 # the transfer at tt with the solver ten times tighter
 transfer-reltol: build
-	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --samples 0 -D transfer_options="--reltol 1e-7" --out $(BUILD)/transfer_reltol
+	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --samples 0 -D transfer_options="--tighten 10" --out $(BUILD)/transfer_reltol
 
 # the whole-DAC benches once at each crossing of the specification's ranges
 CROSSINGS = fast_hot_low,fast_slow_passives,slow_fast_passives,slow_hot
 crossings: build
-	$(SIGNOFF) sim benches/crossings.toml transfer step ripple --corner $(CROSSINGS) --samples 0 -j 8 --out $(BUILD)/crossings
+	$(SIGNOFF) sim $(RECORDS) transfer step ripple --corner $(CROSSINGS) --samples 0 -j 8 --out $(BUILD)/crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -18,7 +18,8 @@ from ampexcite import elements, measure, trim  # noqa: E402
 LEVELS = ["circuits/switch_array.sp", "circuits/ampexcite.sp"]
 TRIM_CONDITION = {"temp": 27.0, "vdd": 3.3, "dvdd": 1.2}
 UNARY_LINES, BINARY_LINES = 63, 4
-RELTOL = 1e-6
+# Newton steps at reltol 1e-6 with abstol 1e-13 and vntol 1e-7 stalled on the solver's noise at some codes.
+TOLERANCES = {"reltol": 1e-5, "abstol": 1e-12, "vntol": 1e-6}
 PRINT_CHUNK = 16
 
 # One operating point puts every channel at half scale, which is all the trim needs.
@@ -327,10 +328,11 @@ def sweep(deck, folder, condition, trims, workers, reference):
     return direct
 
 
-def write_deck(folder, header, netlist, reltol):
+def write_deck(folder, header, netlist, tighten):
     body = ["* transfer, one die", header.rstrip(), f".include {netlist}"]
     body += [f".include {ROOT / level}" for level in LEVELS]
-    body += [f".options klu noopiter reltol={reltol:g} abstol=1e-13 vntol=1e-7", *harness(), *trim_pins(), *stimulus(), *replicas(), ".end"]
+    tolerances = " ".join(f"{name}={value / tighten:g}" for name, value in TOLERANCES.items())
+    body += [f".options klu noopiter {tolerances}", *harness(), *trim_pins(), *stimulus(), *replicas(), ".end"]
     deck = folder / "die.sp"
     deck.write_text("\n".join(body) + "\n")
     return deck
@@ -338,7 +340,7 @@ def write_deck(folder, header, netlist, reltol):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim one die at 27 C and 3.3 V, then take its transfer at the corner.")
-    parser.add_argument("--reltol", type=float, default=RELTOL, help="solver tolerance of the operating points")
+    parser.add_argument("--tighten", type=float, default=1.0, help="divide the solver's reltol, abstol and vntol by this")
     parser.add_argument("--sweep", type=int, default=0, metavar="WORKERS",
                         help="also simulate all 1024 codes of one mismatch sample directly, on this many ngspice sessions")
     parser.add_argument("--sweep-seed", default="1", help="the mismatch sample that the sweep takes")
@@ -349,11 +351,12 @@ def main(argv=None):
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     seed = os.environ.get("SIGNOFF_SEED") or None
     corner = condition_of(header)
-    print(f"transfer at {os.environ.get('SIGNOFF_CORNER')}, mismatch sample {seed or 'none'}, reltol {args.reltol:g}", flush=True)
+    print(f"transfer at {os.environ.get('SIGNOFF_CORNER')}, mismatch sample {seed or 'none'}, "
+          f"reltol {TOLERANCES['reltol'] / args.tighten:g}", flush=True)
 
-    if args.sweep < 0:
-        raise BenchError("the sweep needs at least one worker")
-    deck = write_deck(folder, header, netlist, args.reltol)
+    if args.sweep < 0 or args.tighten <= 0:
+        raise BenchError("the sweep needs at least one worker and the tolerances a positive divisor")
+    deck = write_deck(folder, header, netlist, args.tighten)
     session = Session(deck, folder / "die.log")
     try:
         die = Die(session)
