@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/ampexcite.toml
 BUILD = build
 
-.PHONY: all build logic decks function blocks test pytest signoff pending clean
+.PHONY: all build logic decks function blocks ripple-clock test pytest signoff pending clean
 
 all: build function
 
@@ -40,6 +40,17 @@ blocks:
 	  echo "== $$deck"; SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/blocks ngspice -b $$deck > $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log 2>&1 \
 	  || { echo "$$deck failed, see $(BUILD)/blocks/$${deck%.sp}.log"; exit 1; }; \
 	  grep -E "PASS|FAIL|RESULT" $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log | head -40; done
+
+# run the ripple bench with the clock running at tt, outside CI
+RIPPLE_CLOCK = $(BUILD)/ripple_clock
+ripple-clock:
+	mkdir -p $(RIPPLE_CLOCK)
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10' \
+	  $(foreach model,psp103 psp103_nqs r3_cmc mosvar,'osdi $(KIT)/libs.tech/ngspice/osdi/$(model).osdi') \
+	  'setcs sourcepath = ( $$sourcepath $(KIT)/libs.tech/ngspice/models $(KIT)/libs.ref/sg13g2_stdcell/spice )' > $(RIPPLE_CLOCK)/.spiceinit
+	cd $(RIPPLE_CLOCK) && SPICE_USERINIT_DIR=$(CURDIR)/$(RIPPLE_CLOCK) ngspice -b $(CURDIR)/benches/ripple_clock.sp > ripple_clock.log 2>&1 \
+	  || { echo "ripple_clock.sp failed, see $(RIPPLE_CLOCK)/ripple_clock.log"; exit 1; }
+	SIGNOFF_DIR=$(RIPPLE_CLOCK) $(PYTHON) benches/post.py ripple_clock
 
 pytest:
 	$(PYTHON) -m pytest -q tests

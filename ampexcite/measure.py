@@ -93,6 +93,37 @@ def tone(times, values, frequency):
     return float(math.hypot(fit[0], fit[1]))
 
 
+def tone_integral(times, values, frequency, start, stop):
+    """Amplitude of the component at frequency, integrated over start to stop, which must span whole periods.
+
+    Each interval of the waveform is weighted by its length, so an uneven time grid and narrow edges count by their area.
+    """
+    time = _array(times, "times")
+    value = _array(values, "values", time.size)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("times: must rise")
+    if frequency <= 0:
+        raise MeasureError("frequency: must be positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"the window holds {periods:.4f} periods, not a whole number")
+
+    # integrate the waveform less its mean against both phases
+    inside = time[(time > start) & (time < stop)]
+    node = np.concatenate([[start], inside, [stop]])
+    level = np.interp(node, time, value)
+    width = np.diff(node)
+    level = level - np.sum(width * (level[:-1] + level[1:]) / 2) / (stop - start)
+    phase = 2 * math.pi * frequency * (node - start)
+    parts = []
+    for basis in (np.sin(phase), np.cos(phase)):
+        product = level * basis
+        parts.append(2 / (stop - start) * np.sum(width * (product[:-1] + product[1:]) / 2))
+    return float(math.hypot(*parts))
+
+
 def sample_error(codes, samples):
     """Largest deviation of settled samples from their codes, in LSB of the fitted gain, with gain and offset fitted."""
     code = _array(codes, "codes")
@@ -107,12 +138,64 @@ def sample_error(codes, samples):
     return float(np.max(np.abs(residual)) / fit[0])
 
 
-def crossings(times, values, level):
-    """Times at which the waveform crosses level, either way, interpolated."""
+def _crossings(times, values, level):
     time = _array(times, "times")
     value = _array(values, "values", time.size) - level
     index = np.nonzero(np.signbit(value[:-1]) != np.signbit(value[1:]))[0]
-    return time[index] + value[index] / (value[index] - value[index + 1]) * (time[index + 1] - time[index])
+    moments = time[index] + value[index] / (value[index] - value[index + 1]) * (time[index + 1] - time[index])
+    return moments, value[index + 1] < value[index]
+
+
+def crossings(times, values, level):
+    """Times at which the waveform crosses level, either way, interpolated."""
+    return _crossings(times, values, level)[0]
+
+
+def edge(times, values, level, start, stop, falling):
+    """Time of the one crossing of level in the given direction between start and stop."""
+    time = _array(times, "times")
+    value = _array(values, "values", time.size)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    moments, down = _crossings(time, value, level)
+    found = moments[(moments >= start) & (moments <= stop) & (down == falling)]
+    if found.size != 1:
+        kind = "falling" if falling else "rising"
+        raise MeasureError(f"{found.size} {kind} crossings of {level:g} between {start:g} and {stop:g} s, expected one")
+    return float(found[0])
+
+
+def glitch(times, values, moment, before, after, tau, start, stop):
+    """Charge of a waveform's departure from an ideal step from before to after at moment through a first-order load.
+
+    Returns the integral of the absolute difference and the signed one, over start to stop.
+    """
+    time = _array(times, "times")
+    value = _array(values, "values", time.size)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("times: must rise")
+    if tau <= 0:
+        raise MeasureError("tau: must be positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    if not start <= moment < stop:
+        raise MeasureError(f"step at {moment:g} s lies outside the window {start:g} to {stop:g} s")
+
+    # take the samples in the window, with its ends and the step as nodes
+    inside = time[(time > start) & (time < stop) & (time != moment)]
+    node = np.sort(np.concatenate([inside, [start, moment, stop]]))
+    elapsed = np.maximum(node - moment, 0.0)
+    ideal = before + (after - before) * -np.expm1(-elapsed / tau)
+    difference = np.interp(node, time, value) - ideal
+
+    # integrate the piecewise-linear difference, splitting each interval where it changes sign
+    width = np.diff(node)
+    left, right = difference[:-1], difference[1:]
+    net = float(np.sum(width * (left + right) / 2))
+    same = np.sign(left) * np.sign(right) >= 0
+    absolute = np.where(same, width * (np.abs(left) + np.abs(right)) / 2,
+                        width * (left ** 2 + right ** 2) / (2 * np.where(same, 1.0, np.abs(left) + np.abs(right))))
+    return float(np.sum(absolute)), net
 
 
 def moves_while_high(times, clock, outputs, level):

@@ -8,8 +8,9 @@ PERIOD = 312.5e-9
 FIRST_EDGE = 50e-9
 DATA_DELAY = 0.3e-9
 UNARY_LINES, BINARY_LINES = 63, 4
+LOAD_OHMS, LOAD_FARADS = 500.0, 10e-12
 STEP_CODES = [0, 0, 0, 1023, 1023, 0, 0, 511, 511, 512, 512, 512]
-SINE_SAMPLES, SINE_PERIOD = 32, 32
+SINE_SAMPLES = 8
 BANNER = "* Written by benches/generate.py; edit that and run it again."
 
 
@@ -22,14 +23,16 @@ def falling(cycle):
 
 
 def sine_codes():
-    return [round(511.5 + 511.5 * math.sin(2 * math.pi * (sample % SINE_PERIOD) / SINE_PERIOD)) for sample in range(SINE_SAMPLES)]
+    """One period of a full-scale sine, a code on each clock cycle."""
+    return [round(511.5 + 511.5 * math.sin(2 * math.pi * sample / SINE_SAMPLES)) for sample in range(SINE_SAMPLES)]
 
 
 def seconds(value):
     return f"{value * 1e9:.4f}n"
 
 
-def harness():
+def harness(held=None):
+    """The circuit, its load and bench sources. With a code in held, DC sources hold the decoder outputs at that code in place of the logic."""
     therm_out = " ".join(f"lt{line}" for line in range(UNARY_LINES, 0, -1))
     bin_out = " ".join(f"lb{bit}" for bit in range(BINARY_LINES - 1, -1, -1))
     data_in = " ".join(f"d{bit}" for bit in range(9, -1, -1))
@@ -56,8 +59,8 @@ def harness():
         "Cref avdd_dut iref 0.2p",
         "",
         "* load",
-        "Rload ioutp 0 500",
-        "Cload ioutp 0 10p",
+        f"Rload ioutp 0 {LOAD_OHMS:g}",
+        f"Cload ioutp 0 {LOAD_FARADS * 1e12:g}p",
         "",
         "* logic clock pins on the late tap",
         "Cckd ckd 0 50f",
@@ -69,15 +72,21 @@ def harness():
         for bit in range(bits):
             level = f"{{dvdd * (floor({prefix} / {1 << bit}) - 2 * floor({prefix} / {2 << bit}))}}"
             lines += [f"V{prefix}{bit} {prefix}in{bit} 0 {level}", f"X{prefix}{bit} {prefix}{bit} {prefix}in{bit} dvdd 0 sg13g2_buf_1"]
+    if held is not None:
+        levels = [line <= held >> 4 for line in range(1, UNARY_LINES + 1)] + [bool(held >> bit & 1) for bit in range(BINARY_LINES)]
+        lines += ["", f"* decoder outputs held at code {held}",
+                  *(f"V{source} {source} 0 {'{dvdd}' if level else '0'}" for source, level in zip(buffer_inputs, levels))]
+    else:
+        lines += [
+            "",
+            "* register and decoder in Icarus, output delay at the kit flip-flop's fastest clock to Q",
+            ".model logic_in adc_bridge(in_low={0.45 * dvdd} in_high={0.55 * dvdd} rise_delay=10p fall_delay=10p)",
+            f"Alogic_in [clk ckd rst_n {data_in}] [lclk lclk_late lrst {data_digital}] logic_in",
+            '.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic_cosim.vvp"] delay=0.15n',
+            f"Alogic [lclk lclk_late lrst {data_digital}] [{therm_out} {bin_out}] logic_model",
+            ".model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=0.1n t_fall=0.1n)",
+            f"Alogic_out [{' '.join(logic_lines)}] [{' '.join(buffer_inputs)}] logic_out"]
     lines += [
-        "",
-        "* register and decoder in Icarus, output delay at the kit flip-flop's fastest clock to Q",
-        ".model logic_in adc_bridge(in_low={0.45 * dvdd} in_high={0.55 * dvdd} rise_delay=10p fall_delay=10p)",
-        f"Alogic_in [clk ckd rst_n {data_in}] [lclk lclk_late lrst {data_digital}] logic_in",
-        '.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic_cosim.vvp"] delay=0.15n',
-        f"Alogic [lclk lclk_late lrst {data_digital}] [{therm_out} {bin_out}] logic_model",
-        ".model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=0.1n t_fall=0.1n)",
-        f"Alogic_out [{' '.join(logic_lines)}] [{' '.join(buffer_inputs)}] logic_out",
         "",
         "* decoder outputs through kit buffers",
         *(f"X{pin} {pin} {source} dvdd 0 sg13g2_buf_1" for pin, source in zip(pins, buffer_inputs)),
@@ -97,20 +106,22 @@ def clock_source(cycles=None):
     return [f"Vclk clk_source 0 pwl({' '.join(points)})", "Rclk clk_source clk 100"]
 
 
-def reset_source():
-    release = rising(0) + PERIOD / 4
+def reset_source(release=rising(0) + PERIOD / 4):
     return [f"Vrst rst_n 0 pwl(0 0 {seconds(release)} 0 {seconds(release + 0.2e-9)} {{dvdd}})"]
 
 
-def data_sources(codes):
-    """Each code from just after its cycle's rising edge, as the sine-table logic on the same CLK would drive it."""
+def data_sources(codes, first=1):
+    """Each code from just after a rising edge, as the sine-table logic on the same CLK would drive it.
+
+    The first code is held from the start and sampled on the rising edge of cycle first.
+    """
     lines = []
     for bit in range(10):
         level = [code >> bit & 1 for code in codes]
         points = [f"0 {{dvdd * {level[0]}}}"]
         for cycle in range(1, len(codes)):
             if level[cycle] != level[cycle - 1]:
-                start = rising(cycle) + DATA_DELAY
+                start = rising(cycle + first - 1) + DATA_DELAY
                 points += [f"{seconds(start)} {{dvdd * {level[cycle - 1]}}}", f"{seconds(start + 0.1e-9)} {{dvdd * {level[cycle]}}}"]
         lines.append(f"Vd{bit} d{bit} 0 pwl({' '.join(points)})")
     return lines
@@ -127,10 +138,11 @@ def power_measure(start, stop):
             "print power_mw"]
 
 
-def clocked_head(name, codes):
+def clocked_head(name, codes, first=1):
     """Title, supplies, running clock, reset and data, and the start of the control block."""
+    reset = reset_source() if first == 1 else reset_source(release=FIRST_EDGE / 2)
     return [f"* ampexcite {name} bench", BANNER, "", ".include harness.sp", "", "* supplies, clock and data", *supplies(),
-            *clock_source(), *reset_source(), *data_sources(codes), "",
+            *clock_source(), *reset, *data_sources(codes, first), "",
             ".options klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6",
             ".control", "set wr_singlescale", "set wr_vecnames"]
 
@@ -142,43 +154,57 @@ def step_deck():
             "linearize v(ioutp) v(clk) v(xdut.xswitch.ck)",
             "wrdata step_output.txt v(ioutp) v(clk) v(xdut.xswitch.ck)",
             "setplot tran1",
+            "wrdata step_carry.txt v(ioutp) v(xdut.xswitch.ck)",
             "wrdata step_latches.txt v(xdut.xswitch.ck) " + " ".join(
                 [f"v(xdut.xswitch.gp{line})" for line in range(1, UNARY_LINES + 1)] + [f"v(xdut.xswitch.gpb{bit})" for bit in range(BINARY_LINES)]),
             ".endc"]
 
 
+# The sine's first code is sampled on the first edge, so no cycle is spent in reset.
+SINE_FIRST = 0
+
+
 def sine_deck():
     codes = sine_codes()
-    stop = falling(len(codes) + 1) + 10e-9
-    return [*clocked_head("sine", codes),
-            f"tran 2n {seconds(stop)} 0 10n",
-            *power_measure(falling(1), falling(len(codes) + 1)),
+    stop = falling(len(codes) + SINE_FIRST) + 10e-9
+    return [*clocked_head("sine", codes, first=SINE_FIRST),
+            f"tran 2n {seconds(stop)} 0 40n",
+            *power_measure(falling(SINE_FIRST), falling(len(codes) + SINE_FIRST)),
             "wrdata sine_output.txt v(ioutp)",
             ".endc"]
 
 
-RIPPLE_START, RIPPLE_GAP, RIPPLE_PERIOD = 5e-6, 10e-6, 100e-6
+RIPPLE_START, RIPPLE_GAP, RIPPLE_PERIOD, RIPPLE_BURST = 5e-6, 10e-6, 100e-6, 2
+
+# The clock-running run is hundreds of cycles of the whole circuit, so each burst is one period
+# and the lead and gap are short. The clock-held run's first period differs from its second by 0.001 LSB.
+RIPPLE_CLOCK = {"start": 1e-6, "gap": 1e-6, "periods": 1}
 
 
-def ripple_windows():
-    """Each supply ripples for two periods, and the second is measured."""
-    avdd = RIPPLE_START
-    dvdd = avdd + 2 * RIPPLE_PERIOD + RIPPLE_GAP
+def ripple_windows(start=RIPPLE_START, gap=RIPPLE_GAP, periods=RIPPLE_BURST):
+    """Start of each supply's burst. The last period of each burst is measured."""
+    avdd = start
+    dvdd = avdd + periods * RIPPLE_PERIOD + gap
     return avdd, dvdd
+
+
+def ripple_supplies(avdd, dvdd, periods):
+    """Supplies with a 100 mV burst at 10 kHz on AVDD, then on DVDD."""
+
+    def burst(name, node, start):
+        # A second sine in antiphase cancels the first after whole periods, so the ripple stops.
+        return [f"V{name}_ripple {node} {node}_ripple sin(0 0.1 10k {start * 1e6:.1f}u)",
+                f"V{name}_stop {node}_ripple {node}_clean sin(0 0.1 10k {(start + periods * RIPPLE_PERIOD) * 1e6:.1f}u 0 180)"]
+
+    return ["* supplies with 100 mV bursts at 10 kHz", *burst("avdd", "avdd", avdd), "Vavdd avdd_clean 0 {vdd}",
+            *burst("dvdd", "dvdd", dvdd), "Vdvdd dvdd_clean 0 {dvdd}"]
 
 
 def ripple_deck():
     avdd, dvdd = ripple_windows()
-    stop = dvdd + 2 * RIPPLE_PERIOD + 1e-6
-
-    def burst(name, node, start):
-        # A second sine in antiphase cancels the first after two periods, so the ripple stops.
-        return [f"V{name}_ripple {node} {node}_ripple sin(0 0.1 10k {start * 1e6:.1f}u)",
-                f"V{name}_stop {node}_ripple {node}_clean sin(0 0.1 10k {(start + 2 * RIPPLE_PERIOD) * 1e6:.1f}u 0 180)"]
-
+    stop = dvdd + RIPPLE_BURST * RIPPLE_PERIOD + 1e-6
     return ["* ampexcite ripple bench", BANNER, "", ".include harness.sp", "",
-            "* supplies with 100 mV bursts at 10 kHz", *burst("avdd", "avdd", avdd), "Vavdd avdd_clean 0 {vdd}",
-            *burst("dvdd", "dvdd", dvdd), "Vdvdd dvdd_clean 0 {dvdd}", "",
+            *ripple_supplies(avdd, dvdd, RIPPLE_BURST), "",
             "* code 1023 registered, then CLK held low so the latches stay transparent",
             *clock_source(cycles=3), *reset_source(), *data_sources([1023]), "",
             ".options klu method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7",
@@ -189,8 +215,35 @@ def ripple_deck():
             ".endc"]
 
 
+def typical_corner():
+    """Models and conditions of the typical corner, for a deck run outside sign-off."""
+    libraries = [("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"), ("cornerCAP", "cap_typ"),
+                 ("cornerHBT", "hbt_typ"), ("cornerDIO", "dio_tt")]
+    return [*(f".lib {name}.lib {section}" for name, section in libraries), ".include sg13g2_stdcell.spice",
+            ".temp 27", ".param vdd=3.3 dvdd=1.2"]
+
+
+def ripple_clock_deck():
+    avdd, dvdd = ripple_windows(**RIPPLE_CLOCK)
+    periods = RIPPLE_CLOCK["periods"]
+    stop = dvdd + periods * RIPPLE_PERIOD + 0.5e-6
+    circuit = harness(held=1023)[3:]
+    return ["* ampexcite ripple bench with the clock running", BANNER, "",
+            "* typical corner, for make ripple-clock", *typical_corner(), "", *circuit, "",
+            *ripple_supplies(avdd, dvdd, periods), "",
+            "* running CLK, so the latches take code 1023 on every falling edge", *clock_source(), "",
+            "* The logic is left out, because any XSPICE device makes ngspice cut trtol to 1. With that",
+            "* and reltol 1e-3 a clock cycle takes about 90 time points instead of 320.",
+            ".options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 10n {stop * 1e6:.1f}u 0 50n",
+            "wrdata ripple_clock_output.txt v(ioutp)",
+            ".endc"]
+
+
 def main():
-    for name, lines in (("harness", harness()), ("step", step_deck()), ("sine", sine_deck()), ("ripple", ripple_deck())):
+    decks = {"harness": harness(), "step": step_deck(), "sine": sine_deck(), "ripple": ripple_deck(), "ripple_clock": ripple_clock_deck()}
+    for name, lines in decks.items():
         path = HERE / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         print(f"wrote {path.relative_to(HERE.parent)}")

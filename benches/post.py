@@ -12,10 +12,11 @@ sys.path.insert(0, str(ROOT))
 from ampexcite import measure  # noqa: E402
 from benches import generate  # noqa: E402
 
-LOAD = 500.0
+LOAD = generate.LOAD_OHMS
 LSB = 1e-6
 SETTLE_BAND = 0.5 * LSB
 SAMPLE_WINDOW = (25e-9, 5e-9)
+STEPS = {"rise": 3, "fall": 5, "carry": 9}
 
 
 class PostError(RuntimeError):
@@ -53,17 +54,39 @@ def output_current(folder, name):
     return column(waves, "time", path), column(waves, "v(ioutp)", path) / LOAD
 
 
+def carry_glitch(time, current, clock, start, stop):
+    """Charge of the output's departure from an ideal step through the load, from the latches opening near start to stop."""
+    level = 0.5 * (np.max(clock) + np.min(clock))
+    moment = measure.edge(time, clock, level, start - 10e-9, start + generate.PERIOD / 4, falling=True)
+    before = measure.window_mean(time, current, start - 40e-9, start - 5e-9)
+    after = measure.window_mean(time, current, stop - 35e-9, stop)
+    return measure.glitch(time, current, moment, before, after, LOAD * generate.LOAD_FARADS, start, stop)
+
+
+def step_window(name):
+    """Latch opening that shows a step's new code, and the end of the code's two cycles."""
+    first = STEPS[name]
+    return generate.falling(first + 1), generate.falling(first + 3)
+
+
 def step(folder):
     time, current = output_current(folder, "step_output.txt")
     figures = {}
-    for name, first in (("rise", 3), ("fall", 5), ("carry", 9)):
-        start = generate.falling(first + 1)
-        end = generate.falling(first + 3)
+    for name in STEPS:
+        start, end = step_window(name)
         final = measure.window_mean(time, current, end - 40e-9, end - 5e-9)
         inside = time <= end - 5e-9
         figures[f"settle_{name}_ns"] = measure.settling_time(time[inside], current[inside], start, final, SETTLE_BAND) * 1e9
         figures[f"level_{name}_ua"] = final * 1e6
     figures["settle_ns"] = max(figures["settle_rise_ns"], figures["settle_fall_ns"])
+
+    path = folder / "step_carry.txt"
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    start, end = step_window("carry")
+    absolute, net = carry_glitch(time, column(waves, "v(ioutp)", path) / LOAD, column(waves, "v(xdut.xswitch.ck)", path),
+                                 start, end - 5e-9)
+    figures["glitch_fc"], figures["glitch_net_fc"] = absolute * 1e15, net * 1e15
 
     path = folder / "step_latches.txt"
     waves = read_waveforms(path)
@@ -87,27 +110,44 @@ def ripple(folder):
     return figures
 
 
+def ripple_clock(folder):
+    path = folder / "ripple_clock_output.txt"
+    waves = read_waveforms(path)
+    time, current = column(waves, "time", path), column(waves, "v(ioutp)", path) / LOAD
+    figures = {}
+    periods = generate.RIPPLE_CLOCK["periods"]
+    for name, start in zip(("avdd", "dvdd"), generate.ripple_windows(**generate.RIPPLE_CLOCK)):
+        begin = start + (periods - 1) * generate.RIPPLE_PERIOD
+        figures[f"{name}_lsb"] = measure.tone_integral(time, current, 10e3, begin, begin + generate.RIPPLE_PERIOD) / LSB
+    figures["full_scale_ua"] = measure.window_mean(time, current, generate.RIPPLE_CLOCK["start"] - 1e-6,
+                                                  generate.RIPPLE_CLOCK["start"]) * 1e6
+    return figures
+
+
 def sine(folder):
     time, current = output_current(folder, "sine_output.txt")
     codes = generate.sine_codes()
     early, late = SAMPLE_WINDOW
-    samples = [measure.window_mean(time, current, generate.falling(cycle + 2) - early, generate.falling(cycle + 2) - late)
-               for cycle in range(len(codes))]
+    ends = [generate.falling(index + generate.SINE_FIRST + 1) for index in range(len(codes))]
+    samples = [measure.window_mean(time, current, end - early, end - late) for end in ends]
     return {"error_lsb": measure.sample_error(codes, samples),
             "sample_low_ua": min(samples) * 1e6, "sample_high_ua": max(samples) * 1e6}
 
 
+BENCHES = {"step": step, "ripple": ripple, "ripple_clock": ripple_clock, "sine": sine}
+
+
 def main(bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    figures = {"step": step, "ripple": ripple, "sine": sine}[bench](folder)
+    figures = BENCHES[bench](folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("step", "ripple", "sine"):
-        print("usage: post.py step|ripple|sine", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
         sys.exit(2)
     try:
         sys.exit(main(sys.argv[1]))

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from ampexcite import measure
 from benches import generate, post, transfer
 
 HEADER = """* tt
@@ -56,13 +57,117 @@ def test_trim_pins_follow_the_code():
 
 def test_sine_codes_span_full_scale():
     codes = generate.sine_codes()
-    assert len(codes) == 32 and max(codes) == 1023 and min(codes) == 0
-    assert codes[0] == 512 and codes[8] == 1023 and codes[24] == 0 and codes[16] == 512
+    assert len(codes) == generate.SINE_SAMPLES and max(codes) == 1023 and min(codes) == 0
+    assert codes[0] == 512 and codes[2] == 1023 and codes[4] == 512 and codes[6] == 0
+    assert codes[1] + codes[5] == 1023
 
 
 def test_data_changes_just_after_the_rising_edge():
     line = generate.data_sources([0, 1])[0]
-    assert f"{generate.seconds(generate.rising(1) + generate.DATA_DELAY)}" in line
+    assert f"{generate.seconds(generate.rising(1) + generate.DATA_DELAY)} " in line
+    line = generate.data_sources([0, 1], first=0)[0]
+    assert f"{generate.seconds(generate.rising(0) + generate.DATA_DELAY)} " in line
+    assert generate.seconds(generate.rising(1) + generate.DATA_DELAY) not in line
+
+
+def test_sine_deck_covers_every_sample_and_whole_codes_of_power():
+    deck = "\n".join(generate.sine_deck())
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2].rstrip("n")) * 1e-9
+    last = generate.falling(generate.SINE_SAMPLES + generate.SINE_FIRST)
+    assert last - post.SAMPLE_WINDOW[1] < stop
+    assert f"from={generate.seconds(generate.falling(generate.SINE_FIRST))} to={generate.seconds(last)}" in deck
+    release = float(next(line for line in deck.splitlines() if line.startswith("Vrst ")).split()[5].rstrip("n")) * 1e-9
+    assert release < generate.rising(generate.SINE_FIRST)
+
+
+def test_ripple_bursts_stop_after_their_periods():
+    avdd, dvdd = generate.ripple_windows(**generate.RIPPLE_CLOCK)
+    periods = generate.RIPPLE_CLOCK["periods"]
+    lines = generate.ripple_supplies(avdd, dvdd, periods)
+    assert f"sin(0 0.1 10k {avdd * 1e6:.1f}u)" in lines[1]
+    assert f"sin(0 0.1 10k {(avdd + periods * 100e-6) * 1e6:.1f}u 0 180)" in lines[2]
+    assert dvdd >= avdd + periods * 100e-6
+    assert generate.ripple_windows() == pytest.approx((5e-6, 215e-6))
+
+
+def test_ripple_clock_deck_runs_the_clock_and_stands_alone():
+    deck = generate.ripple_clock_deck()
+    assert any(line.startswith("Vclk ") and "pulse(" in line for line in deck)
+    assert ".lib cornerMOSlv.lib mos_tt" in deck and ".param vdd=3.3 dvdd=1.2" in deck and ".temp 27" in deck
+    stop = float(next(line for line in deck if line.startswith("tran ")).split()[2].rstrip("u")) * 1e-6
+    assert stop > generate.ripple_windows(**generate.RIPPLE_CLOCK)[1] + generate.RIPPLE_CLOCK["periods"] * 100e-6
+
+
+def test_held_harness_decodes_the_code_without_the_logic():
+    lines = generate.harness(held=19)
+    assert "Vtin1 tin1 0 {dvdd}" in lines and "Vtin2 tin2 0 0" in lines and "Vtin63 tin63 0 0" in lines
+    assert "Vbin0 bin0 0 {dvdd}" in lines and "Vbin1 bin1 0 {dvdd}" in lines and "Vbin2 bin2 0 0" in lines
+    assert not any(line.startswith(("A", ".model logic")) for line in lines)
+    assert any(line.startswith("Alogic ") for line in generate.harness())
+    assert not any(line.startswith("A") for line in generate.ripple_clock_deck())
+
+
+def carry_waveforms(charge=5e-15, delay=0.3e-9):
+    """A 511 to 512 carry through the load, with a glitch of known charge, and a latch clock that falls at delay."""
+    start, end = post.step_window("carry")
+    time = np.linspace(start - 100e-9, end, 200001)
+    moment = start + delay
+    tau = post.LOAD * generate.LOAD_FARADS
+    elapsed = np.maximum(time - moment, 0)
+    current = 511e-6 + np.where(time < moment, 0.0, 1e-6 * (1 - np.exp(-elapsed / tau)) + charge / tau * np.exp(-elapsed / tau))
+    clock = np.interp(time, [time[0], moment - 0.1e-9, moment + 0.1e-9, moment + 150e-9, moment + 150.2e-9, time[-1]],
+                      [1.2, 1.2, 0.0, 0.0, 1.2, 1.2])
+    return time, current, clock, start, end - 5e-9
+
+
+def test_carry_glitch_of_known_charge():
+    time, current, clock, start, stop = carry_waveforms()
+    absolute, net = post.carry_glitch(time, current, clock, start, stop)
+    assert absolute == pytest.approx(5e-15, rel=0.02) and net == pytest.approx(5e-15, rel=0.02)
+    time, current, clock, start, stop = carry_waveforms(charge=-2e-15)
+    absolute, net = post.carry_glitch(time, current, clock, start, stop)
+    assert absolute == pytest.approx(2e-15, rel=0.02) and net == pytest.approx(-2e-15, rel=0.02)
+
+
+def test_carry_glitch_reads_the_edge_from_the_clock():
+    time, current, clock, start, stop = carry_waveforms(charge=0, delay=2e-9)
+    absolute, _ = post.carry_glitch(time, current, clock, start, stop)
+    assert absolute < 0.02e-15
+    late = np.interp(time - 1e-9, time, clock)
+    absolute, net = post.carry_glitch(time, current, late, start, stop)
+    assert absolute == pytest.approx(1e-15, rel=0.02) and net == pytest.approx(1e-15, rel=0.02)
+
+
+def test_carry_glitch_needs_one_falling_clock_edge():
+    time, current, clock, start, stop = carry_waveforms()
+    with pytest.raises(measure.MeasureError):
+        bounce = np.interp(time, [time[0], start + 10e-9, start + 10.2e-9, start + 20e-9, start + 20.2e-9, time[-1]], [0, 0, 1.2, 1.2, 0, 0])
+        post.carry_glitch(time, current, np.maximum(clock, bounce), start, stop)
+    with pytest.raises(measure.MeasureError):
+        post.carry_glitch(time, current, np.full_like(clock, 1.2), start, stop)
+    with pytest.raises(measure.MeasureError):
+        post.carry_glitch(time, current, 1.2 - clock, start, stop)
+
+
+def test_ripple_clock_figures_from_a_known_waveform(tmp_path):
+    avdd, dvdd = generate.ripple_windows(**generate.RIPPLE_CLOCK)
+    time = np.arange(0, dvdd + 101e-6, 20e-9)
+    phase = 2 * np.pi * 10e3 * time
+    current = 1.023e-3 + np.where((time >= avdd) & (time < avdd + 100e-6), 0.2e-6 * np.sin(phase), 0.0)
+    current += np.where((time >= dvdd) & (time < dvdd + 100e-6), 0.05e-6 * np.cos(phase), 0.0)
+    lines = ["time v(ioutp)"] + [f"{moment:.12e} {500 * value:.12e}" for moment, value in zip(time, current)]
+    (tmp_path / "ripple_clock_output.txt").write_text("\n".join(lines) + "\n")
+    figures = post.ripple_clock(tmp_path)
+    assert figures["avdd_lsb"] == pytest.approx(0.2, rel=0.01) and figures["dvdd_lsb"] == pytest.approx(0.05, rel=0.01)
+    assert figures["full_scale_ua"] == pytest.approx(1023, rel=1e-6)
+
+
+def test_ripple_clock_without_its_waveform_fails(tmp_path):
+    with pytest.raises(post.PostError):
+        post.ripple_clock(tmp_path)
+    (tmp_path / "ripple_clock_output.txt").write_text("time v(ioutp)\n0 0.5\n1e-6 0.5\n2e-6 0.5\n")
+    with pytest.raises(measure.MeasureError):
+        post.ripple_clock(tmp_path)
 
 
 def test_read_waveforms(tmp_path):

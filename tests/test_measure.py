@@ -109,6 +109,55 @@ def test_tone_needs_whole_periods():
         measure.tone(time, np.sin(2 * math.pi * 10e3 * time), 10e3)
 
 
+def uneven_grid(stop=200e-6):
+    """Coarse 50 ns steps with bursts of 10 ps steps, as a simulator takes them around clock edges."""
+    coarse = np.arange(0, stop, 50e-9)
+    fine = (np.arange(0, stop, 312.5e-9)[:, None] + np.arange(-50, 51)[None, :] * 10e-12).ravel()
+    grid = np.unique(np.concatenate([coarse, fine[(fine > 0) & (fine < stop)], [stop]]))
+    return grid
+
+
+def test_tone_integral_of_known_tones_on_an_uneven_grid():
+    time = uneven_grid()
+    value = 1e-3 + 0.3e-6 * np.sin(2 * math.pi * 10e3 * time + 0.7) + 0.1e-6 * np.sin(2 * math.pi * 20e3 * time)
+    assert measure.tone_integral(time, value, 10e3, 0, 200e-6) == pytest.approx(0.3e-6, rel=1e-3)
+    assert measure.tone_integral(time, value, 20e3, 50e-6, 150e-6) == pytest.approx(0.1e-6, rel=1e-3)
+    assert measure.tone_integral(time, value, 30e3, 0, 100e-6) < 1e-9
+
+
+def test_tone_integral_counts_narrow_pulses_by_their_area():
+    time = uneven_grid(100e-6)
+    edges = np.arange(312.5e-9, 100e-6, 312.5e-9)
+    charge = 10e-15 * (1 + 0.5 * np.sin(2 * math.pi * 10e3 * edges))
+    value = np.zeros_like(time)
+    for moment, area in zip(edges, charge):
+        # triangles 0.2 ns wide at the base, so each holds its charge
+        value += np.maximum(0, 1 - np.abs(time - moment) / 0.1e-9) * area / 0.1e-9
+    expected = 10e-15 * 3.2e6 * 0.5
+    assert measure.tone_integral(time, value, 10e3, 0, 100e-6) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("window", [(0, 150e-6), (-100e-6, 100e-6), (150e-6, 250e-6), (100e-6, 100e-6)])
+def test_tone_integral_window_must_hold_whole_periods_inside(window):
+    time = uneven_grid()
+    with pytest.raises(measure.MeasureError):
+        measure.tone_integral(time, np.sin(2 * math.pi * 10e3 * time), 10e3, *window)
+
+
+def test_tone_integral_of_garbled_input_fails():
+    time = uneven_grid()
+    value = np.sin(2 * math.pi * 10e3 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_integral(time, value[:-1], 10e3, 0, 100e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_integral(time[::-1], value, 10e3, 0, 100e-6)
+    value[100] = float("inf")
+    with pytest.raises(measure.MeasureError):
+        measure.tone_integral(time, value, 10e3, 0, 100e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_integral(time, np.sin(time), 0, 0, 100e-6)
+
+
 def test_sample_error_fits_gain_and_offset():
     codes = np.array([0, 100, 511, 512, 1023])
     samples = 2e-6 + 0.98e-6 * codes
@@ -151,3 +200,100 @@ def test_window_mean_and_its_bounds():
     assert measure.window_mean(time, 2 * time, 0.2, 0.4) == pytest.approx(0.6)
     with pytest.raises(measure.MeasureError):
         measure.window_mean(time, time, 0.5, 1.5)
+
+
+def clock_pulse(time):
+    """1.2 V from 50 ns to 150 ns, with 10 ns linear edges."""
+    return np.interp(time, [0, 45e-9, 55e-9, 145e-9, 155e-9, 300e-9], [0, 0, 1.2, 1.2, 0, 0])
+
+
+def test_edge_finds_each_direction():
+    time = np.linspace(0, 300e-9, 3001)
+    clock = clock_pulse(time)
+    assert measure.edge(time, clock, 0.6, 0, 300e-9, falling=True) == pytest.approx(150e-9, abs=1e-12)
+    assert measure.edge(time, clock, 0.6, 0, 300e-9, falling=False) == pytest.approx(50e-9, abs=1e-12)
+    assert measure.edge(time, clock, 0.3, 100e-9, 200e-9, falling=True) == pytest.approx(152.5e-9, abs=1e-12)
+
+
+def test_edge_needs_exactly_one_crossing():
+    time = np.linspace(0, 300e-9, 3001)
+    clock = clock_pulse(time)
+    with pytest.raises(measure.MeasureError):
+        measure.edge(time, clock, 0.6, 0, 100e-9, falling=True)
+    with pytest.raises(measure.MeasureError):
+        measure.edge(time, clock + clock_pulse(time - 120e-9), 0.6, 0, 300e-9, falling=True)
+    with pytest.raises(measure.MeasureError):
+        measure.edge(time, clock, 0.6, 100e-9, 400e-9, falling=True)
+
+
+def load_step(time, moment=100e-9, before=511e-6, after=512e-6, tau=5e-9):
+    """A current step through a first-order load."""
+    return before + (after - before) * np.where(time < moment, 0.0, 1 - np.exp(-np.maximum(time - moment, 0) / tau))
+
+
+def glitch_grid():
+    return np.linspace(0, 400e-9, 40001)
+
+
+def test_glitch_of_an_ideal_step_is_zero():
+    time = glitch_grid()
+    absolute, net = measure.glitch(time, load_step(time), 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    assert absolute < 1e-19 and abs(net) < 1e-19
+    time = np.linspace(0, 400e-9, 40000)
+    absolute, net = measure.glitch(time, load_step(time), 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    assert absolute < 2e-19
+
+
+def test_glitch_of_a_known_charge_either_sign():
+    time = glitch_grid()
+    charge, width = 4e-15, 5e-9
+    pulse = np.where(time < 100e-9, 0.0, charge / width * np.exp(-np.maximum(time - 100e-9, 0) / width))
+    absolute, net = measure.glitch(time, load_step(time) + pulse, 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    assert absolute == pytest.approx(charge, rel=0.01) and net == pytest.approx(charge, rel=0.01)
+    absolute, net = measure.glitch(time, load_step(time) - pulse, 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    assert absolute == pytest.approx(charge, rel=0.01) and net == pytest.approx(-charge, rel=0.01)
+
+
+def test_glitch_of_a_late_or_early_step():
+    time = glitch_grid()
+    absolute, net = measure.glitch(time, load_step(time, moment=101e-9), 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    assert absolute == pytest.approx(1e-15, rel=0.01) and net == pytest.approx(-1e-15, rel=0.01)
+    absolute, net = measure.glitch(time, load_step(time), 101e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    assert absolute == pytest.approx(1e-15, rel=0.01) and net == pytest.approx(1e-15, rel=0.01)
+
+
+def test_glitch_of_a_step_of_the_wrong_sign():
+    time = glitch_grid()
+    falling = load_step(time, before=512e-6, after=511e-6)
+    absolute, net = measure.glitch(time, falling, 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    expected = 2e-6 * (295e-9 - 5e-9 * (1 - math.exp(-59)))
+    assert absolute == pytest.approx(expected, rel=1e-3) and net == pytest.approx(-expected, rel=1e-3)
+
+
+def test_glitch_of_a_crossing_difference_counts_both_lobes():
+    time = np.array([0, 10e-9, 20e-9, 30e-9])
+    absolute, net = measure.glitch(time, [0, 1e-6, -1e-6, 0], 0, 0, 0, 5e-9, 0, 30e-9)
+    assert absolute == pytest.approx(1e-14) and net == pytest.approx(0, abs=1e-24)
+
+
+@pytest.mark.parametrize("window", [(-10e-9, 300e-9), (90e-9, 410e-9), (150e-9, 300e-9), (300e-9, 200e-9)])
+def test_glitch_window_outside_fails(window):
+    time = glitch_grid()
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time, load_step(time), 100e-9, 511e-6, 512e-6, 5e-9, *window)
+
+
+def test_glitch_of_garbled_input_fails():
+    time = glitch_grid()
+    current = load_step(time)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time, current[:-1], 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    current[5000] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time, current, 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time[::-1], load_step(time), 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch("time", load_step(time), 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time, load_step(time), 100e-9, 511e-6, 512e-6, 0, 90e-9, 395e-9)
