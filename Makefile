@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/ampexcite.toml
 BUILD = build
 
-.PHONY: all build logic decks function blocks ripple-clock test pytest signoff pending clean
+.PHONY: all build logic decks function blocks ripple-clock ripple-clock-avdd ripple-clock-dvdd test pytest signoff pending clean
 
 all: build function
 
@@ -41,16 +41,18 @@ blocks:
 	  || { echo "$$deck failed, see $(BUILD)/blocks/$${deck%.sp}.log"; exit 1; }; \
 	  grep -E "PASS|FAIL|RESULT" $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log | head -40; done
 
-# run the ripple bench with the clock running at tt, outside CI
+# run the ripple bench with the clock running at tt, outside CI, one deck a supply (make -j2 runs both at once)
 RIPPLE_CLOCK = $(BUILD)/ripple_clock
-ripple-clock:
-	mkdir -p $(RIPPLE_CLOCK)
+ripple-clock: ripple-clock-avdd ripple-clock-dvdd
+	SIGNOFF_DIR=$(RIPPLE_CLOCK) $(PYTHON) benches/post.py ripple_clock
+
+ripple-clock-avdd ripple-clock-dvdd: ripple-clock-%:
+	mkdir -p $(RIPPLE_CLOCK)/$*
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10' \
 	  $(foreach model,psp103 psp103_nqs r3_cmc mosvar,'osdi $(KIT)/libs.tech/ngspice/osdi/$(model).osdi') \
-	  'setcs sourcepath = ( $$sourcepath $(KIT)/libs.tech/ngspice/models $(KIT)/libs.ref/sg13g2_stdcell/spice )' > $(RIPPLE_CLOCK)/.spiceinit
-	cd $(RIPPLE_CLOCK) && SPICE_USERINIT_DIR=$(CURDIR)/$(RIPPLE_CLOCK) ngspice -b $(CURDIR)/benches/ripple_clock.sp > ripple_clock.log 2>&1 \
-	  || { echo "ripple_clock.sp failed, see $(RIPPLE_CLOCK)/ripple_clock.log"; exit 1; }
-	SIGNOFF_DIR=$(RIPPLE_CLOCK) $(PYTHON) benches/post.py ripple_clock
+	  'setcs sourcepath = ( $$sourcepath $(KIT)/libs.tech/ngspice/models $(KIT)/libs.ref/sg13g2_stdcell/spice )' > $(RIPPLE_CLOCK)/$*/.spiceinit
+	cd $(RIPPLE_CLOCK)/$* && SPICE_USERINIT_DIR=$(CURDIR)/$(RIPPLE_CLOCK)/$* ngspice -b $(CURDIR)/benches/ripple_clock_$*.sp > run.log 2>&1 \
+	  || { echo "ripple_clock_$*.sp failed, see $(RIPPLE_CLOCK)/$*/run.log"; exit 1; }
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -176,9 +176,9 @@ def sine_deck():
 
 RIPPLE_START, RIPPLE_GAP, RIPPLE_PERIOD, RIPPLE_BURST = 5e-6, 10e-6, 100e-6, 2
 
-# The clock-running run is hundreds of cycles of the whole circuit, so each burst is one period
-# and the lead and gap are short. The clock-held run's first period differs from its second by 0.001 LSB.
-RIPPLE_CLOCK = {"start": 1e-6, "gap": 1e-6, "periods": 1}
+# A clock-running run costs about 6.5 s a clock cycle, so each supply gets its own deck, a short lead
+# and a one-period burst. The clock-held run's first period differs from its second by 0.001 LSB.
+RIPPLE_CLOCK_START = 1e-6
 
 
 def ripple_windows(start=RIPPLE_START, gap=RIPPLE_GAP, periods=RIPPLE_BURST):
@@ -189,15 +189,17 @@ def ripple_windows(start=RIPPLE_START, gap=RIPPLE_GAP, periods=RIPPLE_BURST):
 
 
 def ripple_supplies(avdd, dvdd, periods):
-    """Supplies with a 100 mV burst at 10 kHz on AVDD, then on DVDD."""
+    """Supplies with a 100 mV burst at 10 kHz from each given start. A supply without a start is clean."""
 
     def burst(name, node, start):
         # A second sine in antiphase cancels the first after whole periods, so the ripple stops.
         return [f"V{name}_ripple {node} {node}_ripple sin(0 0.1 10k {start * 1e6:.1f}u)",
                 f"V{name}_stop {node}_ripple {node}_clean sin(0 0.1 10k {(start + periods * RIPPLE_PERIOD) * 1e6:.1f}u 0 180)"]
 
-    return ["* supplies with 100 mV bursts at 10 kHz", *burst("avdd", "avdd", avdd), "Vavdd avdd_clean 0 {vdd}",
-            *burst("dvdd", "dvdd", dvdd), "Vdvdd dvdd_clean 0 {dvdd}"]
+    lines = ["* supplies with 100 mV bursts at 10 kHz"]
+    for name, level, start in (("avdd", "{vdd}", avdd), ("dvdd", "{dvdd}", dvdd)):
+        lines += [f"V{name} {name} 0 {level}"] if start is None else [*burst(name, name, start), f"V{name} {name}_clean 0 {level}"]
+    return lines
 
 
 def ripple_deck():
@@ -223,14 +225,14 @@ def typical_corner():
             ".temp 27", ".param vdd=3.3 dvdd=1.2"]
 
 
-def ripple_clock_deck():
-    avdd, dvdd = ripple_windows(**RIPPLE_CLOCK)
-    periods = RIPPLE_CLOCK["periods"]
-    stop = dvdd + periods * RIPPLE_PERIOD + 0.5e-6
+def ripple_clock_deck(supply):
+    """Code 1023 with the clock running and one supply rippling for a period."""
+    stop = RIPPLE_CLOCK_START + RIPPLE_PERIOD + 0.5e-6
     circuit = harness(held=1023)[3:]
-    return ["* ampexcite ripple bench with the clock running", BANNER, "",
+    starts = {"avdd": None, "dvdd": None, supply: RIPPLE_CLOCK_START}
+    return [f"* ampexcite ripple bench with the clock running, {supply.upper()} rippling", BANNER, "",
             "* typical corner, for make ripple-clock", *typical_corner(), "", *circuit, "",
-            *ripple_supplies(avdd, dvdd, periods), "",
+            *ripple_supplies(starts["avdd"], starts["dvdd"], 1), "",
             "* running CLK, so the latches take code 1023 on every falling edge", *clock_source(), "",
             "* The logic is left out, because any XSPICE device makes ngspice cut trtol to 1. With that",
             "* and reltol 1e-3 a clock cycle takes about 90 time points instead of 320.",
@@ -242,7 +244,8 @@ def ripple_clock_deck():
 
 
 def main():
-    decks = {"harness": harness(), "step": step_deck(), "sine": sine_deck(), "ripple": ripple_deck(), "ripple_clock": ripple_clock_deck()}
+    decks = {"harness": harness(), "step": step_deck(), "sine": sine_deck(), "ripple": ripple_deck(),
+             "ripple_clock_avdd": ripple_clock_deck("avdd"), "ripple_clock_dvdd": ripple_clock_deck("dvdd")}
     for name, lines in decks.items():
         path = HERE / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")

@@ -111,16 +111,12 @@ def ripple(folder):
 
 
 def ripple_clock(folder):
-    path = folder / "ripple_clock_output.txt"
-    waves = read_waveforms(path)
-    time, current = column(waves, "time", path), column(waves, "v(ioutp)", path) / LOAD
     figures = {}
-    periods = generate.RIPPLE_CLOCK["periods"]
-    for name, start in zip(("avdd", "dvdd"), generate.ripple_windows(**generate.RIPPLE_CLOCK)):
-        begin = start + (periods - 1) * generate.RIPPLE_PERIOD
+    begin = generate.RIPPLE_CLOCK_START
+    for name in ("avdd", "dvdd"):
+        time, current = output_current(folder / name, "ripple_clock_output.txt")
         figures[f"{name}_lsb"] = measure.tone_integral(time, current, 10e3, begin, begin + generate.RIPPLE_PERIOD) / LSB
-    figures["full_scale_ua"] = measure.window_mean(time, current, generate.RIPPLE_CLOCK["start"] - 1e-6,
-                                                  generate.RIPPLE_CLOCK["start"]) * 1e6
+        figures[f"{name}_full_scale_ua"] = measure.window_mean(time, current, 0, begin) * 1e6
     return figures
 
 

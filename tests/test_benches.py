@@ -81,21 +81,25 @@ def test_sine_deck_covers_every_sample_and_whole_codes_of_power():
 
 
 def test_ripple_bursts_stop_after_their_periods():
-    avdd, dvdd = generate.ripple_windows(**generate.RIPPLE_CLOCK)
-    periods = generate.RIPPLE_CLOCK["periods"]
-    lines = generate.ripple_supplies(avdd, dvdd, periods)
-    assert f"sin(0 0.1 10k {avdd * 1e6:.1f}u)" in lines[1]
-    assert f"sin(0 0.1 10k {(avdd + periods * 100e-6) * 1e6:.1f}u 0 180)" in lines[2]
-    assert dvdd >= avdd + periods * 100e-6
+    lines = generate.ripple_supplies(5e-6, 215e-6, 2)
+    assert "Vavdd_ripple avdd avdd_ripple sin(0 0.1 10k 5.0u)" in lines
+    assert "Vavdd_stop avdd_ripple avdd_clean sin(0 0.1 10k 205.0u 0 180)" in lines
+    assert "Vdvdd_stop dvdd_ripple dvdd_clean sin(0 0.1 10k 415.0u 0 180)" in lines
+    lines = generate.ripple_supplies(None, 1e-6, 1)
+    assert "Vavdd avdd 0 {vdd}" in lines and "Vdvdd dvdd_clean 0 {dvdd}" in lines
+    assert not any(line.startswith("Vavdd_") for line in lines)
     assert generate.ripple_windows() == pytest.approx((5e-6, 215e-6))
 
 
-def test_ripple_clock_deck_runs_the_clock_and_stands_alone():
-    deck = generate.ripple_clock_deck()
+@pytest.mark.parametrize("supply, other", [("avdd", "dvdd"), ("dvdd", "avdd")])
+def test_ripple_clock_deck_runs_the_clock_and_ripples_one_supply(supply, other):
+    deck = generate.ripple_clock_deck(supply)
     assert any(line.startswith("Vclk ") and "pulse(" in line for line in deck)
     assert ".lib cornerMOSlv.lib mos_tt" in deck and ".param vdd=3.3 dvdd=1.2" in deck and ".temp 27" in deck
+    assert any(line.startswith(f"V{supply}_ripple ") for line in deck)
+    assert not any(line.startswith(f"V{other}_ripple ") for line in deck)
     stop = float(next(line for line in deck if line.startswith("tran ")).split()[2].rstrip("u")) * 1e-6
-    assert stop > generate.ripple_windows(**generate.RIPPLE_CLOCK)[1] + generate.RIPPLE_CLOCK["periods"] * 100e-6
+    assert stop > generate.RIPPLE_CLOCK_START + 100e-6
 
 
 def test_held_harness_decodes_the_code_without_the_logic():
@@ -104,7 +108,7 @@ def test_held_harness_decodes_the_code_without_the_logic():
     assert "Vbin0 bin0 0 {dvdd}" in lines and "Vbin1 bin1 0 {dvdd}" in lines and "Vbin2 bin2 0 0" in lines
     assert not any(line.startswith(("A", ".model logic")) for line in lines)
     assert any(line.startswith("Alogic ") for line in generate.harness())
-    assert not any(line.startswith("A") for line in generate.ripple_clock_deck())
+    assert not any(line.startswith("A") for line in generate.ripple_clock_deck("dvdd"))
 
 
 def carry_waveforms(charge=5e-15, delay=0.3e-9):
@@ -149,23 +153,30 @@ def test_carry_glitch_needs_one_falling_clock_edge():
         post.carry_glitch(time, current, 1.2 - clock, start, stop)
 
 
-def test_ripple_clock_figures_from_a_known_waveform(tmp_path):
-    avdd, dvdd = generate.ripple_windows(**generate.RIPPLE_CLOCK)
-    time = np.arange(0, dvdd + 101e-6, 20e-9)
+def write_ripple_clock(folder, amplitudes):
+    start = generate.RIPPLE_CLOCK_START
+    time = np.arange(0, start + 100.5e-6, 20e-9)
     phase = 2 * np.pi * 10e3 * time
-    current = 1.023e-3 + np.where((time >= avdd) & (time < avdd + 100e-6), 0.2e-6 * np.sin(phase), 0.0)
-    current += np.where((time >= dvdd) & (time < dvdd + 100e-6), 0.05e-6 * np.cos(phase), 0.0)
-    lines = ["time v(ioutp)"] + [f"{moment:.12e} {500 * value:.12e}" for moment, value in zip(time, current)]
-    (tmp_path / "ripple_clock_output.txt").write_text("\n".join(lines) + "\n")
+    for supply, amplitude in amplitudes.items():
+        current = 1.023e-3 + np.where((time >= start) & (time < start + 100e-6), amplitude * np.sin(phase + 0.4), 0.0)
+        lines = ["time v(ioutp)"] + [f"{moment:.12e} {500 * value:.12e}" for moment, value in zip(time, current)]
+        (folder / supply).mkdir()
+        (folder / supply / "ripple_clock_output.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_ripple_clock_figures_from_known_waveforms(tmp_path):
+    write_ripple_clock(tmp_path, {"avdd": 0.2e-6, "dvdd": 0.05e-6})
     figures = post.ripple_clock(tmp_path)
     assert figures["avdd_lsb"] == pytest.approx(0.2, rel=0.01) and figures["dvdd_lsb"] == pytest.approx(0.05, rel=0.01)
-    assert figures["full_scale_ua"] == pytest.approx(1023, rel=1e-6)
+    assert figures["avdd_full_scale_ua"] == pytest.approx(1023, abs=0.01)
 
 
-def test_ripple_clock_without_its_waveform_fails(tmp_path):
+def test_ripple_clock_without_either_waveform_fails(tmp_path):
+    write_ripple_clock(tmp_path, {"avdd": 0.2e-6})
     with pytest.raises(post.PostError):
         post.ripple_clock(tmp_path)
-    (tmp_path / "ripple_clock_output.txt").write_text("time v(ioutp)\n0 0.5\n1e-6 0.5\n2e-6 0.5\n")
+    (tmp_path / "dvdd").mkdir()
+    (tmp_path / "dvdd" / "ripple_clock_output.txt").write_text("time v(ioutp)\n0 0.5\n1e-6 0.5\n2e-6 0.5\n")
     with pytest.raises(measure.MeasureError):
         post.ripple_clock(tmp_path)
 

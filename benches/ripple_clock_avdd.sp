@@ -1,4 +1,4 @@
-* ampexcite ripple bench with the clock running
+* ampexcite ripple bench with the clock running, AVDD rippling
 * Written by benches/generate.py; edit that and run it again.
 
 * typical corner, for make ripple-clock
@@ -205,9 +205,7 @@ Xb3 b3 bin3 dvdd 0 sg13g2_buf_1
 Vavdd_ripple avdd avdd_ripple sin(0 0.1 10k 1.0u)
 Vavdd_stop avdd_ripple avdd_clean sin(0 0.1 10k 101.0u 0 180)
 Vavdd avdd_clean 0 {vdd}
-Vdvdd_ripple dvdd dvdd_ripple sin(0 0.1 10k 102.0u)
-Vdvdd_stop dvdd_ripple dvdd_clean sin(0 0.1 10k 202.0u 0 180)
-Vdvdd dvdd_clean 0 {dvdd}
+Vdvdd dvdd 0 {dvdd}
 
 * running CLK, so the latches take code 1023 on every falling edge
 Vclk clk_source 0 pulse(0 {dvdd} 49.9000n 0.2n 0.2n 156.0500n 312.5000n)
@@ -219,6 +217,6 @@ Rclk clk_source clk 100
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 202.5u 0 50n
+tran 10n 101.5u 0 50n
 wrdata ripple_clock_output.txt v(ioutp)
 .endc
