@@ -198,6 +198,18 @@ def glitch(times, values, moment, before, after, tau, start, stop):
     return float(np.sum(absolute)), net
 
 
+def stepped_over(times, moments, width):
+    """Number of moments that fall inside a time step wider than width, which a simulator must resolve."""
+    time = _array(times, "times")
+    moment = _array(moments, "moments")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("times: must rise")
+    if np.any((moment < time[0]) | (moment > time[-1])):
+        raise MeasureError("moments: lie outside the waveform")
+    index = np.clip(np.searchsorted(time, moment), 1, time.size - 1)
+    return int(np.sum(time[index] - time[index - 1] > width))
+
+
 def moves_while_high(times, clock, outputs, level):
     """Number of output crossings of level that fall while the clock is above it."""
     time = _array(times, "times")

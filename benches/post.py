@@ -115,6 +115,14 @@ def ripple_clock(folder):
     begin = generate.RIPPLE_CLOCK_START
     for name in ("avdd", "dvdd"):
         time, current = output_current(folder / name, "ripple_clock_output.txt")
+
+        # fail a run that stepped over a clock edge, because the latches then lose their code
+        cycles = np.arange(int((time[-1] - generate.FIRST_EDGE) / generate.PERIOD))
+        edges = np.concatenate([generate.rising(cycles), generate.falling(cycles)])
+        missed = measure.stepped_over(time, edges[edges < time[-1]], 0.3e-9)
+        if missed:
+            raise PostError(f"{name}: the simulator stepped over {missed} clock edges")
+
         figures[f"{name}_lsb"] = measure.tone_integral(time, current, 10e3, begin, begin + generate.RIPPLE_PERIOD) / LSB
         figures[f"{name}_full_scale_ua"] = measure.window_mean(time, current, 0, begin) * 1e6
     return figures

@@ -94,7 +94,8 @@ def test_ripple_bursts_stop_after_their_periods():
 @pytest.mark.parametrize("supply, other", [("avdd", "dvdd"), ("dvdd", "avdd")])
 def test_ripple_clock_deck_runs_the_clock_and_ripples_one_supply(supply, other):
     deck = generate.ripple_clock_deck(supply)
-    assert any(line.startswith("Vclk ") and "pulse(" in line for line in deck)
+    clock = next(line for line in deck if line.startswith("Vclk "))
+    assert "pwl(" in clock and generate.seconds(generate.rising(324) - 0.1e-9) in clock
     assert ".lib cornerMOSlv.lib mos_tt" in deck and ".param vdd=3.3 dvdd=1.2" in deck and ".temp 27" in deck
     assert any(line.startswith(f"V{supply}_ripple ") for line in deck)
     assert not any(line.startswith(f"V{other}_ripple ") for line in deck)
@@ -153,9 +154,14 @@ def test_carry_glitch_needs_one_falling_clock_edge():
         post.carry_glitch(time, current, 1.2 - clock, start, stop)
 
 
-def write_ripple_clock(folder, amplitudes):
+def write_ripple_clock(folder, amplitudes, skip=None):
+    """Waveforms on a 20 ns grid with points 0.1 ns either side of every clock edge, except at the edge skip."""
     start = generate.RIPPLE_CLOCK_START
-    time = np.arange(0, start + 100.5e-6, 20e-9)
+    cycles = np.arange(330)
+    edges = np.concatenate([generate.rising(cycles), generate.falling(cycles)])
+    edges = edges[edges != skip]
+    time = np.unique(np.concatenate([np.arange(0, start + 100.5e-6, 20e-9), edges - 0.1e-9, edges + 0.1e-9]))
+    time = time[time <= start + 100.5e-6]
     phase = 2 * np.pi * 10e3 * time
     for supply, amplitude in amplitudes.items():
         current = 1.023e-3 + np.where((time >= start) & (time < start + 100e-6), amplitude * np.sin(phase + 0.4), 0.0)
@@ -171,13 +177,19 @@ def test_ripple_clock_figures_from_known_waveforms(tmp_path):
     assert figures["avdd_full_scale_ua"] == pytest.approx(1023, abs=0.01)
 
 
+def test_ripple_clock_with_a_stepped_over_edge_fails(tmp_path):
+    write_ripple_clock(tmp_path, {"avdd": 0.2e-6, "dvdd": 0.05e-6}, skip=generate.falling(100))
+    with pytest.raises(post.PostError):
+        post.ripple_clock(tmp_path)
+
+
 def test_ripple_clock_without_either_waveform_fails(tmp_path):
     write_ripple_clock(tmp_path, {"avdd": 0.2e-6})
     with pytest.raises(post.PostError):
         post.ripple_clock(tmp_path)
     (tmp_path / "dvdd").mkdir()
     (tmp_path / "dvdd" / "ripple_clock_output.txt").write_text("time v(ioutp)\n0 0.5\n1e-6 0.5\n2e-6 0.5\n")
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises((post.PostError, measure.MeasureError)):
         post.ripple_clock(tmp_path)
 
 

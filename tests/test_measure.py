@@ -158,6 +158,25 @@ def test_tone_integral_of_garbled_input_fails():
         measure.tone_integral(time, np.sin(time), 0, 0, 100e-6)
 
 
+def test_stepped_over_counts_only_moments_inside_wide_steps():
+    time = np.array([0, 1e-9, 1.1e-9, 2e-9, 2.5e-9, 3e-9])
+    assert measure.stepped_over(time, [1.05e-9, 2.2e-9], 0.6e-9) == 0
+    assert measure.stepped_over(time, [1.05e-9, 2.2e-9], 0.2e-9) == 1
+    assert measure.stepped_over(time, [0.5e-9, 1.05e-9, 1.5e-9], 0.2e-9) == 2
+    assert measure.stepped_over(time, [1.5e-9, 0.5e-9], 0.2e-9) == 2
+    assert measure.stepped_over(time, [0.0, 3e-9], 0.6e-9) == 1
+
+
+def test_stepped_over_needs_moments_inside_and_rising_times():
+    time = np.array([0, 1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.stepped_over(time, [3e-9], 0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.stepped_over(time[::-1], [1e-9], 0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.stepped_over(time, [], 0.2e-9)
+
+
 def test_sample_error_fits_gain_and_offset():
     codes = np.array([0, 100, 511, 512, 1023])
     samples = 2e-6 + 0.98e-6 * codes
