@@ -176,7 +176,7 @@ def sine_deck():
 
 RIPPLE_START, RIPPLE_GAP, RIPPLE_PERIOD, RIPPLE_BURST = 5e-6, 10e-6, 100e-6, 2
 
-# A clock-running run costs about 6.5 s a clock cycle, so each supply gets its own deck, a short lead
+# A clock-running run costs about 6.3 s a clock cycle, so each supply gets its own deck, a short lead
 # and a one-period burst. The clock-held run's first period differs from its second by 0.001 LSB.
 RIPPLE_CLOCK_START = 1e-6
 
@@ -234,6 +234,8 @@ def ripple_clock_deck(supply):
             "* typical corner, for make ripple-clock", *typical_corner(), "", *circuit, "",
             *ripple_supplies(starts["avdd"], starts["dvdd"], 1), "",
             "* running CLK, so the latches take code 1023 on every falling edge",
+            "* Every corner is listed, because ngspice stepped over some edges of a PULSE clock here",
+            "* and the latches then dropped the code for half a cycle.",
             *clock_source(cycles=math.ceil(stop / PERIOD)), "",
             "* The logic is left out, because any XSPICE device makes ngspice cut trtol to 1. With that",
             "* and reltol 1e-3 a clock cycle takes about 90 time points instead of 320.",
