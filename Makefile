@@ -6,7 +6,8 @@ CONFIG = signoff/ampexcite.toml
 RECORDS = benches/records.toml
 BUILD = build
 
-.PHONY: all build logic decks function blocks sweep transfer-reltol crossings test pytest signoff pending clean
+.PHONY: all build logic decks function blocks sweep transfer-reltol crossings ripple-clock ripple-clock-avdd ripple-clock-dvdd
+.PHONY: test pytest signoff pending clean
 
 all: build function
 
@@ -62,6 +63,19 @@ transfer-reltol: build
 CROSSINGS = fast_hot_low,fast_slow_passives,slow_fast_passives,slow_hot
 crossings: build
 	$(SIGNOFF) sim $(RECORDS) transfer step ripple --corner $(CROSSINGS) --samples 0 -j 8 --out $(BUILD)/crossings
+
+# run the ripple bench with the clock running at tt, outside CI, one deck a supply (make -j2 runs both at once)
+RIPPLE_CLOCK = $(BUILD)/ripple_clock
+ripple-clock: ripple-clock-avdd ripple-clock-dvdd
+	SIGNOFF_DIR=$(RIPPLE_CLOCK) $(PYTHON) benches/post.py ripple_clock
+
+ripple-clock-avdd ripple-clock-dvdd: ripple-clock-%:
+	mkdir -p $(RIPPLE_CLOCK)/$*
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10' \
+	  $(foreach model,psp103 psp103_nqs r3_cmc mosvar,'osdi $(KIT)/libs.tech/ngspice/osdi/$(model).osdi') \
+	  'setcs sourcepath = ( $$sourcepath $(KIT)/libs.tech/ngspice/models $(KIT)/libs.ref/sg13g2_stdcell/spice )' > $(RIPPLE_CLOCK)/$*/.spiceinit
+	cd $(RIPPLE_CLOCK)/$* && SPICE_USERINIT_DIR=$(CURDIR)/$(RIPPLE_CLOCK)/$* ngspice -b $(CURDIR)/benches/ripple_clock_$*.sp > run.log 2>&1 \
+	  || { echo "ripple_clock_$*.sp failed, see $(RIPPLE_CLOCK)/$*/run.log"; exit 1; }
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -3,18 +3,146 @@
 import numpy as np
 import pytest
 
+from ampexcite import measure
 from benches import generate, post
 
 
 def test_sine_codes_span_full_scale():
     codes = generate.sine_codes()
-    assert len(codes) == 32 and max(codes) == 1023 and min(codes) == 0
-    assert codes[0] == 512 and codes[8] == 1023 and codes[24] == 0 and codes[16] == 512
+    assert len(codes) == generate.SINE_SAMPLES and max(codes) == 1023 and min(codes) == 0
+    assert codes[0] == 512 and codes[2] == 1023 and codes[4] == 512 and codes[6] == 0
+    assert codes[1] + codes[5] == 1023
 
 
 def test_data_changes_just_after_the_rising_edge():
     line = generate.data_sources([0, 1])[0]
-    assert f"{generate.seconds(generate.rising(1) + generate.DATA_DELAY)}" in line
+    assert f"{generate.seconds(generate.rising(1) + generate.DATA_DELAY)} " in line
+    line = generate.data_sources([0, 1], first=0)[0]
+    assert f"{generate.seconds(generate.rising(0) + generate.DATA_DELAY)} " in line
+    assert generate.seconds(generate.rising(1) + generate.DATA_DELAY) not in line
+
+
+def test_sine_deck_covers_every_sample_and_whole_codes_of_power():
+    deck = "\n".join(generate.sine_deck())
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2].rstrip("n")) * 1e-9
+    last = generate.falling(generate.SINE_SAMPLES + generate.SINE_FIRST)
+    assert last - post.SAMPLE_WINDOW[1] < stop
+    assert f"from={generate.seconds(generate.falling(generate.SINE_FIRST))} to={generate.seconds(last)}" in deck
+    release = float(next(line for line in deck.splitlines() if line.startswith("Vrst ")).split()[5].rstrip("n")) * 1e-9
+    assert release < generate.rising(generate.SINE_FIRST)
+
+
+def test_ripple_bursts_stop_after_their_periods():
+    lines = generate.ripple_supplies(5e-6, 215e-6, 2)
+    assert "Vavdd_ripple avdd avdd_ripple sin(0 0.1 10k 5.0u)" in lines
+    assert "Vavdd_stop avdd_ripple avdd_clean sin(0 0.1 10k 205.0u 0 180)" in lines
+    assert "Vdvdd_stop dvdd_ripple dvdd_clean sin(0 0.1 10k 415.0u 0 180)" in lines
+    lines = generate.ripple_supplies(None, 1e-6, 1)
+    assert "Vavdd avdd 0 {vdd}" in lines and "Vdvdd dvdd_clean 0 {dvdd}" in lines
+    assert not any(line.startswith("Vavdd_") for line in lines)
+    assert generate.ripple_windows() == pytest.approx((5e-6, 215e-6))
+
+
+@pytest.mark.parametrize("supply, other", [("avdd", "dvdd"), ("dvdd", "avdd")])
+def test_ripple_clock_deck_runs_the_clock_and_ripples_one_supply(supply, other):
+    deck = generate.ripple_clock_deck(supply)
+    clock = next(line for line in deck if line.startswith("Vclk "))
+    assert "pwl(" in clock and generate.seconds(generate.rising(324) - 0.1e-9) in clock
+    assert ".lib cornerMOSlv.lib mos_tt" in deck and ".param vdd=3.3 dvdd=1.2" in deck and ".temp 27" in deck
+    assert any(line.startswith(f"V{supply}_ripple ") for line in deck)
+    assert not any(line.startswith(f"V{other}_ripple ") for line in deck)
+    stop = float(next(line for line in deck if line.startswith("tran ")).split()[2].rstrip("u")) * 1e-6
+    assert stop > generate.RIPPLE_CLOCK_START + 100e-6
+
+
+def test_held_harness_decodes_the_code_without_the_logic():
+    lines = generate.harness(held=19)
+    assert "Vtin1 tin1 0 {dvdd}" in lines and "Vtin2 tin2 0 0" in lines and "Vtin63 tin63 0 0" in lines
+    assert "Vbin0 bin0 0 {dvdd}" in lines and "Vbin1 bin1 0 {dvdd}" in lines and "Vbin2 bin2 0 0" in lines
+    assert not any(line.startswith(("A", ".model logic")) for line in lines)
+    assert any(line.startswith("Alogic ") for line in generate.harness())
+    assert not any(line.startswith("A") for line in generate.ripple_clock_deck("dvdd"))
+
+
+def carry_waveforms(charge=5e-15, delay=0.3e-9):
+    """A 511 to 512 carry through the load, with a glitch of known charge, and a latch clock that falls at delay."""
+    start, end = post.step_window("carry")
+    time = np.linspace(start - 100e-9, end, 200001)
+    moment = start + delay
+    tau = post.LOAD * generate.LOAD_FARADS
+    elapsed = np.maximum(time - moment, 0)
+    current = 511e-6 + np.where(time < moment, 0.0, 1e-6 * (1 - np.exp(-elapsed / tau)) + charge / tau * np.exp(-elapsed / tau))
+    clock = np.interp(time, [time[0], moment - 0.1e-9, moment + 0.1e-9, moment + 150e-9, moment + 150.2e-9, time[-1]],
+                      [1.2, 1.2, 0.0, 0.0, 1.2, 1.2])
+    return time, current, clock, start, end - 5e-9
+
+
+def test_carry_glitch_of_known_charge():
+    time, current, clock, start, stop = carry_waveforms()
+    absolute, net = post.carry_glitch(time, current, clock, start, stop)
+    assert absolute == pytest.approx(5e-15, rel=0.02) and net == pytest.approx(5e-15, rel=0.02)
+    time, current, clock, start, stop = carry_waveforms(charge=-2e-15)
+    absolute, net = post.carry_glitch(time, current, clock, start, stop)
+    assert absolute == pytest.approx(2e-15, rel=0.02) and net == pytest.approx(-2e-15, rel=0.02)
+
+
+def test_carry_glitch_reads_the_edge_from_the_clock():
+    time, current, clock, start, stop = carry_waveforms(charge=0, delay=2e-9)
+    absolute, _ = post.carry_glitch(time, current, clock, start, stop)
+    assert absolute < 0.02e-15
+    late = np.interp(time - 1e-9, time, clock)
+    absolute, net = post.carry_glitch(time, current, late, start, stop)
+    assert absolute == pytest.approx(1e-15, rel=0.02) and net == pytest.approx(1e-15, rel=0.02)
+
+
+def test_carry_glitch_needs_one_falling_clock_edge():
+    time, current, clock, start, stop = carry_waveforms()
+    with pytest.raises(measure.MeasureError):
+        bounce = np.interp(time, [time[0], start + 10e-9, start + 10.2e-9, start + 20e-9, start + 20.2e-9, time[-1]], [0, 0, 1.2, 1.2, 0, 0])
+        post.carry_glitch(time, current, np.maximum(clock, bounce), start, stop)
+    with pytest.raises(measure.MeasureError):
+        post.carry_glitch(time, current, np.full_like(clock, 1.2), start, stop)
+    with pytest.raises(measure.MeasureError):
+        post.carry_glitch(time, current, 1.2 - clock, start, stop)
+
+
+def write_ripple_clock(folder, amplitudes, skip=None):
+    """Waveforms on a 20 ns grid with points 0.1 ns either side of every clock edge, except at the edge skip."""
+    start = generate.RIPPLE_CLOCK_START
+    cycles = np.arange(330)
+    edges = np.concatenate([generate.rising(cycles), generate.falling(cycles)])
+    edges = edges[edges != skip]
+    time = np.unique(np.concatenate([np.arange(0, start + 100.5e-6, 20e-9), edges - 0.1e-9, edges + 0.1e-9]))
+    time = time[time <= start + 100.5e-6]
+    phase = 2 * np.pi * 10e3 * time
+    for supply, amplitude in amplitudes.items():
+        current = 1.023e-3 + np.where((time >= start) & (time < start + 100e-6), amplitude * np.sin(phase + 0.4), 0.0)
+        lines = ["time v(ioutp)"] + [f"{moment:.12e} {500 * value:.12e}" for moment, value in zip(time, current)]
+        (folder / supply).mkdir()
+        (folder / supply / "ripple_clock_output.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_ripple_clock_figures_from_known_waveforms(tmp_path):
+    write_ripple_clock(tmp_path, {"avdd": 0.2e-6, "dvdd": 0.05e-6})
+    figures = post.ripple_clock(tmp_path)
+    assert figures["avdd_lsb"] == pytest.approx(0.2, rel=0.01) and figures["dvdd_lsb"] == pytest.approx(0.05, rel=0.01)
+    assert figures["avdd_full_scale_ua"] == pytest.approx(1023, abs=0.01)
+
+
+def test_ripple_clock_with_a_stepped_over_edge_fails(tmp_path):
+    write_ripple_clock(tmp_path, {"avdd": 0.2e-6, "dvdd": 0.05e-6}, skip=generate.falling(100))
+    with pytest.raises(post.PostError):
+        post.ripple_clock(tmp_path)
+
+
+def test_ripple_clock_without_either_waveform_fails(tmp_path):
+    write_ripple_clock(tmp_path, {"avdd": 0.2e-6})
+    with pytest.raises(post.PostError):
+        post.ripple_clock(tmp_path)
+    (tmp_path / "dvdd").mkdir()
+    (tmp_path / "dvdd" / "ripple_clock_output.txt").write_text("time v(ioutp)\n0 0.5\n1e-6 0.5\n2e-6 0.5\n")
+    with pytest.raises((post.PostError, measure.MeasureError)):
+        post.ripple_clock(tmp_path)
 
 
 def test_read_waveforms(tmp_path):
