@@ -18,8 +18,11 @@ from ampexcite import elements, measure, trim  # noqa: E402
 LEVELS = ["circuits/switch_array.sp", "circuits/ampexcite.sp"]
 TRIM_CONDITION = {"temp": 27.0, "vdd": 3.3, "dvdd": 1.2}
 UNARY_LINES, BINARY_LINES = 63, 4
-# Newton steps at reltol 1e-6 with abstol 1e-13 and vntol 1e-7 stalled on the solver's noise at some codes.
-TOLERANCES = {"reltol": 1e-5, "abstol": 1e-12, "vntol": 1e-6}
+TOLERANCES = {"reltol": 1e-6, "abstol": 1e-13, "vntol": 1e-7}
+
+# Start both outputs at half scale. From zero, the Newton steps of gmin stepping drive IOUTN far past
+# the range of the termination resistor's model at some codes, and the operating point ends in a NaN.
+START = ".nodeset v(ioutp)=0.25 v(ioutn)=0.25"
 PRINT_CHUNK = 16
 
 # One operating point puts every channel at half scale, which is all the trim needs.
@@ -32,6 +35,10 @@ UNIT = "w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
 
 class BenchError(RuntimeError):
     """The simulation could not give the figure."""
+
+
+class NoSolution(BenchError):
+    """ngspice found no operating point."""
 
 
 def condition_of(header):
@@ -142,6 +149,7 @@ def parse_values(lines):
     return found
 
 
+UNSOLVED = re.compile(r"(?i)operating point could not be simulated|dc solution failed|no convergence")
 FAILURES = re.compile(r"(?i)^\s*error|timestep too small|could not be simulated|no convergence|aborted|"
                       r"not found|not available|no such (vector|parameter|device)|singular matrix.*(fatal|cannot)")
 
@@ -175,6 +183,9 @@ class Session:
             lines.append(line)
         else:
             raise BenchError(f"ngspice stopped before {mark}, after: {''.join(lines[-3:]).strip()}")
+        unsolved = [line.strip() for line in lines if UNSOLVED.search(line)]
+        if unsolved:
+            raise NoSolution(f"ngspice found no operating point: {unsolved[0]}")
         bad = [line.strip() for line in lines if FAILURES.search(line)]
         if bad:
             raise BenchError(f"ngspice failed: {bad[0]}")
@@ -192,13 +203,20 @@ class Session:
 
 
 class Die:
-    """The whole analog core of one die with its latches transparent, at any condition, trim and code."""
+    """The whole analog core of one die with its latches transparent, at any condition, trim and code.
+
+    Every operating point starts from zero and needs gmin stepping. Where that finds no solution, source
+    stepping and the transient operating point would spend ten minutes more, so they are left out, and
+    the code is reached by a DC sweep from a code that converged, whose Newton steps start from there."""
 
     def __init__(self, session):
         self.session = session
         self.condition = None
         self.trims = (trim.GAIN_NOMINAL, trim.UNARY_NOMINAL)
         self.operating_points = 0
+        self.detours = 0
+        self.solved = None
+        self.session.run(["optran 0 1 0 0 10u 0"])
 
     def set_condition(self, temp, vdd, dvdd):
         self.condition = {"temp": temp, "vdd": vdd, "dvdd": dvdd}
@@ -217,12 +235,38 @@ class Die:
         vectors = ["i(vmeter)", "v(ioutp)", "v(ioutn)", "v(avdd)", "v(dvdd)"]
         vectors += [element_probe(channel, side) for channel in channel_names() for side in ("p", "n")]
         vectors += list(extra)
-        commands = [f"alter vcode dc={code}", "op"]
-        commands += [f"print {' '.join(vectors[start:start + PRINT_CHUNK])}" for start in range(0, len(vectors), PRINT_CHUNK)]
-        found = parse_values(self.session.run(commands))
-        missing = [vector for vector in vectors if vector.lower() not in found]
-        if missing:
-            raise BenchError(f"no {missing[0]} at code {code}")
+        try:
+            self.session.run([f"alter vcode dc={code}", "op"])
+            found = self._read(vectors, None)
+        except NoSolution:
+            found = self._detour(code, vectors)
+        self.solved = code
+        return found
+
+    def _detour(self, code, vectors):
+        """Reach the code by a DC sweep from the last code that converged, or from a neighbour."""
+        starts = [start for start in (self.solved, code - 1, code + 1) if start is not None and 0 <= start < 1024 and start != code]
+        for start in dict.fromkeys(starts):
+            self.detours += 1
+            print(f"no operating point at code {code}: sweeping from code {start}", flush=True)
+            try:
+                self.session.run([f"dc vcode {start} {code} {code - start}"])
+                return self._read(vectors, 1)
+            except NoSolution:
+                continue
+        raise NoSolution(f"no operating point at code {code}, directly or from codes {starts}")
+
+    def _read(self, vectors, point):
+        """Print the vectors, at one point of a sweep for node values, and check that each came back."""
+        # Device quantities are read from the instances, which hold the sweep's last point.
+        names = [vector if point is None or vector.startswith("@") else f"{vector}[{point}]" for vector in vectors]
+        commands = [f"print {' '.join(names[start:start + PRINT_CHUNK])}" for start in range(0, len(names), PRINT_CHUNK)]
+        printed = parse_values(self.session.run(commands))
+        found = {}
+        for vector, name in zip(vectors, names):
+            if name.lower() not in printed:
+                raise BenchError(f"no {vector} after the operating point")
+            found[vector.lower()] = printed[name.lower()]
         return found
 
 
@@ -332,7 +376,7 @@ def write_deck(folder, header, netlist, tighten):
     body = ["* transfer, one die", header.rstrip(), f".include {netlist}"]
     body += [f".include {ROOT / level}" for level in LEVELS]
     tolerances = " ".join(f"{name}={value / tighten:g}" for name, value in TOLERANCES.items())
-    body += [f".options klu noopiter {tolerances}", *harness(), *trim_pins(), *stimulus(), *replicas(), ".end"]
+    body += [f".options klu noopiter srcsteps=0 {tolerances}", *harness(), *trim_pins(), *stimulus(), *replicas(), START, ".end"]
     deck = folder / "die.sp"
     deck.write_text("\n".join(body) + "\n")
     return deck
@@ -383,7 +427,7 @@ def main(argv=None):
             direct = {code: die.operate(code)["i(vmeter)"] for code in HELDOUT_CODES}
             heldout = largest_difference_lsb(built, direct)
         worst = margins({code: points[code] for code in MARGIN_CODES})
-        print(f"{die.operating_points} operating points on one die", flush=True)
+        print(f"{die.operating_points} operating points on one die, {die.detours} reached by a sweep", flush=True)
     finally:
         session.close()
 

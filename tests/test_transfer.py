@@ -153,3 +153,31 @@ def test_session_runs_commands_and_reports_values(tmp_path):
     finally:
         session.close()
     assert "v(2)" in (tmp_path / "divider.log").read_text()
+
+
+def test_die_reads_a_sweep_point_and_device_quantities(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 1 0 3\nR1 1 2 1k\nR2 2 0 2k\n.end\n")
+    session = transfer.Session(deck, tmp_path / "divider.log")
+    try:
+        die = transfer.Die(session)
+        session.run(["dc v1 1 2 1"])
+        found = die._read(["v(2)", "@r2[i]"], 1)
+        assert found["v(2)"] == pytest.approx(4 / 3, rel=1e-6)
+        assert found["@r2[i]"] == pytest.approx(2 / 3e3, rel=1e-6)
+        with pytest.raises(transfer.BenchError):
+            die._read(["v(9)"], 1)
+    finally:
+        session.close()
+
+
+def test_a_circuit_with_no_operating_point_is_told_apart(tmp_path):
+    deck = tmp_path / "floating.sp"
+    deck.write_text("* floating node\nI1 0 1 1m\nC1 1 0 1p\n.end\n")
+    session = transfer.Session(deck, tmp_path / "floating.log")
+    try:
+        transfer.Die(session)
+        with pytest.raises(transfer.NoSolution):
+            session.run(["op"])
+    finally:
+        session.close()
