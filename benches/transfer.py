@@ -27,7 +27,6 @@ PRINT_CHUNK = 16
 
 # One operating point puts every channel at half scale, which is all the trim needs.
 TRIM_CODES = (511,)
-CORNER_CODES = (0, 511, 1023)
 MARGIN_CODES = (0, 1023)
 HELDOUT_CODES = (15, 16, 767, 768)
 UNIT = "w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
@@ -202,21 +201,72 @@ class Session:
         self.log.close()
 
 
+# Nodes of the bias, which no code moves
+BIAS_NODES = re.compile(r"(?i)^(xdut\.xbias\..*|xdut\.vb\w+|xdut\.r[ub]|iref)$")
+
+
+def bias_nodesets(text):
+    """Nodeset lines for the bias nodes, from the .ic lines that ngspice's wrnodev writes."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.match(r"\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", line)
+        if not found:
+            raise BenchError(f"unreadable node voltage line '{line.strip()}'")
+        try:
+            value = float(found[2])
+        except ValueError:
+            raise BenchError(f"unreadable node voltage in '{line.strip()}'") from None
+        if BIAS_NODES.match(found[1]):
+            lines.append(f".nodeset v({found[1]})={value:.10g}")
+    if not lines:
+        raise BenchError("no bias node voltage to start from")
+    return lines
+
+
 class Die:
     """The whole analog core of one die with its latches transparent, at any condition, trim and code.
 
-    Every operating point starts from zero and needs gmin stepping. Where that finds no solution, source
-    stepping and the transient operating point would spend ten minutes more, so they are left out, and
-    the code is reached by a DC sweep from a code that converged, whose Newton steps start from there."""
+    Every operating point starts from zero and needs gmin stepping, which at a few codes of a die ends
+    in a NaN. Once one point has converged, guess() reloads the die with its bias node voltages as
+    nodesets, from which gmin stepping has found every code tried. Where a code still finds no solution,
+    source stepping and the transient operating point would spend ten minutes more, so they are left
+    out, and the code is reached by a DC sweep from a code that converged."""
 
-    def __init__(self, session):
-        self.session = session
+    def __init__(self, writer, folder, nodesets=()):
+        self.writer, self.folder = writer, folder
         self.condition = None
         self.trims = (trim.GAIN_NOMINAL, trim.UNARY_NOMINAL)
         self.operating_points = 0
         self.detours = 0
+        self.loads = 0
         self.solved = None
+        self.nodesets = list(nodesets)
+        self.known = {}
+        self._load()
+
+    def _load(self):
+        self.deck = self.writer(self.nodesets, self.loads)
+        self.session = Session(self.deck, self.folder / f"{self.deck.stem}.log")
         self.session.run(["optran 0 1 0 0 10u 0"])
+        self.loads += 1
+        self.solved = None
+
+    def guess(self):
+        """Reload the die with the bias node voltages of its last operating point as nodesets."""
+        if self.solved is None:
+            raise BenchError("no operating point to take the bias from")
+        nodes = self.folder / f"{self.deck.stem}.nodes"
+        self.session.run([f"wrnodev {nodes}"])
+        self.nodesets = bias_nodesets(nodes.read_text())
+        self.session.close()
+        self._load()
+        if self.condition:
+            self.set_condition(**self.condition)
+
+    def close(self):
+        self.session.close()
 
     def set_condition(self, temp, vdd, dvdd):
         self.condition = {"temp": temp, "vdd": vdd, "dvdd": dvdd}
@@ -231,6 +281,11 @@ class Die:
         """Operating point at one code: output, both output nodes, every channel's current and the extra vectors."""
         if self.condition is None:
             raise BenchError("no condition set before the operating point")
+
+        # A point already solved under the same condition and trims is the same point
+        key = (tuple(self.condition.values()), self.trims, code, tuple(extra))
+        if key in self.known:
+            return dict(self.known[key])
         self.operating_points += 1
         vectors = ["i(vmeter)", "v(ioutp)", "v(ioutn)", "v(avdd)", "v(dvdd)"]
         vectors += [element_probe(channel, side) for channel in channel_names() for side in ("p", "n")]
@@ -241,6 +296,7 @@ class Die:
         except NoSolution:
             found = self._detour(code, vectors)
         self.solved = code
+        self.known[key] = dict(found)
         return found
 
     def _detour(self, code, vectors):
@@ -339,7 +395,7 @@ def margins(points):
     return worst
 
 
-def sweep(deck, folder, condition, trims, workers, reference):
+def sweep(writer, nodesets, folder, condition, trims, workers, reference):
     """Every code simulated directly, split over worker sessions that each load the same die.
 
     Each worker first repeats one operating point of the main session and fails unless it agrees,
@@ -348,9 +404,8 @@ def sweep(deck, folder, condition, trims, workers, reference):
     check_code, check_current = reference
 
     def work(index):
-        session = Session(deck, folder / f"sweep{index}.log")
+        die = Die(lambda start, loads: writer(folder / f"sweep{index}.sp", start), folder, nodesets)
         try:
-            die = Die(session)
             die.set_condition(**condition)
             die.set_trims(*trims)
             repeat = die.operate(check_code)["i(vmeter)"]
@@ -363,7 +418,7 @@ def sweep(deck, folder, condition, trims, workers, reference):
                 print(f"sweep worker {index}: code {code} {found[code] * 1e6:.4f} uA", flush=True)
             return found
         finally:
-            session.close()
+            die.close()
 
     direct = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -372,14 +427,14 @@ def sweep(deck, folder, condition, trims, workers, reference):
     return direct
 
 
-def write_deck(folder, header, netlist, tighten):
+def write_deck(path, header, netlist, tighten, nodesets):
     body = ["* transfer, one die", header.rstrip(), f".include {netlist}"]
     body += [f".include {ROOT / level}" for level in LEVELS]
     tolerances = " ".join(f"{name}={value / tighten:g}" for name, value in TOLERANCES.items())
-    body += [f".options klu noopiter srcsteps=0 {tolerances}", *harness(), *trim_pins(), *stimulus(), *replicas(), START, ".end"]
-    deck = folder / "die.sp"
-    deck.write_text("\n".join(body) + "\n")
-    return deck
+    body += [f".options klu noopiter srcsteps=0 {tolerances}", *harness(), *trim_pins(), *stimulus(), *replicas()]
+    body += [START, *nodesets, ".end"]
+    path.write_text("\n".join(body) + "\n")
+    return path
 
 
 def main(argv=None):
@@ -400,20 +455,26 @@ def main(argv=None):
 
     if args.sweep < 0 or args.tighten <= 0:
         raise BenchError("the sweep needs at least one worker and the tolerances a positive divisor")
-    deck = write_deck(folder, header, netlist, args.tighten)
-    session = Session(deck, folder / "die.log")
+    def writer(nodesets, loads):
+        return write_deck(folder / f"die{loads}.sp", header, netlist, args.tighten, nodesets)
+
+    die = Die(writer, folder)
     try:
-        die = Die(session)
+        # find the die's bias once from zero
+        die.set_condition(**TRIM_CONDITION)
+        die.operate(TRIM_CODES[0])
+        die.guess()
 
         # trim the die at the production condition
-        die.set_condition(**TRIM_CONDITION)
         result = trim.run(ChannelTester(die, TRIM_CODES), log=lambda line: print(line, flush=True))
         print(f"trim codes TRIM_G {result.gain}, TRIM_U {result.unary} after {result.measurements} measurements", flush=True)
 
         # take the transfer at the corner with the codes held
         die.set_condition(**corner)
         die.set_trims(result.gain, result.unary)
-        points = {code: die.operate(code, margin_vectors() if code in MARGIN_CODES else ()) for code in CORNER_CODES}
+        points = {511: die.operate(511)}
+        die.guess()
+        points.update({code: die.operate(code, margin_vectors()) for code in MARGIN_CODES})
         leakage = points[0]["i(vmeter)"]
         channels = channels_from(points)
         current = elements.transfer(channels, leakage)
@@ -429,14 +490,15 @@ def main(argv=None):
         worst = margins({code: points[code] for code in MARGIN_CODES})
         print(f"{die.operating_points} operating points on one die, {die.detours} reached by a sweep", flush=True)
     finally:
-        session.close()
+        die.close()
 
     # simulate every code of the sample, on request
     swept = None
     if args.sweep and seed != args.sweep_seed:
         print(f"no sweep in this run: the sweep takes mismatch sample {args.sweep_seed}", flush=True)
     elif args.sweep:
-        swept = sweep(deck, folder, corner, (result.gain, result.unary), args.sweep, (511, points[511]["i(vmeter)"]))
+        swept = sweep(lambda path, nodesets: write_deck(path, header, netlist, args.tighten, nodesets), die.nodesets,
+                      folder, corner, (result.gain, result.unary), args.sweep, (511, points[511]["i(vmeter)"]))
         with open(folder / "sweep.csv", "w") as table:
             table.write("code,direct_ua,built_ua\n")
             for code in range(1024):

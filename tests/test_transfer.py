@@ -155,29 +155,60 @@ def test_session_runs_commands_and_reports_values(tmp_path):
     assert "v(2)" in (tmp_path / "divider.log").read_text()
 
 
+def small_die(folder, text):
+    def writer(nodesets, loads):
+        deck = folder / f"small{loads}.sp"
+        deck.write_text(text.replace(".end", "\n".join(nodesets) + "\n.end"))
+        return deck
+    return transfer.Die(writer, folder)
+
+
 def test_die_reads_a_sweep_point_and_device_quantities(tmp_path):
-    deck = tmp_path / "divider.sp"
-    deck.write_text("* divider\nV1 1 0 3\nR1 1 2 1k\nR2 2 0 2k\n.end\n")
-    session = transfer.Session(deck, tmp_path / "divider.log")
+    die = small_die(tmp_path, "* divider\nV1 1 0 3\nR1 1 2 1k\nR2 2 0 2k\n.end\n")
     try:
-        die = transfer.Die(session)
-        session.run(["dc v1 1 2 1"])
+        die.session.run(["dc v1 1 2 1"])
         found = die._read(["v(2)", "@r2[i]"], 1)
         assert found["v(2)"] == pytest.approx(4 / 3, rel=1e-6)
         assert found["@r2[i]"] == pytest.approx(2 / 3e3, rel=1e-6)
         with pytest.raises(transfer.BenchError):
             die._read(["v(9)"], 1)
     finally:
-        session.close()
+        die.close()
+
+
+def test_die_reloads_with_its_bias_as_nodesets(tmp_path):
+    die = small_die(tmp_path, "* bias\nI1 0 iref 1m\nR1 iref 0 1k\nR2 iref xdut.xbias.vnc 1k\nR3 xdut.xbias.vnc 0 1k\n"
+                              "R4 iref out 1k\nR5 out 0 1k\n.end\n")
+    try:
+        with pytest.raises(transfer.BenchError):
+            die.guess()
+        die.session.run(["op"])
+        die.solved = 0
+        die.guess()
+        assert die.loads == 2 and die.deck.name == "small1.sp"
+        text = die.deck.read_text()
+        assert ".nodeset v(xdut.xbias.vnc)=" in text and ".nodeset v(iref)=" in text and "v(out)" not in text
+    finally:
+        die.close()
 
 
 def test_a_circuit_with_no_operating_point_is_told_apart(tmp_path):
-    deck = tmp_path / "floating.sp"
-    deck.write_text("* floating node\nI1 0 1 1m\nC1 1 0 1p\n.end\n")
-    session = transfer.Session(deck, tmp_path / "floating.log")
+    die = small_die(tmp_path, "* floating node\nI1 0 1 1m\nC1 1 0 1p\n.end\n")
     try:
-        transfer.Die(session)
         with pytest.raises(transfer.NoSolution):
-            session.run(["op"])
+            die.session.run(["op"])
     finally:
-        session.close()
+        die.close()
+
+
+def test_bias_nodesets_keep_the_bias_alone():
+    text = ("* Intermediate Transient Solution\n.ic v(avdd) = 3.3\n.ic v(xdut.vbpu) = 1.70625\n"
+            ".ic v(xdut.xbias.vnu) = 0.9\n.ic v(xdut.u5) = 2.0\n.ic v(ioutp) = 0.25\n.ic v(xdut.rb) = 2.1\n")
+    assert transfer.bias_nodesets(text) == [".nodeset v(xdut.vbpu)=1.70625", ".nodeset v(xdut.xbias.vnu)=0.9",
+                                            ".nodeset v(xdut.rb)=2.1"]
+
+
+@pytest.mark.parametrize("text", ["* nothing\n", ".ic v(iref) = banana\n", ".ic iref 1\n", ".ic v(ioutp) = 0.2\n"])
+def test_missing_or_garbled_bias_voltages_fail(text):
+    with pytest.raises(transfer.BenchError):
+        transfer.bias_nodesets(text)
