@@ -23,6 +23,10 @@ TOLERANCES = {"reltol": 1e-6, "abstol": 1e-13, "vntol": 1e-7}
 # Start both outputs at half scale. From zero, the Newton steps of gmin stepping drive IOUTN far past
 # the range of the termination resistor's model at some codes, and the operating point ends in a NaN.
 START = ".nodeset v(ioutp)=0.25 v(ioutn)=0.25"
+
+# Gmin stepping's path from zero changes with the tolerances, so a point that it cannot find is tried
+# again with them looser and then tighter.
+RETRY_SCALES = (1, 3, 1 / 3)
 PRINT_CHUNK = 16
 
 # One operating point puts every channel at half scale, which is all the trim needs.
@@ -230,15 +234,17 @@ class Die:
 
     Every operating point starts from zero and needs gmin stepping, which at a few codes of a die ends
     in a NaN. Once one point has converged, guess() reloads the die with its bias node voltages as
-    nodesets, from which gmin stepping has found every code tried. Where a code still finds no solution,
-    source stepping and the transient operating point would spend ten minutes more, so they are left
-    out, and the code is reached by a DC sweep from a code that converged."""
+    nodesets. Where a code still finds no solution, source stepping and the transient operating point
+    would spend ten minutes more, so they are left out, and the point is tried again with other
+    tolerances and then reached by a DC sweep from a code that converged."""
 
-    def __init__(self, writer, folder, nodesets=()):
+    def __init__(self, writer, folder, nodesets=(), tolerances=None):
         self.writer, self.folder = writer, folder
+        self.tolerances = dict(tolerances or TOLERANCES)
         self.condition = None
         self.trims = (trim.GAIN_NOMINAL, trim.UNARY_NOMINAL)
         self.operating_points = 0
+        self.retries = 0
         self.detours = 0
         self.loads = 0
         self.solved = None
@@ -290,14 +296,29 @@ class Die:
         vectors = ["i(vmeter)", "v(ioutp)", "v(ioutn)", "v(avdd)", "v(dvdd)"]
         vectors += [element_probe(channel, side) for channel in channel_names() for side in ("p", "n")]
         vectors += list(extra)
-        try:
-            self.session.run([f"alter vcode dc={code}", "op"])
-            found = self._read(vectors, None)
-        except NoSolution:
+        found = None
+        self.session.run([f"alter vcode dc={code}"])
+        for scale in RETRY_SCALES:
+            try:
+                if scale != 1:
+                    self.retries += 1
+                    print(f"no operating point at code {code}: trying again with the tolerances times {scale:g}", flush=True)
+                self._tolerances(scale)
+                self.session.run(["op"])
+                found = self._read(vectors, None)
+                break
+            except NoSolution:
+                continue
+            finally:
+                self._tolerances(1)
+        if found is None:
             found = self._detour(code, vectors)
         self.solved = code
         self.known[key] = dict(found)
         return found
+
+    def _tolerances(self, scale):
+        self.session.run([f"option {' '.join(f'{name}={value * scale:g}' for name, value in self.tolerances.items())}"])
 
     def _detour(self, code, vectors):
         """Reach the code by a DC sweep from the last code that converged, or from a neighbour."""
@@ -395,7 +416,7 @@ def margins(points):
     return worst
 
 
-def sweep(writer, nodesets, folder, condition, trims, workers, reference):
+def sweep(writer, nodesets, tolerances, folder, condition, trims, workers, reference):
     """Every code simulated directly, split over worker sessions that each load the same die.
 
     Each worker first repeats one operating point of the main session and fails unless it agrees,
@@ -404,7 +425,7 @@ def sweep(writer, nodesets, folder, condition, trims, workers, reference):
     check_code, check_current = reference
 
     def work(index):
-        die = Die(lambda start, loads: writer(folder / f"sweep{index}.sp", start), folder, nodesets)
+        die = Die(lambda start, loads: writer(folder / f"sweep{index}.sp", start), folder, nodesets, tolerances)
         try:
             die.set_condition(**condition)
             die.set_trims(*trims)
@@ -412,19 +433,25 @@ def sweep(writer, nodesets, folder, condition, trims, workers, reference):
             if abs(repeat - check_current) > 1e-6 * abs(check_current) + 1e-12:
                 raise BenchError(f"sweep worker {index} gives {repeat:.9e} A at code {check_code}, "
                                  f"not {check_current:.9e} A: another die")
-            found = {}
+            found, unsolved = {}, []
             for code in shares[index]:
-                found[code] = die.operate(code)["i(vmeter)"]
+                try:
+                    found[code] = die.operate(code)["i(vmeter)"]
+                except NoSolution:
+                    unsolved.append(code)
+                    print(f"sweep worker {index}: code {code} has no operating point", flush=True)
+                    continue
                 print(f"sweep worker {index}: code {code} {found[code] * 1e6:.4f} uA", flush=True)
-            return found
+            return found, unsolved
         finally:
             die.close()
 
-    direct = {}
+    direct, unsolved = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        for found in pool.map(work, range(workers)):
+        for found, missed in pool.map(work, range(workers)):
             direct.update(found)
-    return direct
+            unsolved += missed
+    return direct, sorted(unsolved)
 
 
 def write_deck(path, header, netlist, tighten, nodesets):
@@ -458,7 +485,8 @@ def main(argv=None):
     def writer(nodesets, loads):
         return write_deck(folder / f"die{loads}.sp", header, netlist, args.tighten, nodesets)
 
-    die = Die(writer, folder)
+    tolerances = {name: value / args.tighten for name, value in TOLERANCES.items()}
+    die = Die(writer, folder, tolerances=tolerances)
     try:
         # find the die's bias once from zero
         die.set_condition(**TRIM_CONDITION)
@@ -488,7 +516,8 @@ def main(argv=None):
             direct = {code: die.operate(code)["i(vmeter)"] for code in HELDOUT_CODES}
             heldout = largest_difference_lsb(built, direct)
         worst = margins({code: points[code] for code in MARGIN_CODES})
-        print(f"{die.operating_points} operating points on one die, {die.detours} reached by a sweep", flush=True)
+        print(f"{die.operating_points} operating points on one die, {die.retries} tried again, "
+              f"{die.detours} sweeps from a code that converged", flush=True)
     finally:
         die.close()
 
@@ -497,21 +526,25 @@ def main(argv=None):
     if args.sweep and seed != args.sweep_seed:
         print(f"no sweep in this run: the sweep takes mismatch sample {args.sweep_seed}", flush=True)
     elif args.sweep:
-        swept = sweep(lambda path, nodesets: write_deck(path, header, netlist, args.tighten, nodesets), die.nodesets,
+        swept, unsolved = sweep(lambda path, nodesets: write_deck(path, header, netlist, args.tighten, nodesets), die.nodesets, tolerances,
                       folder, corner, (result.gain, result.unary), args.sweep, (511, points[511]["i(vmeter)"]))
         with open(folder / "sweep.csv", "w") as table:
             table.write("code,direct_ua,built_ua\n")
             for code in range(1024):
-                table.write(f"{code},{swept[code] * 1e6:.6f},{built[code] * 1e6:.6f}\n")
+                direct = f"{swept[code] * 1e6:.6f}" if code in swept else "none"
+                table.write(f"{code},{direct},{built[code] * 1e6:.6f}\n")
 
     for name, (value, where) in sorted(worst.items()):
         print(f"smallest {name.replace('_', ' ')} margin {value:.3f} V: {where}")
     if swept is not None:
-        direct = np.array([swept[code] for code in range(1024)])
-        direct_dnl, direct_inl = measure.linearity(direct)
+        # A code with no operating point is listed, and the transfer of the sweep is left out.
+        print(f"codes of the sweep with no operating point: {' '.join(map(str, unsolved)) or 'none'}")
+        print(f"sweep_unsolved_codes = {len(unsolved)}")
         print(f"sweep_error_lsb = {largest_difference_lsb(built, swept):.4f}")
-        print(f"sweep_dnl_lsb = {np.max(np.abs(direct_dnl)):.4f}")
-        print(f"sweep_inl_lsb = {np.max(np.abs(direct_inl)):.4f}")
+        if not unsolved:
+            direct_dnl, direct_inl = measure.linearity(np.array([swept[code] for code in range(1024)]))
+            print(f"sweep_dnl_lsb = {np.max(np.abs(direct_dnl)):.4f}")
+            print(f"sweep_inl_lsb = {np.max(np.abs(direct_inl)):.4f}")
     print(f"superposition_error_lsb = {fitted:.4f}")
     if heldout is not None:
         print(f"heldout_error_lsb = {heldout:.4f}")
