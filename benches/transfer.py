@@ -262,6 +262,9 @@ class Die:
     def guess(self):
         """Reload the die with the bias node voltages of its last operating point as nodesets."""
         if self.solved is None:
+            # The last point came from the store, and this load already starts from its bias.
+            if self.nodesets:
+                return
             raise BenchError("no operating point to take the bias from")
         nodes = self.folder / f"{self.deck.stem}.nodes"
         self.session.run([f"wrnodev {nodes}"])

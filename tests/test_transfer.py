@@ -188,6 +188,8 @@ def test_die_reloads_with_its_bias_as_nodesets(tmp_path):
         assert die.loads == 2 and die.deck.name == "small1.sp"
         text = die.deck.read_text()
         assert ".nodeset v(xdut.xbias.vnc)=" in text and ".nodeset v(iref)=" in text and "v(out)" not in text
+        die.guess()
+        assert die.loads == 2
     finally:
         die.close()
 
