@@ -126,11 +126,11 @@ def device_probe(path, model, quantity):
 # Drain nets of csa, read at its ports so that the extracted array serves as well
 ARRAY_NETS = [f"u{source}" for source in range(1, UNARY_LINES + 1)] + [f"bn{bit}" for bit in range(BINARY_LINES)]
 CASCODES = [f"xswitch.{name}.xmc" for name in channel_names()]
-REFERENCE_CASCODES = [f"xbias.xpru{index}" for index in range(4)] + ["xbias.xprb"]
+REFERENCE_CASCODES = [f"xbias.xpru{index}" for index in range(4)]
 
 
 def margin_vectors():
-    vectors = ["v(xdut.vbpu)", "v(xdut.vbpb)", "v(xdut.ru)", "v(xdut.rb)"]
+    vectors = ["v(xdut.vbpu)", "v(xdut.vbpb)", "v(xdut.ru)"]
     vectors += [f"v(xdut.{net})" for net in ARRAY_NETS]
     vectors += [device_probe(path, "sg13_hv_pmos", quantity) for path in CASCODES + REFERENCE_CASCODES for quantity in ("vds", "vdss")]
     vectors += [f"v(xdut.xswitch.{name}.com)" for name in channel_names()]
@@ -206,7 +206,7 @@ class Session:
 
 
 # Nodes of the bias, which no code moves
-BIAS_NODES = re.compile(r"(?i)^(xdut\.xbias\..*|xdut\.vb\w+|xdut\.r[ub]|iref)$")
+BIAS_NODES = re.compile(r"(?i)^(xdut\.xbias\..*|xdut\.vb\w+|xdut\.ru|iref)$")
 
 
 def bias_nodesets(text):
@@ -404,7 +404,8 @@ def margins(points):
             vdsat = unary_vdsat if net.startswith("u") else binary_vdsat
             keep("unit", avdd - values[f"v(xdut.{net})"] - vdsat, f"{net.upper()} source at code {code}")
         keep("reference", avdd - values["v(xdut.ru)"] - unary_vdsat, f"RU reference units at code {code}")
-        keep("reference", avdd - values["v(xdut.rb)"] - binary_vdsat, f"RB reference units at code {code}")
+        # The binary reference units are diode connected: their drains are VBPB
+        keep("reference", avdd - values["v(xdut.vbpb)"] - binary_vdsat, f"binary reference units at code {code}")
         for path in CASCODES:
             vds, vdss = (values[device_probe(path, "sg13_hv_pmos", quantity).lower()] for quantity in ("vds", "vdss"))
             keep("cascode", abs(vds) - abs(vdss), f"{path} at code {code}")

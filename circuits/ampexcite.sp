@@ -10,10 +10,10 @@
 + B0 B1 B2 B3 TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 IOUTP IOUTN
 
 * bias and trims
-Xbias AVDD AVSS VDDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU RB VBPU VBPB VBC bias
+Xbias AVDD AVSS VDDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU VBPU VBPB VBC bias
 
-* unit current-source array
-Xcsa AVDD VBPU VBPB RU RB
+* unit current-source array; the binary reference units' drains (RB) are their own gate line VBPB
+Xcsa AVDD VBPU VBPB RU VBPB
 + U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15 U16 U17 U18 U19 U20 U21 U22 U23 U24 U25 U26 U27
 + U28 U29 U30 U31 U32 U33 U34 U35 U36 U37 U38 U39 U40 U41 U42 U43 U44 U45 U46 U47 U48 U49 U50 U51 U52
 + U53 U54 U55 U56 U57 U58 U59 U60 U61 U62 U63

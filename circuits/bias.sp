@@ -1,33 +1,40 @@
 * bias: reference, trims and cascode bias
 
-.subckt bias AVDD AVSS DVDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU RB VBPU VBPB VBC
+.subckt bias AVDD AVSS DVDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU VBPU VBPB VBC
 
 * reference input
 XN0 NX0 IREF AVSS AVSS sg13_hv_nmos w=20u l=40u ng=25 as=3.92p ad=3.92p ps=30.6u pd=30.6u  $ 25 fingers of 0.64 uA, large area for low flicker noise
-XNC0 IREF VNC NX0 AVSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 0.25u per uA on every NMOS cascode
+XNC0 IREF VNC NX0 AVSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 1u per uA on the NMOS cascodes, 0.4u at least, VDSAT 0.2 V at ss and 125 C
 
 * auxiliary currents, 4 uA each
 XNA1 VPA IREF AVSS AVSS sg13_hv_nmos w=5u l=40u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ quarter of N0
-XNA2 VPC IREF AVSS AVSS sg13_hv_nmos w=5u l=40u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XNA3 VBC IREF AVSS AVSS sg13_hv_nmos w=5u l=40u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XPA1 VPA VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPA2 VNC VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPA3 VNL VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPA4 VNK VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* NMOS cascode gate
-XNVC VNC VNC AVSS AVSS sg13_hv_nmos w=1u l=18u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds the mirrors 0.1 V or more above VDSAT
+* sinks for the PMOS cascode gates
+* VBC falls to 0.4 V at ss, 125 C and AVDD 2.9 V, below the 0.76 V VDSAT of a mirror on IREF, so these two sinks mirror a wide diode of their own.
+XNL VNL VNL AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ VDSAT 0.24 V at ss and 125 C
+XNA2 VPC VNL AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XNA3 VBC VNL AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* NMOS cascode gates
+XNVC VNC VNC AVSS AVSS sg13_hv_nmos w=1u l=14u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ IREF mirror drains 0.18 V above VDSAT at ss and -40 C, cascodes under VPM 0.14 V at 125 C
+XNVK VNK VNK AVSS AVSS sg13_hv_nmos w=1u l=9u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VNU mirror drains 0.17 V above VDSAT at ss and -40 C, cascodes under VBPU 0.18 V at 125 C
 
 * PMOS cascode gate
 XPVC VPC VPC AVDD AVDD sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ keeps the master PMOS about 0.2 V above VDSAT
 
 * array cascode gate
 * The long device runs in triode and sets the units' drain-source voltage, the short one replicates the cascode at 16 uA.
-XPBA NBC VBC AVDD AVDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ unit drains about 0.1 V above VDSAT at slow
+XPBA NBC VBC AVDD AVDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ unit drains 0.25 V or more above VDSAT at ss and AVDD 2.9 V
 XPBB VBC VBC NBC AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ w=8u l=1u at 16 uA scaled to 4 uA
 
 * master current, TRIM_G legs
 * A leg that is off is steered into AVDD, so its mirror keeps conducting and the gate line load never changes.
 XNGB NGBS IREF AVSS AVSS sg13_hv_nmos w=73.6u l=40u ng=92 as=14.22p ad=13.98p ps=110.8u pd=108.6u  $ 92 fingers, 0.92 of the 64 uA master
-XNGBC VPM VNC NGBS AVSS sg13_hv_nmos w=14.72u l=1u ng=2 as=5.005p ad=2.797p ps=30.8u pd=15.48u
+XNGBC VPM VNC NGBS AVSS sg13_hv_nmos w=58.88u l=1u ng=8 as=13.4p ad=11.19p ps=77.24u pd=61.92u
 XNG0A NGS0 IREF NG0_1 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.16 uA
 XNG0B NG0_1 IREF NG0_2 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNG0C NG0_2 IREF NG0_3 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -41,71 +48,75 @@ XNGC1 NGD1 VNC NGS1 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.
 XSG1 VPM ENG1 NGD1 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDG1 NGD1 ENG1 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNG2 NGS2 IREF AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.64 uA
-XNGC2 NGD2 VNC NGS2 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNGC2 NGD2 VNC NGS2 AVSS sg13_hv_nmos w=0.64u l=1u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
 XSG2 VPM ENG2 NGD2 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDG2 NGD2 ENG2 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNG3 NGS3 IREF AVSS AVSS sg13_hv_nmos w=1.6u l=40u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  $ 1.28 uA
-XNGC3 NGD3 VNC NGS3 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNGC3 NGD3 VNC NGS3 AVSS sg13_hv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
 XSG3 VPM ENG3 NGD3 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDG3 NGD3 ENG3 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNG4 NGS4 IREF AVSS AVSS sg13_hv_nmos w=3.2u l=40u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u  $ 2.56 uA
-XNGC4 NGD4 VNC NGS4 AVSS sg13_hv_nmos w=0.64u l=1u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XNGC4 NGD4 VNC NGS4 AVSS sg13_hv_nmos w=2.56u l=1u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u
 XSG4 VPM ENG4 NGD4 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDG4 NGD4 ENG4 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNG5 NGS5 IREF AVSS AVSS sg13_hv_nmos w=6.4u l=40u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u  $ 5.12 uA
-XNGC5 NGD5 VNC NGS5 AVSS sg13_hv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
+XNGC5 NGD5 VNC NGS5 AVSS sg13_hv_nmos w=5.12u l=1u ng=1 as=1.741p ad=1.741p ps=10.92u pd=10.92u
 XSG5 VPM ENG5 NGD5 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDG5 NGD5 ENG5 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * master mirror, PMOS
-XPM NPM VPM AVDD AVDD sg13_hv_pmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ 64 uA
+XPM NPM VPM AVDD AVDD sg13_hv_pmos w=96u l=12u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u  $ 64 uA, 96u by 12u for low flicker noise
 XPMC VPM VPC NPM AVDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XPO NPO VPM AVDD AVDD sg13_hv_pmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XPO NPO VPM AVDD AVDD sg13_hv_pmos w=96u l=12u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 XPOC VNU VPC NPO AVDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * master into the NMOS side
-XNU NXU VNU AVSS AVSS sg13_hv_nmos w=80u l=40u ng=100 as=15.44p ad=15.2p ps=120.2u pd=118u  $ 100 fingers
-XNUC VNU VNC NXU AVSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* The VNU mirrors run at half the current density of those on IREF. Their VDSAT of 0.55 V at ss and 125 C leaves room for a cascode under VBPU, which is only 1.17 V there at AVDD 2.9 V.
+XNU NXU VNU AVSS AVSS sg13_hv_nmos w=160u l=40u ng=100 as=30.88p ad=30.4p ps=201.8u pd=198u  $ 100 fingers of 1.6u
+XNUC VNU VNK NXU AVSS sg13_hv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 
 * unary reference sink, TRIM_U legs
-XNUB NUBS VNU AVSS AVSS sg13_hv_nmos w=73.6u l=40u ng=92 as=14.22p ad=13.98p ps=110.8u pd=108.6u  $ 92 fingers, 0.92 of 64 uA
-XNUBC VBPU VNC NUBS AVSS sg13_hv_nmos w=14.72u l=1u ng=2 as=5.005p ad=2.797p ps=30.8u pd=15.48u
-XNU0A NUS0 VNU NU0_1 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.32 uA
-XNU0B NU0_1 VNU AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNUC0 NUD0 VNC NUS0 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNUB NUBS VNU AVSS AVSS sg13_hv_nmos w=147.2u l=40u ng=92 as=28.45p ad=27.97p ps=186u pd=182.2u  $ 92 fingers, 0.92 of 64 uA
+XNUBC VBPU VNK NUBS AVSS sg13_hv_nmos w=58.88u l=1u ng=8 as=13.4p ad=11.19p ps=77.24u pd=61.92u
+XNU0A NUS0 VNU NU0_1 AVSS sg13_hv_nmos w=1.6u l=40u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ 0.32 uA
+XNU0B NU0_1 VNU AVSS AVSS sg13_hv_nmos w=1.6u l=40u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XNUC0 NUD0 VNK NUS0 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XSU0 VBPU ENU0 NUD0 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDU0 NUD0 ENU0 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNU1 NUS1 VNU AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.64 uA
-XNUC1 NUD1 VNC NUS1 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNU1 NUS1 VNU AVSS AVSS sg13_hv_nmos w=1.6u l=40u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ 0.64 uA
+XNUC1 NUD1 VNK NUS1 AVSS sg13_hv_nmos w=0.64u l=1u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
 XSU1 VBPU ENU1 NUD1 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDU1 NUD1 ENU1 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNU2 NUS2 VNU AVSS AVSS sg13_hv_nmos w=1.6u l=40u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  $ 1.28 uA
-XNUC2 NUD2 VNC NUS2 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNU2 NUS2 VNU AVSS AVSS sg13_hv_nmos w=3.2u l=40u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u  $ 1.28 uA
+XNUC2 NUD2 VNK NUS2 AVSS sg13_hv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
 XSU2 VBPU ENU2 NUD2 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDU2 NUD2 ENU2 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNU3 NUS3 VNU AVSS AVSS sg13_hv_nmos w=3.2u l=40u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u  $ 2.56 uA
-XNUC3 NUD3 VNC NUS3 AVSS sg13_hv_nmos w=0.64u l=1u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XNU3 NUS3 VNU AVSS AVSS sg13_hv_nmos w=6.4u l=40u ng=4 as=1.696p ad=1.216p ps=11.72u pd=7.92u  $ 2.56 uA
+XNUC3 NUD3 VNK NUS3 AVSS sg13_hv_nmos w=2.56u l=1u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u
 XSU3 VBPU ENU3 NUD3 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDU3 NUD3 ENU3 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNU4 NUS4 VNU AVSS AVSS sg13_hv_nmos w=6.4u l=40u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u  $ 5.12 uA
-XNUC4 NUD4 VNC NUS4 AVSS sg13_hv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
+XNU4 NUS4 VNU AVSS AVSS sg13_hv_nmos w=12.8u l=40u ng=8 as=2.912p ad=2.432p ps=19.64u pd=15.84u  $ 5.12 uA
+XNUC4 NUD4 VNK NUS4 AVSS sg13_hv_nmos w=5.12u l=1u ng=1 as=1.741p ad=1.741p ps=10.92u pd=10.92u
 XSU4 VBPU ENU4 NUD4 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDU4 NUD4 ENU4 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * binary reference sink
-XNB NBS VNU AVSS AVSS sg13_hv_nmos w=4.8u l=40u ng=6 as=1.152p ad=0.912p ps=9.28u pd=7.08u  $ 4 uA as 6.25 fingers
-XNBQA NBS VNU NBQ_1 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNBQB NBQ_1 VNU NBQ_2 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNBQC NBQ_2 VNU NBQ_3 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNBQD NBQ_3 VNU AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNBCS VBPB VNC NBS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNB NBS VNU AVSS AVSS sg13_hv_nmos w=9.6u l=40u ng=6 as=2.304p ad=1.824p ps=15.68u pd=11.88u  $ 4 uA as 6.25 fingers
+XNBQA NBS VNU NBQ_1 AVSS sg13_hv_nmos w=1.6u l=40u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XNBQB NBQ_1 VNU NBQ_2 AVSS sg13_hv_nmos w=1.6u l=40u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XNBQC NBQ_2 VNU NBQ_3 AVSS sg13_hv_nmos w=1.6u l=40u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XNBQD NBQ_3 VNU AVSS AVSS sg13_hv_nmos w=1.6u l=40u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XNBCS VBPB VNC NBS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ on VNC, since VBPB leaves room for a higher cascode gate
 
 * reference cascodes
+* The binary reference units have no cascode: their drains join VBPB at the top level. VBPB sits only
+* VSG = 1.0 V to 1.2 V below AVDD at 1 uA a unit, and a PMOS cascode on VBC, body at AVDD, ran in
+* triode at every corner (0.03 V across it at fast). Diode connected, their drains sit at VSG, closer
+* to the 1.16 V of the array's binary units than with the cascode.
 XPRU0 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPRU1 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPRU2 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPRU3 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPRB VBPB VBC RB AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * trim level shifters
 * EN is the bit at AVDD level and drives both switches of its leg, ENB only closes the latch.
@@ -207,6 +218,8 @@ XCDP VPC AVDD cap_cmim w=20u l=20u
 XCDI IREF AVSS cap_cmim w=20u l=20u
 XCDN VNU AVSS cap_cmim w=20u l=20u
 XCDK VNC AVSS cap_cmim w=20u l=20u
+XCDV VNK AVSS cap_cmim w=20u l=20u
+XCDL VNL AVSS cap_cmim w=10u l=10u
 
 * wire load
 XWVBPU VBPU AVSS cparasitic c=40f
@@ -215,5 +228,7 @@ XWVBC VBC AVSS cparasitic c=40f
 XWIREF IREF AVSS cparasitic c=20f
 XWVNC VNC AVSS cparasitic c=30f
 XWVNU VNU AVSS cparasitic c=20f
+XWVNK VNK AVSS cparasitic c=30f
+XWVNL VNL AVSS cparasitic c=20f
 
 .ends bias

@@ -73,7 +73,7 @@ def test_difference_with_no_common_code_fails():
 
 
 def operating_point(code, drains=2.0, cascode=(2.0, 0.3), reference_cascode=(0.5, 0.2), common=0.6):
-    values = {"v(avdd)": 3.3, "v(dvdd)": 1.2, "v(xdut.ru)": 2.0, "v(xdut.rb)": 2.0,
+    values = {"v(avdd)": 3.3, "v(dvdd)": 1.2, "v(xdut.ru)": 2.0, "v(xdut.vbpb)": 2.0,
               "@n.xprobe_unary.nsg13_hv_pmos[vdss]": 0.5, "@n.xprobe_binary.nsg13_hv_pmos[vdss]": 0.3}
     for net in transfer.ARRAY_NETS:
         values[f"v(xdut.{net})"] = drains
@@ -205,9 +205,9 @@ def test_a_circuit_with_no_operating_point_is_told_apart(tmp_path):
 
 def test_bias_nodesets_keep_the_bias_alone():
     text = ("* Intermediate Transient Solution\n.ic v(avdd) = 3.3\n.ic v(xdut.vbpu) = 1.70625\n"
-            ".ic v(xdut.xbias.vnu) = 0.9\n.ic v(xdut.u5) = 2.0\n.ic v(ioutp) = 0.25\n.ic v(xdut.rb) = 2.1\n")
+            ".ic v(xdut.xbias.vnu) = 0.9\n.ic v(xdut.u5) = 2.0\n.ic v(ioutp) = 0.25\n.ic v(xdut.ru) = 2.1\n")
     assert transfer.bias_nodesets(text) == [".nodeset v(xdut.vbpu)=1.70625", ".nodeset v(xdut.xbias.vnu)=0.9",
-                                            ".nodeset v(xdut.rb)=2.1"]
+                                            ".nodeset v(xdut.ru)=2.1"]
 
 
 @pytest.mark.parametrize("text", ["* nothing\n", ".ic v(iref) = banana\n", ".ic iref 1\n", ".ic v(ioutp) = 0.2\n"])

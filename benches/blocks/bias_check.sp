@@ -33,7 +33,7 @@ BTU2 TU2 0 V = {dvdd} * (floor((v(codeu) + 0.5) / 4) - 2 * floor((v(codeu) + 0.5
 BTU3 TU3 0 V = {dvdd} * (floor((v(codeu) + 0.5) / 8) - 2 * floor((v(codeu) + 0.5) / 16))
 BTU4 TU4 0 V = {dvdd} * (floor((v(codeu) + 0.5) / 16) - 2 * floor((v(codeu) + 0.5) / 32))
 
-XDUT AVDD AVSS DVDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU RB VBPU VBPB VBC bias
+XDUT AVDD AVSS DVDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU VBPU VBPB VBC bias
 
 * unary reference units
 VMRU RUS RU 0
@@ -55,7 +55,7 @@ XRU15 RUS VBPU AVDD AVDD sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XRU16 RUS VBPU AVDD AVDD sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * binary reference units
-VMRB RBS RB 0
+VMRB RBS VBPB 0
 XRB1 RBS VBPB AVDD AVDD sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRB2 RBS VBPB AVDD AVDD sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRB3 RBS VBPB AVDD AVDD sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -76,7 +76,7 @@ op
 let iu_nom = i(vmru)
 let ib_nom = i(vmrb)
 let icopy = i(vout)
-print v(vbpu) v(vbpb) v(vbc) v(ru) v(rb) v(s)
+print v(vbpu) v(vbpb) v(vbc) v(ru) v(s)
 print iu_nom ib_nom icopy
 let ratio = iu_nom / ib_nom
 print ratio

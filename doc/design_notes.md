@@ -10,7 +10,7 @@ Each entry is a failure met while building the circuit or its benches, with its 
 
 **Mirrors below VDSAT.** The NMOS mirrors first sat at 0.57 V against a VDSAT of 0.59 V, and the master PMOS at 0.43 V against 0.51 V. The VNC diode went from 12 µm to 18 µm long and the VPC diode from 6 µm to 10 µm, which leaves about 0.2 V of margin at tt.
 
-**Binary reference cascode in triode (open).** RB to VBPB is 0.09 V at tt and 0.04 V at fast, because one VBC serves the 4 µA array units and the 1 µA binary units, whose VSG is only about 1.1 V. The branch still carries its current, but the reference binary units' drains sit 0.2 to 0.3 V away from the array's. The error is a unary-to-binary ratio error that TRIM_U absorbs at 27 C. Its drift over corners is not yet separated from the rest.
+**Binary reference cascode in triode.** The binary reference units ran through a PMOS cascode XPRB on VBC, like the unary ones. Its margin above VDSAT was -0.099 V at tt and -0.344 V at fast in the transfer bench (headroom row missed), because VBPB sits only VSG = 1.0 V below AVDD at 1 µA a unit and the cascode, body at AVDD, needed 1.4 V of VSG: at fast its source sat 0.03 V above its drain. No gate voltage on VBC can fix it, and the array's binary drains sit 1.16 V below AVDD, above VSG, so no cascode can bring the reference drains level with them either. XPRB is gone and the binary reference units are diode connected (csa's RB port joins VBPB at the top level). Their drains now sit at VSG, nearer the array's than before. Transfer bench after the change, plain runs on the extracted csa: reference margin 0.319 V at tt, 0.293 V at slow and 0.201 V at fast (now set by the unary cascodes XPRU), partition step -0.0327, -0.0304 and -0.0353 LSB.
 
 **Output noise over budget (open).** A `.noise` run at tt, whose deck is not in the repository, puts about 19.5 nA rms from bias and 15.8 nA rms from the 16 reference quarter units at the output in 20 Hz to 20 kHz, against 16 nA for the whole macro. The largest contributors are the IREF diode and the PMOS master mirror. The model bench that turns this into the SNR row is not built yet.
 
