@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - With the clock running, the ripple bench needs 640 cycles of the whole circuit, 8 to 40 minutes a corner, and times out.
      - high
      - Code 1023 is registered, then CLK is held low so the latches stay transparent. AVDD and DVDD each ripple for two periods in their own window, and the second period is measured.
-     - ``ripple`` at every corner. The clock-running comparison at tt is open.
+     - ``ripple`` at every corner, and the clock-running comparison at tt in the design notes.
    * - R2
      - An HV NMOS trim switch gated from a 1.08 V pin degenerates its leg, so 100 mV on DVDD moves full scale by about 3 LSB.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The locked configuration is of kind models, so nothing would check the drawn array's DRC, LVS or extraction.
      - high
      - Once drawn, ``csa`` gets its own configuration of kind analog and its layout key in the main configuration.
-     - Open: the drawn array is not built yet.
+     - ``signoff/csa.toml`` (DRC, LVS, extraction); see T7.
    * - R8
      - With σ 0.4% on a unary source and 2% on a binary unit, 24 fixed seeds fail a correct design 3 to 9% of the time.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - ngspice's default reltol of 1e-3 is coarser than a 0.05 LSB figure (5e-5 of full scale).
      - medium
      - The DC transfer runs at reltol 1e-6, the ripple bench at 1e-5 and the clocked transients at 1e-4, and figures are taken over settled intervals.
-     - ``transfer`` at every corner. The tenfold-tighter comparison at tt is open.
+     - ``transfer`` at every corner, and the tenfold-tighter run at tt in the design notes.
    * - C1
      - The sine-table logic changes D about 0.3 ns after the rising edge. With the register on the late tap, about 1 ns after the pin, bits are captured old or new by their routing, so 511 to 512 can become 1023 or 0.
      - high
@@ -72,3 +72,38 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - high
      - IOUTN is terminated inside the macro by a 500 Ω rppd resistor to AVSS, and the benches leave IOUTN unloaded.
      - ``step``, ``sine`` and ``transfer``, which load IOUTP alone.
+   * - T1
+     - The superposition figure compares the built transfer only with the four operating points it was built from, so it cannot show a code where superposition fails.
+     - medium
+     - The transfer bench also simulates codes 15, 16, 767 and 768, which the build does not use, in its plain run at each corner, and prints the largest difference (``heldout_error_lsb``). ``make sweep`` simulates all 1024 codes of one mismatch sample at tt.
+     - Row ``heldout`` at every corner; the sweep record in the design notes.
+   * - T2
+     - No bench showed the plan's headroom budget (every source and cascode 0.1 V above VDSAT) or the off switch's margin below DVDD. Once shown, the binary reference cascode XPRB ran in triode at every corner: -0.099 V at tt, -0.344 V at fast.
+     - high
+     - The transfer bench prints both margins from codes 0 and 1023, reading csa only through its port nets and a replica unit for VDSAT. XPRB is removed and the binary reference units are diode connected, which no gate voltage on VBC could mend.
+     - Rows ``headroom`` and ``off_switch`` at every corner.
+   * - T3
+     - The step bench's settling at the 511 to 512 carry read 0 ns, because the charge injected at the carry jumps the output by 1.3 LSB and decays inside the band.
+     - medium
+     - The step bench prints the carry's glitch area in fC against the ideal step through the load.
+     - Row ``glitch`` (20 fC) at every corner.
+   * - T4
+     - At ss, 125 C, AVDD 3.0 V and DVDD 1.08 V the AVDD ripple was 0.424 LSB with a second harmonic of 17%: at the 2.9 V trough VBC fell to 0.4 V, below the 0.76 V VDSAT of the sinks that mirrored IREF.
+     - high
+     - The PMOS cascode gate sinks mirror their own wide diode (VNL), the VNU-side mirrors run at half the current density under their own cascode gate (VNK), and the NMOS cascodes are four times wider.
+     - Row ``ripple_avdd_hot`` at slow with 125 C; ``benches/blocks/headroom_check.sp`` at ss and AVDD 2.9 V (``make blocks``).
+   * - T5
+     - The specification's ranges allow crossings that the three locked corners do not hold: fast process hot at the low supplies, and passives of one extreme against transistors of the other.
+     - medium
+     - Transfer, step and ripple run once at four crossing corners outside CI (``make crossings``).
+     - The crossing record in the design notes.
+   * - T6
+     - The whole ``.ci/run`` took 40 minutes on 8 cores against an aim of 30. The transfer bench started four to six ngspice processes a run and the sine bench took 13 minutes.
+     - medium
+     - The transfer bench keeps one ngspice session a die and alters the trim sources; the sine plays 8 samples with a largest step of 40 ns.
+     - The bench times and the whole run's wall time in the README.
+   * - T7
+     - The unit array was only a netlist with estimated wire loads, so nothing checked DRC, LVS or extraction, and the placement could drift from the derived sequence.
+     - high
+     - ``layout/csa.py`` draws csa from the same placement that writes ``circuits/csa.sp``; ``signoff/csa.toml`` checks DRC, LVS and extraction, and ``drawn_order`` scores the drawn order with the sequence's gradient model. Every bench that holds csa simulates its extraction.
+     - ``signoff run signoff/csa.toml`` (row ``drawn_order``, 0.03 LSB) and the layout fault, one quarter unit's drain on its neighbour's track, which LVS must catch.

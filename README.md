@@ -44,10 +44,15 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim, reads the RTL in Yosys, and plays the sine at typical, printing its figures |
-| `make test` | what CI runs: the build, `signoff run signoff/ampexcite.toml` whole, pytest, and the pending list |
+| `make` | builds the logic for d_cosim, reads the RTL in Yosys, draws the unit array into `build/gds/csa.gds`, and plays the sine at typical, printing its figures |
+| `make test` | what CI runs: the build, `signoff run` whole on `signoff/csa.toml` and then on `signoff/ampexcite.toml`, pytest, and the pending list |
 | `make decks` | rewrites the transient decks from `benches/generate.py` |
-| `make blocks` | runs the block check decks in `benches/blocks` at tt, outside CI |
+| `make blocks` | runs the block check decks in `benches/blocks` outside CI, the headroom check at ss and AVDD 2.9 V among them |
+| `make sweep` | simulates all 1024 codes of mismatch sample 1 at tt on 7 sessions and prints the largest difference from the built transfer (about 40 minutes on 8 cores) |
+| `make transfer-reltol` | the transfer at tt with the solver's tolerances ten times tighter |
+| `make crossings` | transfer, step and ripple once at the four crossing corners of `benches/records.toml` |
+| `make -j2 ripple-clock` | the ripple bench with the clock running at tt, one deck a supply (about 35 minutes on 2 cores) |
+| `make doc/csa_layout.png` | renders the drawn array into the picture in `doc/` |
 | `signoff sim signoff/ampexcite.toml BENCH --corner tt` | one bench at one corner |
 
 ## Ports
@@ -77,14 +82,17 @@ D is sampled on the rising edge of CLK by the input register, clocked from the p
 
 ## Switching sequence
 
-`python3 -m ampexcite.sequence` scores the candidate orders for the 18 by 16 grid at a pitch of 7.0 µm by 9.0 µm, against a linear gradient of 1% at every angle in 5° steps and a radial gradient of 1%, and keeps the smallest worst accumulated error. From its run during the first design pass:
+`python3 -m ampexcite.sequence` scores the candidate orders for the 18 by 16 grid at the drawn pitch of 7.0 µm by 3.9 µm, against a linear gradient of 1% at every angle in 5° steps and a radial gradient of 1%, and keeps the smallest worst accumulated error (combined figure, from its run at the drawn pitch):
 
-| Order | Linear, worst angle | Radial | Combined |
-|---|---|---|---|
-| row-column symmetrical | 0.0000 LSB | 0.4952 LSB | 0.4952 LSB |
-| hierarchical symmetrical | 0.0000 LSB | 0.2065 LSB | 0.2065 LSB |
-| Q² random walk, best of 64 seeds | 0.0406 LSB | 0.0772 LSB | 0.1111 LSB |
-| optimised local search (chosen) | 0.0181 LSB | 0.0166 LSB | 0.0190 LSB |
+| Order | Combined worst accumulated error |
+|---|---|
+| raster (scored last, the baseline) | 0.4464 LSB |
+| hierarchical symmetrical | 0.4506 LSB |
+| row-column symmetrical | 0.2252 LSB |
+| Q² random walk, best of 64 seeds | 0.0937 LSB |
+| optimised local search (chosen) | 0.0176 LSB |
+
+`layout/csa.py` draws every site of that placement from one PCell variant of the unit (`doc/csa_layout.png`), and the `drawn_order` bench of `signoff/csa.toml` reads the sites and drain nets back from the GDS and scores them with the same gradient model.
 
 `python3 -m ampexcite.csa_netlist` writes `circuits/csa.sp` from the chosen placement.
 

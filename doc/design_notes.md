@@ -20,6 +20,12 @@ Each entry is a failure met while building the circuit or its benches, with its 
 
 **Routing tracks in the pitch.** The first pitch allowed 8 drain tracks a half column, but every drain runs to the top edge, which needs 16 a column. The pitch of 7.0 µm counts 8 each on Metal2 and Metal4.
 
+**Drawn pitch.** The kit's PCell draws the channel along x, so the drawn unit site is 7.0 µm by 3.9 µm and not the 7.0 µm by 9.0 µm of the estimate. The pitch in `ampexcite/sequence.py` is now the drawn one, and the sequence was derived again for it (`python3 -m ampexcite.sequence`): optimised local search 0.0176 LSB, Q² random walk 0.0937, row-column 0.2252, hierarchical 0.4506, raster 0.4464. `circuits/csa.sp` was written again from the new placement, without its estimated wire loads.
+
+**Metal minimum area.** The first drawing had short Metal2 and Metal4 stubs at the vias, which broke the kit's minimum-area rules M2.d and M4.d. The stubs are now drawn to the minimum area.
+
+**AVDD drop across the array.** With the source grid on Metal1 and Metal3 alone the AVDD drop across the array, estimated from the drawn widths, came to 4.4 mV. Metal5 stripes over the columns bring it to 0.13 mV.
+
 **Baseline won ties.** With a linear gradient alone every mirrored order scores zero, and the raster order was chosen because it came first. The raster order is now scored last.
 
 ## Switches, latches and clock
@@ -41,3 +47,40 @@ Each entry is a failure met while building the circuit or its benches, with its 
 **Transient step limit.** The first step deck gave ngspice a print step of 50 ps and a largest step of 0.5 ns, and the first sine deck a print step of 1 ns with no largest step, which ngspice then takes as the print step. The step bench ran past 25 minutes at the slow corner and the sine bench past 20 minutes for 64 samples. The decks now give 1 ns and 2 ns print steps with largest steps of 5 ns and 10 ns, and the sine plays 32 samples, one whole period of the full-scale sine.
 
 **Power figure name.** The sine deck printed its power as `power`, which no row reads, so the power row found no figure. The deck now prints `power_mw`.
+
+**One ngspice process a trim setting.** The transfer bench started four to six ngspice processes a run, each loading the kit and redoing the gmin stepping, about 144 s a run. It now keeps one ngspice session a die in pipe mode (`ngspice -p`) and alters the trim and code sources between operating points. Switching temperature and supplies in one session gave the same code-1023 current as a fresh run to 10 digits (1.0245740953 mA, tt die at 125 C, 3.6 V and 1.32 V). A plain run now takes 60 to 110 s.
+
+**Operating points that ended in NaN.** From zero, the Newton steps of gmin stepping drove IOUTN far past the supplies at some codes, the r3_cmc termination warned of its voltage limit, and the point ended in NaN or no solution. The bench now starts both outputs at half scale with a nodeset, runs `optran` so that a point with no solution fails at once, loads the die again with the bias node voltages of its first solved point as nodesets, tries a missing point again with the tolerances three times looser and three times tighter, and last reaches it by a DC sweep of the code from a code that converged. A code that none of these reach is listed and fails the run.
+
+**The sweep past the bench's time limit.** All 1024 codes on 7 sessions took 38 minutes, past the transfer bench's 20 minutes, so the records configuration `benches/records.toml` raises the patience fourfold. Its first sample-2 run stopped because a die whose last point came from the store was left without its load; the bench now keeps it.
+
+## Held-out codes, sweep and recorded runs
+
+**Full sweep.** `make sweep` at commit 748d566, before the bias change of the hot low supply: tt, mismatch sample 1, extracted csa, trims G=27 and U=18, 7 sessions, 38 minutes of wall time and 220 CPU-minutes. Every code found its operating point (6 after a retry with other tolerances). The largest difference between the simulated codes and the built transfer was 0.0004 LSB (`sweep_error_lsb`); DNL and INL from the sweep were 0.0905 and 0.2418 LSB against 0.0905 and 0.2419 LSB built. The sweep was not run again after the bias change, which moved the plain tt DNL from 0.0278 to 0.0307 LSB.
+
+**Held-out codes.** The plain transfer run at each corner simulates codes 15, 16, 767 and 768. At commit 9ad6078 the largest difference from the built transfer was 0.0001 LSB at tt, 0 at slow and 0.0162 LSB at fast (`signoff sim signoff/ampexcite.toml transfer --corner C --samples 0`).
+
+**Ripple with the clock running.** `make -j2 ripple-clock` at commit 788f67a, before the bias change: tt, one 10 kHz period a supply after the settling period, the logic replaced by DC sources at code 1023 and CLK running at 3.2 MHz from a PWL source. AVDD ripple 0.127434 LSB running against 0.128359 LSB held (difference -0.00093 LSB); DVDD ripple 0.0011173 against 0.0011188 LSB. The two decks took 69 CPU-minutes. Holding the clock therefore hides no clock-driven error at the figure's resolution, and CI keeps the held clock.
+
+**Clock edges stepped over.** The first clock-running deck drove CLK from a PULSE source, and with a largest step of several nanoseconds ngspice stepped over some edges. The decks now drive CLK from a PWL source and fail a run whose logged clock misses an edge. XSPICE forces `trtol` to 1, so the step limit comes from the largest step alone.
+
+**Carry glitch.** The glitch figure integrates |IOUTP - ideal step through 500 Ω and 10 pF| from the latches opening over two cycles, from the raw points of the step run. The linearised grid of the print step gave 7.0 fC where the raw points give 6.77 fC, so the bench reads the raw points. Step bench at commit 9ad6078: 6.93 fC at tt (5.87 fC net).
+
+**Shorter sine.** The sine bench plays 8 samples with a largest step of 40 ns. Against the 32-sample run at tt its error was 0.013193 LSB against 0.016109 LSB, power 4.17906 mW against 4.17810 mW, in 244 s against 1044 s (before the bias change). A planted fault on the shorter run still gave 12.47 LSB.
+
+**Bias at the hot low supply.** At ss, 125 C and AVDD 3.0 V the ripple trough takes AVDD to 2.9 V. VBC fell to 0.4 V, below the 0.76 V VDSAT of the sinks that mirrored IREF, and the AVDD ripple was 0.424 LSB with a 17% second harmonic. The PMOS cascode gate sinks now mirror a wide diode of their own (XNL, VNL), the VNU-side mirrors run at half the current density under a cascode gate of their own (XNVK, VNK), the NMOS cascodes are four times wider, and the master PMOS is 96 µm by 12 µm for lower flicker noise. `benches/blocks/headroom_check.sp` (ss, AVDD 2.9 V, -40, 27 and 125 C, 195 device checks) gives a worst margin of 0.140 V (XNGC5 at 125 C). Ripple at ss and 125 C (`signoff sim signoff/ampexcite.toml ripple --corner slow --at temp=125`, commit 9ad6078): 0.144 LSB on AVDD, 0.0011 LSB on DVDD; at tt 0.128 and 0.0011 LSB. Sine at tt: 0.0150 LSB, 4.210 mW. Step at tt: settling 39.6 ns.
+
+**Tighter tolerances.** `make transfer-reltol` at commit 9ad6078 (tt, no mismatch sample, reltol 1e-7, abstol 1e-14, vntol 1e-8) gave the same figures as the run at reltol 1e-6 to the printed digits: trims G=31 and U=16, partition step -0.0327 LSB, DNL 0.0307 LSB, INL 0.0303 LSB, full scale 1021.987 µA, held-out difference 0.0001 LSB.
+
+## Crossings
+
+`make crossings` at commit 9ad6078, on the extracted csa, no mismatch samples, 6 minutes of wall time on 8 cores (43 CPU-minutes). The corners are in `benches/records.toml`; the cold crossing, ss at -40 C with 3.0 V and 1.08 V, is the locked slow corner and runs in CI. Every row held at every crossing:
+
+| Crossing | Process, AVDD, DVDD, temperature, passives | DNL, INL (LSB) | Full scale | Held-out | Headroom | Off switch | Settling | Glitch | Ripple AVDD, DVDD (LSB) |
+|---|---|---|---|---|---|---|---|---|---|
+| fast_hot_low | ff, 3.0 V, 1.08 V, 125 C, bcs | 0.0366, 0.0364 | 1021.7 µA | 0.0151 LSB | 0.211 V | 0.541 V | 39.5 ns | 5.99 fC | 0.137, 0.0012 |
+| fast_slow_passives | ff, 3.6 V, 1.32 V, 125 C, wcs | 0.0368, 0.0366 | 1022.3 µA | 0.0192 LSB | 0.201 V | 0.728 V | 39.5 ns | 7.93 fC | 0.131, 0.0015 |
+| slow_fast_passives | ss, 3.0 V, 1.08 V, -40 C, bcs | 0.0312, 0.0308 | 1024.0 µA | 0 LSB | 0.293 V | 0.442 V | 39.8 ns | 6.26 fC | 0.121, 0.0010 |
+| slow_hot | ss, 3.0 V, 1.08 V, 125 C, wcs | 0.0312, 0.0308 | 1023.9 µA | 0.0115 LSB | 0.334 V | 0.461 V | 39.9 ns | 6.34 fC | 0.144, 0.0011 |
+
+The run also played the `ripple_avdd_hot` row at 125 C on each crossing; ss with bcs passives at 125 C gave 0.144 LSB. The block check decks in `benches/blocks` carry one set of model lines each and were not run at the crossings; the whole-DAC benches above hold every block as transistors.
