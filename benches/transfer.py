@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,12 +12,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ampexcite import elements, measure, trim  # noqa: E402
+from ampexcite import elements, measure, model, trim  # noqa: E402
+from benches import die_blocks  # noqa: E402
+from benches.session import (TOLERANCES, TRIM_CONDITION, BenchError, NoSolution, Session, condition_of,  # noqa: E402
+                             parse_values, trim_levels, trim_pins)
 
 LEVELS = ["circuits/switch_array.sp", "circuits/ampexcite.sp"]
-TRIM_CONDITION = {"temp": 27.0, "vdd": 3.3, "dvdd": 1.2}
 UNARY_LINES, BINARY_LINES = 63, 4
-TOLERANCES = {"reltol": 1e-6, "abstol": 1e-13, "vntol": 1e-7}
 
 # Start both outputs at half scale. From zero, the Newton steps of gmin stepping drive IOUTN far past
 # the range of the termination resistor's model at some codes, and the operating point ends in a NaN.
@@ -36,29 +36,6 @@ HELDOUT_CODES = (15, 16, 767, 768)
 UNIT = "w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
 
 
-class BenchError(RuntimeError):
-    """The simulation could not give the figure."""
-
-
-class NoSolution(BenchError):
-    """ngspice found no operating point."""
-
-
-def condition_of(header):
-    """Temperature and supplies that the corner's header sets."""
-    found = {}
-    for name, pattern in (("temp", r"(?m)^\.temp\s+(\S+)"), ("vdd", r"(?m)^\.param vdd=(\S+)"),
-                          ("dvdd", r"(?m)^\.param dvdd=(\S+)")):
-        values = re.findall(pattern, header)
-        if len(values) != 1:
-            raise BenchError(f"the header has {len(values)} lines for {name}, not one")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise BenchError(f"the header's {name} is not a number: {values[0]}") from None
-    return found
-
-
 def stimulus():
     """Sources that hold the latch inputs at the code on node code, through kit buffers."""
     lines = ["Vcode code 0 0"]
@@ -69,26 +46,6 @@ def stimulus():
         lines += [f"Bb{bit} bin{bit} 0 V = (floor((v(code) + 0.25) / {weight}) - 2 * floor((v(code) + 0.25) / {2 * weight})) * v(dvdd)",
                   f"Xb{bit} b{bit} bin{bit} dvdd 0 sg13g2_buf_1"]
     return lines
-
-
-def trim_pins():
-    """Static trim pins through kit buffers, set by alter."""
-    lines = []
-    for prefix, bits in (("tg", 6), ("tu", 5)):
-        for bit in range(bits):
-            lines += [f"V{prefix}{bit} {prefix}in{bit} 0 0", f"X{prefix}{bit} {prefix}{bit} {prefix}in{bit} dvdd 0 sg13g2_buf_1"]
-    return lines
-
-
-def trim_levels(gain, unary, dvdd):
-    """Alter commands that put the trim codes on the pins at DVDD levels."""
-    commands = []
-    for prefix, code, bits in (("tg", gain, 6), ("tu", unary, 5)):
-        if not 0 <= code < 1 << bits:
-            raise BenchError(f"trim code {code} does not fit {bits} bits")
-        for bit in range(bits):
-            commands.append(f"alter v{prefix}{bit} dc={dvdd if code >> bit & 1 else 0:g}")
-    return commands
 
 
 def replicas():
@@ -136,73 +93,6 @@ def margin_vectors():
     vectors += [f"v(xdut.xswitch.{name}.com)" for name in channel_names()]
     vectors += ["@n.xprobe_unary.nsg13_hv_pmos[vdss]", "@n.xprobe_binary.nsg13_hv_pmos[vdss]"]
     return vectors
-
-
-def parse_values(lines):
-    """Values of the lines 'name = number', by lower-case name."""
-    found = {}
-    for line in lines:
-        value = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if not value:
-            continue
-        try:
-            found[value[1].lower()] = float(value[2])
-        except ValueError:
-            raise BenchError(f"unreadable value in '{line.strip()}'") from None
-    return found
-
-
-UNSOLVED = re.compile(r"(?i)operating point could not be simulated|dc solution failed|no convergence")
-FAILURES = re.compile(r"(?i)^\s*error|timestep too small|could not be simulated|no convergence|aborted|"
-                      r"not found|not available|no such (vector|parameter|device)|singular matrix.*(fatal|cannot)")
-
-
-class Session:
-    """One ngspice process on one die, driven through its pipe, so the kit loads once and the mismatch stays drawn."""
-
-    def __init__(self, deck, log):
-        self.log = open(log, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.marks = 0
-        self.run([])
-
-    def run(self, commands):
-        """Send commands and return what ngspice printed for them, failing on any error."""
-        self.marks += 1
-        mark = f"@@done{self.marks}"
-        try:
-            for command in commands:
-                self.process.stdin.write(command + "\n")
-            self.process.stdin.write(f"echo {mark}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError("ngspice stopped before its commands were sent") from None
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            lines.append(line)
-        else:
-            raise BenchError(f"ngspice stopped before {mark}, after: {''.join(lines[-3:]).strip()}")
-        unsolved = [line.strip() for line in lines if UNSOLVED.search(line)]
-        if unsolved:
-            raise NoSolution(f"ngspice found no operating point: {unsolved[0]}")
-        bad = [line.strip() for line in lines if FAILURES.search(line)]
-        if bad:
-            raise BenchError(f"ngspice failed: {bad[0]}")
-        return lines
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-            self.process.wait()
-        self.log.close()
 
 
 # Nodes of the bias, which no code moves
@@ -378,6 +268,35 @@ class ChannelTester:
         return dict(zip(codes, (float(value) for value in built)))
 
 
+# Sources compared between the block runs and the whole circuit: both ends of each partition and the middle
+SAME_DIE_SOURCES = (0, 31, 62, 63, 66)
+SAME_DIE_TOLERANCE = 1e-4
+
+
+def same_die(block_die, channels, sources=SAME_DIE_SOURCES, tolerance=SAME_DIE_TOLERANCE):
+    """Each checked source's current in the block runs and in the whole circuit, failing unless they agree.
+
+    A block deck that draws another die than the whole circuit differs by the sources' mismatch, about
+    0.3% of a unary source and 1.5% of a binary unit."""
+    found = []
+    for index in sources:
+        whole = channels[index].current
+        block = block_die.source(index, channels[index].volts)
+        found.append((channel_names()[index], block, whole))
+        if abs(block - whole) > tolerance * abs(whole):
+            raise BenchError(f"{channel_names()[index]}: {block * 1e6:.5f} uA in the block runs against "
+                             f"{whole * 1e6:.5f} uA in the whole circuit, so the block runs drew another die")
+    return found
+
+
+def model_inl_error(block_die, inl):
+    """Largest |INL of the model - INL of the transistors|, in LSB, over every code."""
+    _, predicted = model.inl(block_die)
+    if len(predicted) != len(inl):
+        raise BenchError("the model and the transistors give transfers of different lengths")
+    return float(np.max(np.abs(predicted - np.asarray(inl))))
+
+
 def largest_difference_lsb(built, direct):
     """Largest |built - direct| in LSB over the codes that both hold."""
     codes = sorted(set(built) & set(direct))
@@ -525,6 +444,20 @@ def main(argv=None):
     finally:
         die.close()
 
+    # build the model's die from block runs at the corner, with the transistors' trim codes
+    agreement = None
+    if seed is not None:
+        blocks = die_blocks.Blocks(folder, header, netlist)
+        try:
+            blocks.set_condition(**corner)
+            blocks.set_trims(result.gain, result.unary)
+            block_die = blocks.die()
+        finally:
+            blocks.close()
+        for name, block, whole in same_die(block_die, channels):
+            print(f"{name}: {block * 1e6:.5f} uA in the block runs, {whole * 1e6:.5f} uA in the whole circuit", flush=True)
+        agreement = model_inl_error(block_die, inl)
+
     # simulate every code of the sample, on request
     swept = None
     if args.sweep and seed != args.sweep_seed:
@@ -557,6 +490,8 @@ def main(argv=None):
     print(f"cascode_margin_v = {worst['cascode'][0]:.4f}")
     print(f"reference_margin_v = {worst['reference'][0]:.4f}")
     print(f"off_switch_margin_v = {worst['off_switch'][0]:.4f}")
+    if agreement is not None:
+        print(f"model_inl_error_lsb = {agreement:.4f}")
     print(f"trim_g = {result.gain}")
     print(f"trim_u = {result.unary}")
     print(f"partition_step_lsb = {result.partition_step_lsb:.4f}")
@@ -570,6 +505,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, trim.TrimError, measure.MeasureError, elements.ElementError, KeyError, OSError) as error:
+    except (BenchError, trim.TrimError, measure.MeasureError, elements.ElementError, model.ModelError, KeyError, OSError) as error:
         print(f"transfer bench failed: {error}", file=sys.stderr)
         sys.exit(1)
