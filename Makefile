@@ -6,7 +6,7 @@ CONFIG = signoff/ampexcite.toml
 RECORDS = benches/records.toml
 BUILD = build
 
-.PHONY: all build logic decks function blocks sweep transfer-reltol crossings ripple-clock ripple-clock-avdd ripple-clock-dvdd
+.PHONY: all build logic logic-bench decks function blocks sweep transfer-reltol crossings ripple-clock ripple-clock-avdd ripple-clock-dvdd
 .PHONY: test pytest signoff pending clean
 
 all: build function
@@ -30,6 +30,10 @@ logic: rtl/ampexcite_logic.sv
 	mkdir -p $(BUILD)
 	yosys -q -l $(BUILD)/yosys.log -p "read_slang rtl/ampexcite_logic.sv; hierarchy -check -top ampexcite_logic; synth -top ampexcite_logic; stat" 
 	@grep -A3 "Number of cells" $(BUILD)/yosys.log | head -4
+
+# run the logic's self-checking bench and reset test in Icarus
+logic-bench:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out $(BUILD)/logic_bench
 
 # rewrite the transient decks after a change to their writer
 decks:

@@ -1,0 +1,65 @@
+// ampexcite logic reset test
+`timescale 1ns / 1ps
+
+module logic_reset;
+
+  localparam real PERIOD = 312.5;
+  localparam real LATE = 1.4;
+
+  // D stays undriven and both clocks unknown until the reset has been checked.
+  wire  [9:0]  d;
+  logic        clk;
+  logic        clk_late;
+  logic        rst_n;
+  logic [62:0] therm;
+  logic [3:0]  bin;
+  logic [66:0] unknown = '0;
+
+  ampexcite_logic dut (.clk, .clk_late, .rst_n, .d, .therm, .bin);
+
+  function automatic int count_unknown(input logic [66:0] bits);
+    int count = 0;
+    foreach (bits[index]) if ($isunknown(bits[index])) count++;
+    return count;
+  endfunction
+
+  // Report the output bits that are X or Z now, and mark them once reset has been asserted.
+  task automatic look(input string when, input bit in_reset);
+    logic [66:0] outputs;
+    outputs = {therm, bin};
+    if (in_reset)
+      foreach (outputs[index]) if ($isunknown(outputs[index])) unknown[index] = 1'b1;
+    $display("reset test: %0d unknown outputs %s", count_unknown(outputs), when);
+  endtask
+
+  initial begin
+    #(PERIOD / 4);
+    look("before reset", 1'b0);
+
+    // Assert reset with D undriven and the clocks unknown.
+    rst_n = 1'b0;
+    #(PERIOD / 4);
+    look("after reset, clocks unknown", 1'b1);
+
+    // Clock twice under reset with D still undriven.
+    repeat (2) begin
+      clk = 1'b1;
+      #LATE clk_late = 1'b1;
+      #(PERIOD / 2 - LATE) clk = 1'b0;
+      #LATE clk_late = 1'b0;
+      #(PERIOD / 2 - LATE);
+    end
+    look("after two clocks in reset", 1'b1);
+
+    // Release reset and pulse the late tap alone, which shows the input register's state.
+    rst_n = 1'b1;
+    #(PERIOD / 4) clk_late = 1'b1;
+    #(PERIOD / 4) clk_late = 1'b0;
+    look("after release, late tap alone", 1'b1);
+
+    $display("unknown_outputs = %0d", $countones(unknown));
+    $display("reset test complete");
+    $finish;
+  end
+
+endmodule

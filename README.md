@@ -34,7 +34,9 @@ Every figure below comes from the transistor schematics (no layout is drawn yet)
 | Sine, largest sample error, every corner | 0.5 LSB | 0.019 LSB | fast | 0.016 to 0.019 LSB |
 | Power while playing the sine | 8 mW | 4.18 mW | tt | |
 | Latch outputs moving while CLK is high | 0 | 0 | every corner | |
-| SNR, SFDR, model agreement, logic bench and reset, flow | | not measured | | the model bench, logic bench and flow are not built |
+| SNR, SFDR, model agreement, logic bench and reset, flow | | not measured | | the model bench, logic bench and flow were not built |
+
+The logic bench, added since that run, was run alone by `signoff sim signoff/ampexcite.toml logic --corner tt` and printed `failures = 0` and `unknown_outputs = 0` (rows logic_bench and logic_reset).
 
 The transfer figures are built from the 67 channel currents at four operating points of the transistor circuit, as the design notes explain, and not from a sweep of every code. The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current in it, so the logic's share is left out until the flow's power report gives it.
 
@@ -46,6 +48,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 |---|---|
 | `make` | builds the logic for d_cosim, reads the RTL in Yosys, draws the unit array into `build/gds/csa.gds`, and plays the sine at typical, printing its figures |
 | `make test` | what CI runs: the build, `signoff run` whole on `signoff/csa.toml` and then on `signoff/ampexcite.toml`, pytest, and the pending list |
+| `make logic-bench` | runs the logic's self-checking bench and reset test in Icarus and prints their figures |
 | `make decks` | rewrites the transient decks from `benches/generate.py` |
 | `make blocks` | runs the block check decks in `benches/blocks` outside CI, the headroom check at ss and AVDD 2.9 V among them |
 | `make sweep` | simulates all 1024 codes of mismatch sample 1 at tt on 7 sessions and prints the largest difference from the built transfer (about 40 minutes on 8 cores) |

@@ -40,6 +40,8 @@ Each entry is a failure met while building the circuit or its benches, with its 
 
 **Icarus ports wider than 32 bits.** Under d_cosim, Icarus placed the bits of the 63-bit thermometer port out of order, so code 19 lit line 32 instead of line 1. The benches wrap the logic in `benches/logic_cosim.sv`, which splits the lines into ports of 32 bits at most.
 
+**Reset from time 0 in Icarus.** The first run of the logic bench counted 2 failures at the first check, because the bench held RST_N low from its declaration. An initial value gives no falling edge, so the asynchronous reset never acted and both registers stayed X until the first clock. The bench and the reset test now drive RST_N low after time 0. The RTL needed no change.
+
 **DC sweep through the latches.** In a DC sweep of the whole circuit every latch that flips sends Newton's method into dynamic gmin stepping, about 550 iterations or 5 s a code, so 1024 codes would take 80 minutes a run. A transient sweep took 3.7 s a code. The `transfer` bench therefore solves four operating points (codes 0, 511, 512 and 1023) and builds every code from the 67 channel currents, each linear in the voltage of the output that it is steered into. The bench prints the difference between built and simulated outputs at those four codes (`superposition_error_lsb`), which was 0.0004 LSB at tt.
 
 **Singular-matrix warnings.** The first transfer bench failed on ngspice's warning "singular matrix: check node ...#NOI" during gmin stepping, although the operating point then converged. The bench now fails on errors, time-step failures and operating points that could not be found, and on any missing value.
