@@ -68,6 +68,13 @@ CROSSINGS = fast_hot_low,fast_slow_passives,slow_fast_passives,slow_hot
 crossings: build
 	$(SIGNOFF) sim $(RECORDS) transfer step ripple --corner $(CROSSINGS) --samples 0 -j 8 --out $(BUILD)/crossings
 
+# the transfer at tt on 64 mismatch samples, against model dies drawn from their spread
+YIELD = $(BUILD)/yield
+YIELD_CORES ?= 8
+yield: build
+	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --samples 64 -j $(YIELD_CORES) --out $(YIELD)
+	$(PYTHON) benches/yield_record.py $(YIELD)/spec/transfer | tee $(YIELD)/record.txt
+
 # run the ripple bench with the clock running at tt, outside CI, one deck a supply (make -j2 runs both at once)
 RIPPLE_CLOCK = $(BUILD)/ripple_clock
 ripple-clock: ripple-clock-avdd ripple-clock-dvdd

@@ -289,6 +289,14 @@ def same_die(block_die, channels, sources=SAME_DIE_SOURCES, tolerance=SAME_DIE_T
     return found
 
 
+def write_sources(path, die):
+    """The die's source currents and conductances from the block runs, for the yield record."""
+    with open(path, "w") as table:
+        table.write("source,current_a,conductance_s,volts\n")
+        for index, name in enumerate(channel_names()):
+            table.write(f"{name},{die.source(index, die.volts):.9e},{die.conductance[index]:.6e},{die.volts:.6f}\n")
+
+
 def model_inl_error(block_die, inl):
     """Largest |INL of the model - INL of the transistors|, in LSB, over every code."""
     _, predicted = model.inl(block_die)
@@ -454,6 +462,7 @@ def main(argv=None):
             block_die = blocks.die()
         finally:
             blocks.close()
+        write_sources(folder / "sources.csv", block_die)
         for name, block, whole in same_die(block_die, channels):
             print(f"{name}: {block * 1e6:.5f} uA in the block runs, {whole * 1e6:.5f} uA in the whole circuit", flush=True)
         agreement = model_inl_error(block_die, inl)
