@@ -6,7 +6,7 @@ CONFIG = signoff/ampexcite.toml
 RECORDS = benches/records.toml
 BUILD = build
 
-.PHONY: all build logic logic-bench decks function blocks sweep transfer-reltol crossings ripple-clock ripple-clock-avdd ripple-clock-dvdd
+.PHONY: all build logic logic-bench decks function blocks sweep transfer-reltol crossings yield ripple-clock ripple-clock-avdd ripple-clock-dvdd
 .PHONY: test pytest signoff pending clean
 
 all: build function
