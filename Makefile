@@ -6,7 +6,7 @@ CONFIG = signoff/ampexcite.toml
 RECORDS = benches/records.toml
 BUILD = build
 
-.PHONY: all build logic decks function blocks sweep transfer-reltol crossings ripple-clock ripple-clock-avdd ripple-clock-dvdd
+.PHONY: all build logic decks function blocks flow sweep transfer-reltol crossings ripple-clock ripple-clock-avdd ripple-clock-dvdd
 .PHONY: test pytest signoff pending clean
 
 all: build function
@@ -50,6 +50,10 @@ blocks:
 	  echo "== $$deck"; SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/blocks ngspice -b $$deck > $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log 2>&1 \
 	  || { echo "$$deck failed, see $(BUILD)/blocks/$${deck%.sp}.log"; exit 1; }; \
 	  grep -E "PASS|FAIL|RESULT" $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log | head -40; done
+
+# run the logic's stock OpenROAD flow at the slow and fast corners
+flow:
+	$(PYTHON) flow/flow.py --work $(BUILD)/flow
 
 # simulate every code of mismatch sample 1 at tt on 7 sessions, against the built transfer
 sweep: build

@@ -155,6 +155,7 @@ def step_deck():
             "wrdata step_output.txt v(ioutp) v(clk) v(xdut.xswitch.ck)",
             "setplot tran1",
             "wrdata step_carry.txt v(ioutp) v(xdut.xswitch.ck)",
+            "wrdata step_clocks.txt v(dvdd) v(clk) v(xdut.xswitch.ck) v(ckd)",
             "wrdata step_latches.txt v(xdut.xswitch.ck) " + " ".join(
                 [f"v(xdut.xswitch.gp{line})" for line in range(1, UNARY_LINES + 1)] + [f"v(xdut.xswitch.gpb{bit})" for bit in range(BINARY_LINES)]),
             ".endc"]

@@ -69,6 +69,34 @@ def step_window(name):
     return generate.falling(first + 1), generate.falling(first + 3)
 
 
+def clock_delays(time, supply, pin, tap, cycles):
+    """Delay from each rising edge of the CLK pin to the next rising edge of a clock tap, at half the supply."""
+    level = 0.5 * measure.window_mean(time, supply, time[0], time[-1])
+    delays = []
+    for cycle in cycles:
+        moment = measure.edge(time, pin, level, generate.rising(cycle) - generate.PERIOD / 4,
+                              generate.rising(cycle) + generate.PERIOD / 4, falling=False)
+        delays.append(measure.edge(time, tap, level, moment, moment + generate.PERIOD / 4, falling=False) - moment)
+    return np.array(delays)
+
+
+def clock_figures(folder):
+    """CK and CKD delays after the CLK pin, averaged over the rising edges after reset."""
+    path = folder / "step_clocks.txt"
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    supply, pin = column(waves, "v(dvdd)", path), column(waves, "v(clk)", path)
+    cycles = range(1, int((time[-1] - generate.FIRST_EDGE - generate.PERIOD / 4) / generate.PERIOD) + 1)
+    if len(cycles) == 0:
+        raise PostError(f"{path.name}: no rising edge after reset")
+    figures = {}
+    for name, node in (("ck", "v(xdut.xswitch.ck)"), ("ckd", "v(ckd)")):
+        delays = clock_delays(time, supply, pin, column(waves, node, path), cycles)
+        figures[f"{name}_delay_ns"] = float(np.mean(delays)) * 1e9
+        figures[f"{name}_delay_spread_ns"] = float(np.ptp(delays)) * 1e9
+    return figures
+
+
 def step(folder):
     time, current = output_current(folder, "step_output.txt")
     figures = {}
@@ -97,6 +125,8 @@ def step(folder):
         raise PostError(f"{path.name}: {len(outputs)} latch outputs, expected 67")
     level = 0.5 * float(np.max(clock))
     figures["early_moves"] = measure.moves_while_high(time, clock, outputs, level)
+
+    figures.update(clock_figures(folder))
     return figures
 
 

@@ -29,5 +29,6 @@ linearize v(ioutp) v(clk) v(xdut.xswitch.ck)
 wrdata step_output.txt v(ioutp) v(clk) v(xdut.xswitch.ck)
 setplot tran1
 wrdata step_carry.txt v(ioutp) v(xdut.xswitch.ck)
+wrdata step_clocks.txt v(dvdd) v(clk) v(xdut.xswitch.ck) v(ckd)
 wrdata step_latches.txt v(xdut.xswitch.ck) v(xdut.xswitch.gp1) v(xdut.xswitch.gp2) v(xdut.xswitch.gp3) v(xdut.xswitch.gp4) v(xdut.xswitch.gp5) v(xdut.xswitch.gp6) v(xdut.xswitch.gp7) v(xdut.xswitch.gp8) v(xdut.xswitch.gp9) v(xdut.xswitch.gp10) v(xdut.xswitch.gp11) v(xdut.xswitch.gp12) v(xdut.xswitch.gp13) v(xdut.xswitch.gp14) v(xdut.xswitch.gp15) v(xdut.xswitch.gp16) v(xdut.xswitch.gp17) v(xdut.xswitch.gp18) v(xdut.xswitch.gp19) v(xdut.xswitch.gp20) v(xdut.xswitch.gp21) v(xdut.xswitch.gp22) v(xdut.xswitch.gp23) v(xdut.xswitch.gp24) v(xdut.xswitch.gp25) v(xdut.xswitch.gp26) v(xdut.xswitch.gp27) v(xdut.xswitch.gp28) v(xdut.xswitch.gp29) v(xdut.xswitch.gp30) v(xdut.xswitch.gp31) v(xdut.xswitch.gp32) v(xdut.xswitch.gp33) v(xdut.xswitch.gp34) v(xdut.xswitch.gp35) v(xdut.xswitch.gp36) v(xdut.xswitch.gp37) v(xdut.xswitch.gp38) v(xdut.xswitch.gp39) v(xdut.xswitch.gp40) v(xdut.xswitch.gp41) v(xdut.xswitch.gp42) v(xdut.xswitch.gp43) v(xdut.xswitch.gp44) v(xdut.xswitch.gp45) v(xdut.xswitch.gp46) v(xdut.xswitch.gp47) v(xdut.xswitch.gp48) v(xdut.xswitch.gp49) v(xdut.xswitch.gp50) v(xdut.xswitch.gp51) v(xdut.xswitch.gp52) v(xdut.xswitch.gp53) v(xdut.xswitch.gp54) v(xdut.xswitch.gp55) v(xdut.xswitch.gp56) v(xdut.xswitch.gp57) v(xdut.xswitch.gp58) v(xdut.xswitch.gp59) v(xdut.xswitch.gp60) v(xdut.xswitch.gp61) v(xdut.xswitch.gp62) v(xdut.xswitch.gp63) v(xdut.xswitch.gpb0) v(xdut.xswitch.gpb1) v(xdut.xswitch.gpb2) v(xdut.xswitch.gpb3)
 .endc

@@ -162,3 +162,56 @@ def test_missing_or_garbled_waveform_fails(tmp_path):
     path.write_text("time v(ioutp)\n0 0.1 3\n1e-9 0.2 3\n2e-9 0.3 3\n")
     with pytest.raises(post.PostError):
         post.read_waveforms(path)
+
+
+def write_clocks(folder, ck_delay=0.8e-9, ckd_delay=2.2e-9, supply=1.2, inverted=False, columns=None):
+    """The step bench's clock file: CLK, CK and CKD rising and falling with the given delays behind the pin."""
+    cycles = np.arange(14)
+    time = np.unique(np.concatenate([np.arange(0, generate.falling(13) + 10e-9, 0.5e-9),
+                                     *(generate.rising(cycles) + offset for offset in np.arange(-1e-9, 4e-9, 10e-12))]))
+
+    def square(delay, fall_delay=None):
+        fall_delay = delay if fall_delay is None else fall_delay
+        points, levels = [0.0], [0.0]
+        for cycle in cycles:
+            for moment, before, after in ((generate.rising(cycle) + delay, 0, supply), (generate.falling(cycle) + fall_delay, supply, 0)):
+                points += [moment - 0.1e-9, moment + 0.1e-9]
+                levels += [before, after]
+        return np.interp(time, points, levels)
+
+    waves = {"v(dvdd)": np.full_like(time, supply), "v(clk)": square(0), "v(xdut.xswitch.ck)": square(ck_delay, 0.3e-9),
+             "v(ckd)": square(ckd_delay)}
+    if inverted:
+        waves["v(ckd)"] = supply - waves["v(ckd)"]
+    names = ["v(dvdd)", "v(clk)", "v(xdut.xswitch.ck)", "v(ckd)"] if columns is None else columns
+    lines = ["time " + " ".join(names)] + [" ".join(f"{value:.12e}" for value in row)
+                                             for row in np.column_stack([time, *(waves[name] for name in names)])]
+    (folder / "step_clocks.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_clock_delays_of_known_waveforms(tmp_path):
+    write_clocks(tmp_path)
+    figures = post.clock_figures(tmp_path)
+    assert figures["ck_delay_ns"] == pytest.approx(0.8, abs=0.005)
+    assert figures["ckd_delay_ns"] == pytest.approx(2.2, abs=0.005)
+    assert figures["ck_delay_spread_ns"] < 0.005
+    write_clocks(tmp_path, ck_delay=1.6e-9, ckd_delay=1.1e-9, supply=1.32)
+    figures = post.clock_figures(tmp_path)
+    assert figures["ck_delay_ns"] == pytest.approx(1.6, abs=0.005)
+    assert figures["ckd_delay_ns"] == pytest.approx(1.1, abs=0.005)
+
+
+def test_clock_delays_take_rising_edges_only(tmp_path):
+    write_clocks(tmp_path, ck_delay=0.8e-9)
+    assert post.clock_figures(tmp_path)["ck_delay_ns"] != pytest.approx(0.3, abs=0.05)
+    write_clocks(tmp_path, inverted=True)
+    with pytest.raises(measure.MeasureError):
+        post.clock_figures(tmp_path)
+
+
+def test_clock_delays_without_a_column_or_the_file_fail(tmp_path):
+    with pytest.raises(post.PostError):
+        post.clock_figures(tmp_path)
+    write_clocks(tmp_path, columns=["v(dvdd)", "v(clk)", "v(xdut.xswitch.ck)"])
+    with pytest.raises(post.PostError):
+        post.clock_figures(tmp_path)

@@ -1,0 +1,55 @@
+# ampexcite_logic constraints
+
+set clk_period 312.5
+set data_ports [get_ports {d[*]}]
+set decoder_ports [get_ports {therm[*] bin[*]}]
+
+# clocks
+create_clock -name clk -period $clk_period [get_ports clk]
+create_clock -name clk_late -period $clk_period [get_ports clk_late]
+create_clock -name ck -period $clk_period
+
+# Latencies after the CLK pin's rising edge, early from the fast corner and late from the slow one.
+# ck_delay_ns and ckd_delay_ns of signoff sim signoff/ampexcite.toml step --corner fast and --corner slow.
+set ck_early 0.243
+set ck_late 0.495
+set ckd_early 1.589
+set ckd_late 2.071
+set_clock_latency -source -early $ck_early [get_clocks ck]
+set_clock_latency -source -late $ck_late [get_clocks ck]
+set_clock_latency -source -early $ckd_early [get_clocks clk_late]
+set_clock_latency -source -late $ckd_late [get_clocks clk_late]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [get_clocks {clk clk_late}]
+}
+
+# drive and load
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {d[*] rst_n}]
+set_input_transition 0.15 [get_ports {clk clk_late}]
+set_load 0.01 [all_outputs]
+set_max_fanout 8 [current_design]
+
+# D is referred to the CLK pin, held to its edge and set up half a period ahead.
+set_input_delay -clock clk -min 0 $data_ports
+set_input_delay -clock clk -max [expr {$clk_period / 2}] $data_ports
+
+# The reset is released between 10 ns and half a period after a rising CLK edge.
+set_input_delay -clock clk -min 10 [get_ports rst_n]
+set_input_delay -clock clk -max [expr {$clk_period / 2}] [get_ports rst_n]
+
+# The retiming register takes the input register's code on the same edge, one CKD latency later.
+# Setup is checked against that edge, and hold against the edge before.
+set_multicycle_path 0 -setup -from [all_registers -clock clk] -to [all_registers -clock clk_late]
+
+# The latches close at CK's rise and open at its fall. The decoder outputs must hold for the latch hold
+# time at the fast corner plus 0.3 ns after CK rises, and settle 5 ns before CK falls.
+# The hold time came out at -0.094 ns (benches/blocks/clock_check.sp with its fast model lines, ngspice -b)
+# and is taken as zero.
+set latch_hold 0.0
+set_output_delay -clock ck -clock_fall -max 5 $decoder_ports
+set_output_delay -clock ck -min [expr {-($latch_hold + 0.3)}] -add_delay $decoder_ports
+
+# derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

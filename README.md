@@ -34,9 +34,10 @@ Every figure below comes from the transistor schematics (no layout is drawn yet)
 | Sine, largest sample error, every corner | 0.5 LSB | 0.019 LSB | fast | 0.016 to 0.019 LSB |
 | Power while playing the sine | 8 mW | 4.18 mW | tt | |
 | Latch outputs moving while CLK is high | 0 | 0 | every corner | |
-| SNR, SFDR, model agreement, logic bench and reset, flow | | not measured | | the model bench, logic bench and flow are not built |
+| SNR, SFDR, model agreement, logic bench and reset | | not measured | | the model bench and logic bench are not built |
+| Flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not in that run | | the flow was built after it; its own run is in the design notes |
 
-The transfer figures are built from the 67 channel currents at four operating points of the transistor circuit, as the design notes explain, and not from a sweep of every code. The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current in it, so the logic's share is left out until the flow's power report gives it.
+The transfer figures are built from the 67 channel currents at four operating points of the transistor circuit, as the design notes explain, and not from a sweep of every code. The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current in it, so the logic's share is left out. The flow's power report puts it at 11.8 µW at the fast Liberty corner (`signoff sim signoff/ampexcite.toml flow`, see the design notes).
 
 ## Using it
 
@@ -52,6 +53,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `make transfer-reltol` | the transfer at tt with the solver's tolerances ten times tighter |
 | `make crossings` | transfer, step and ripple once at the four crossing corners of `benches/records.toml` |
 | `make -j2 ripple-clock` | the ripple bench with the clock running at tt, one deck a supply (about 35 minutes on 2 cores) |
+| `make flow` | runs the logic's stock OpenROAD flow at the slow and fast corners into `build/flow` and prints violations, slack and power (about 2 CPU-minutes) |
 | `make doc/csa_layout.png` | renders the drawn array into the picture in `doc/` |
 | `signoff sim signoff/ampexcite.toml BENCH --corner tt` | one bench at one corner |
 

@@ -84,3 +84,48 @@ Each entry is a failure met while building the circuit or its benches, with its 
 | slow_hot | ss, 3.0 V, 1.08 V, 125 C, wcs | 0.0312, 0.0308 | 1023.9 µA | 0.0115 LSB | 0.334 V | 0.461 V | 39.9 ns | 6.34 fC | 0.144, 0.0011 |
 
 The run also played the `ripple_avdd_hot` row at 125 C on each crossing; ss with bcs passives at 125 C gave 0.144 LSB. The block check decks in `benches/blocks` carry one set of model lines each and were not run at the crossings; the whole-DAC benches above hold every block as transistors.
+
+## Logic flow
+
+`flow/flow.py` runs the kit's stock OpenROAD flow on `ampexcite_logic` (synthesis, floorplan, placement, clock tree, routing and finish) in the run folder it is given, then loads the routed design once more at the slow and fast Liberty corners with `flow/constraint.sdc` and the flow's extracted parasitics, and writes `logic_report.txt` there. `make flow` runs it into `build/flow`, and the `flow` bench of `signoff/ampexcite.toml` runs it in the sign-off run folder.
+
+### Constraint figures
+
+The clock latencies are measured from the CLK pin's rising edge at half DVDD, averaged over the 13 rising edges after reset. Over those edges they spread by less than 4 ps. Adding them left the step bench's other figures where they were (settling 39.93 ns at slow and 39.39 ns at fast, glitch 6.35 fC and 7.20 fC, no early moves).
+
+| SDC value | Figure | Command that printed it |
+|---|---|---|
+| CK latency, early | 0.243 ns | `signoff sim signoff/ampexcite.toml step --corner fast --out build/step_fast` (`ck_delay_ns`) |
+| CK latency, late | 0.495 ns | `signoff sim signoff/ampexcite.toml step --corner slow --out build/step_slow` (`ck_delay_ns`) |
+| CKD latency, early | 1.589 ns | the fast step run (`ckd_delay_ns`) |
+| CKD latency, late | 2.071 ns | the slow step run (`ckd_delay_ns`) |
+| Latch hold time after CK rises | -0.094 ns, taken as 0 | `benches/blocks/clock_check.sp` copied to `build/blocks_fast` with the fast model lines (ff, bcs, 125 C, 3.6 V and 1.32 V), `ngspice -b` |
+
+The same clock check at the fast corner gave 0.243 ns from CLK to CK, 1.613 ns from CLK to CKD (its CKD load is 20 flip-flop clocks, the step bench's is 50 fF) and the same hold time for D rising and falling, on its 50 ps scan. The decoder outputs must therefore hold until 0.795 ns after the CLK edge (CK's late latency plus 0.3 ns).
+
+D is constrained with an input delay of 0 ns minimum and half a period maximum against the CLK pin, so the input register's own clock tree counts against D's hold. The reset release is held between 10 ns and half a period after a CLK edge, which keeps recovery and removal timed on both registers.
+
+### First run
+
+`signoff sim signoff/ampexcite.toml flow --out build/flow` on one core, 120 CPU-seconds for the flow and its report:
+
+| Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) | Printed |
+|---|---|---|---|
+| Worst setup slack | 1.085 ns | 1.381 ns | `setup_slack_ns = 1.0847` |
+| Worst hold slack | 0.336 ns | 0.112 ns | `hold_slack_ns = 0.1122` |
+| Power | 7.83 µW | 11.8 µW | `power_uw = 11.8` |
+| Routing DRC and antenna violations | | | `violations = 0` |
+
+Power is OpenSTA's report with every D bit toggling once in two cycles, the reset held and both clocks at 3.2 MHz. The worst setup path is the same-edge transfer, which `report_checks -from [all_registers -clock clk] -to [all_registers -clock clk_late]` shows checked against CKD's rising edge at 0 ns for setup and at -312.5 ns for hold (slack 310.5 ns). The largest hold padding on any path is one sg13g2_dlygate4sd3_1 on a D input, 0.56 ns at slow and 0.23 ns at fast (`hold_padding_ns`).
+
+The shortest path to a decoder output at the fast corner runs from the clk_late pin to `bin[1]` in 0.319 ns (clock tree 0.161 ns, clock to Q 0.105 ns, output buffer 0.053 ns; `shortest_output_ns`). That is longer than the 0.15 ns that `benches/harness.sp` gives the logic in d_cosim, so the transient benches see a faster logic than the flow builds.
+
+Note that the Liberty corners and the analog corners differ in temperature (the analog slow corner is ss at -40 C, the Liberty slow corner 125 C). The latencies are fixed numbers in the SDC, so one path can see CKD's fast latency against a clock tree at the slow corner, which is pessimistic. One extraction serves both corners.
+
+### Failures met
+
+**Worst slack by corner.** The first report script called `report_worst_slack -corner`, which this OpenROAD does not take (STA-0562), and the run stopped. The report now runs `report_checks` on each scene with one path a group, and the flow takes the smallest slack. Each slack must carry the sign that its MET or VIOLATED says.
+
+**Summary line read as the arrival.** The first parser read every `data arrival time` line of a path, including the summary's negated copy, and failed the run. It now takes the first one.
+
+**Hold at the D pins.** With D held to 0 ns at the pin, the input register's clock tree (0.16 ns at fast, 0.36 ns at slow) left every D bit 0.24 ns short of hold after the tree was built. The repair after the tree inserts one delay gate on each D input, and the margin HOLD_SLACK_MARGIN of 0.05 ns leaves 0.11 ns of hold slack at fast.
