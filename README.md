@@ -38,7 +38,7 @@ Every figure below comes from the transistor schematics (no layout is drawn yet)
 
 The logic bench, added since that run, was run alone by `signoff sim signoff/ampexcite.toml logic --corner tt` and printed `failures = 0` and `unknown_outputs = 0` (rows logic_bench and logic_reset).
 
-The transfer figures are built from the 67 channel currents at four operating points of the transistor circuit, as the design notes explain, and not from a sweep of every code. The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current in it, so the logic's share is left out until the flow's power report gives it.
+The transfer figures are built from the 67 channel currents at four operating points of the transistor circuit, as the design notes explain, and not from a sweep of every code. The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current in it, so the logic's share is left out. The flow's power report puts it at 11.8 µW at the fast Liberty corner (`signoff sim signoff/ampexcite.toml flow`, see the design notes).
 
 ## Using it
 
@@ -55,6 +55,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `make transfer-reltol` | the transfer at tt with the solver's tolerances ten times tighter |
 | `make crossings` | transfer, step and ripple once at the four crossing corners of `benches/records.toml` |
 | `make -j2 ripple-clock` | the ripple bench with the clock running at tt, one deck a supply (about 35 minutes on 2 cores) |
+| `make flow` | runs the logic's stock OpenROAD flow at the slow and fast corners into `build/flow` and prints violations, slack and power (about 2 CPU-minutes) |
 | `make doc/csa_layout.png` | renders the drawn array into the picture in `doc/` |
 | `signoff sim signoff/ampexcite.toml BENCH --corner tt` | one bench at one corner |
 
