@@ -45,6 +45,9 @@ def main():
 
     transfer = die.transfer()
     dnl, inl = measure.linearity(transfer)
+    with open(folder / "model_transfer.csv", "w") as table:
+        table.write("code,current_ua\n")
+        table.writelines(f"{code},{value * 1e6:.6f}\n" for code, value in enumerate(transfer))
     result_spectrum = model.spectrum(transfer, noise)
     print(f"sine of {model.SINE_CYCLES} cycles in {model.RECORD} samples at {model.SAMPLE_RATE / 1e6:g} MS/s "
           f"({model.SINE_CYCLES * model.SAMPLE_RATE / model.RECORD / 1e3:.3f} kHz); harmonics "

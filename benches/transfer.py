@@ -480,6 +480,11 @@ def main(argv=None):
                 direct = f"{swept[code] * 1e6:.6f}" if code in swept else "none"
                 table.write(f"{code},{direct},{built[code] * 1e6:.6f}\n")
 
+    with open(folder / "transfer.csv", "w") as table:
+        table.write("code,current_ua,dnl_lsb,inl_lsb\n")
+        for code in range(1024):
+            table.write(f"{code},{current[code] * 1e6:.6f},{dnl[code - 1] if code else 0.0:.5f},{inl[code]:.5f}\n")
+
     for name, (value, where) in sorted(worst.items()):
         print(f"smallest {name.replace('_', ' ')} margin {value:.3f} V: {where}")
     if swept is not None:
