@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - A unary reference of one quarter unit carries its noise to the output multiplied by 252, 22 to 33 nA rms against a 16 nA budget.
      - medium
      - The unary reference is 16 quarter units (64 µA), four in each quadrant, and the binary reference 4 binary units.
-     - ``csa`` netlist tests. ``noise_na`` of the model bench is open.
+     - ``csa`` netlist tests, and row ``noise`` of the model bench (see M2).
    * - R5
      - The latches close on the edge that launches the register. A fast register moves the binary bits half a period before the unary bits, 15 LSB wrong for 156 ns at the 511 to 512 carry.
      - medium
      - The decoder's register is clocked from the tap CKD of the clock driver, which rises after every latch has closed. The d_cosim output delay is the kit flip-flop's fastest clock to Q.
-     - ``early_moves`` on the step bench at every corner. The flow's hold row and the planted logic fault are open.
+     - ``early_moves`` on the step bench at every corner, and the flow's ``flow_hold`` row. The planted logic fault (``tests/faults/decoder_off_by_one.patch``) fails ``logic_bench``; no planted fault clocks the logic ahead of the latches.
    * - R6
      - The planned runs came to 94 core-minutes before the planted faults, over 65 minutes on two cores.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - With σ 0.4% on a unary source and 2% on a binary unit, 24 fixed seeds fail a correct design 3 to 9% of the time.
      - medium
      - σ(I)/I at most 0.3% on a unary source and 1.5% on a binary unit (unit device 2 µm by 6 µm).
-     - ``dnl`` and ``inl`` with 8 samples at each corner. The 300-sample run at tt is open.
+     - ``dnl`` and ``inl`` with 8 samples at each corner, and the 64-sample yield record at tt in the design notes.
    * - R9
      - A 16 by 16 grid holds the 252 quarter units but not the binary units and references.
      - low
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The sine-table logic changes D about 0.3 ns after the rising edge. With the register on the late tap, about 1 ns after the pin, bits are captured old or new by their routing, so 511 to 512 can become 1023 or 0.
      - high
      - D is sampled on the CLK pin's own edge by an input register, and a second register on CKD retimes the code for the decoder. The hold requirement on D is then the flip-flop's own, referred to the pin.
-     - ``step`` and ``sine`` change D 0.3 ns after each rising edge. The flow's hold row is open.
+     - ``step`` and ``sine`` change D 0.3 ns after each rising edge, and ``flow_hold`` times D with zero hold at the CLK pin.
    * - C2
      - With only the specified load, IOUTN floats. At code 0 it rises to about DVDD + 0.4 V, the IOUTP switches conduct and full scale flows into the load, and the LV switches see 1.7 V.
      - high
@@ -107,3 +107,24 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - high
      - ``layout/csa.py`` draws csa from the same placement that writes ``circuits/csa.sp``; ``signoff/csa.toml`` checks DRC, LVS and extraction, and ``drawn_order`` scores the drawn order with the sequence's gradient model. Every bench that holds csa simulates its extraction.
      - ``signoff run signoff/csa.toml`` (row ``drawn_order``, 0.03 LSB) and the layout fault, one quarter unit's drain on its neighbour's track, which LVS must catch.
+   * - M1
+     - A model that took its parameters from the channel currents that the transfer is built from would agree with the transistors by construction. A block deck with another instance order draws another die, the extracted csa cannot be probed by device name, and reading delvto and factuo back leaves out the w and l draws, about 8% of a unit's variance.
+     - high
+     - The model's die comes from block runs that instantiate bias and then csa first, from the same netlist and seed as the whole circuit, and read each source at csa's port nets. The transfer bench compares five sources between the block runs and the whole circuit and fails unless they agree within 1e-4.
+     - Row ``model_agreement`` at every corner and sample, with the same-die check inside the transfer bench.
+   * - M3
+     - Timed as a plain second clock, the transfer from the input register to the retiming register on CKD is checked against the next edge, so the flow pads every bit by more than 1 ns and adds a cycle of latency that no bench simulates.
+     - medium
+     - The SDC describes it as a same-edge transfer (a zero-cycle setup check, hold on the previous edge), with CK's and CKD's latencies as early and late values from the step bench at the fast and slow corners.
+     - Rows ``flow_setup`` and ``flow_hold``; ``ck_delay_ns`` and ``ckd_delay_ns`` of the step bench.
+   * - M4
+     - Decoder outputs that move before the latches have closed after CK would move the binary bits half a period before the unary bits.
+     - medium
+     - The SDC holds the decoder outputs after CK for the latch hold time at the fast corner plus 0.3 ns.
+     - Row ``flow_hold``, and ``early_moves`` on the step bench.
+   * - M5
+     - The specification asks that each feedback amplifier's stability and each self-biased block's start-up are shown.
+     - low
+     - The macro holds no feedback amplifier and no self-biased block. Every bias current is mirrored from IREF, so no stability or start-up row applies.
+     - The odd-input run at tt (IREF 20% low and high), in the datasheet.
+
