@@ -87,6 +87,24 @@ Each entry is a failure met while building the circuit or its benches, with its 
 
 The run also played the `ripple_avdd_hot` row at 125 C on each crossing; ss with bcs passives at 125 C gave 0.144 LSB. The block check decks in `benches/blocks` carry one set of model lines each and were not run at the crossings; the whole-DAC benches above hold every block as transistors.
 
+## Model
+
+**One die in two decks.** The model takes its die from `benches/die_blocks.py`, a deck that instantiates bias and then csa first, from the netlist and seed of the whole-circuit run, and meters each csa port into its own steering cell, every channel on IOUTP. The kit draws each device's mismatch in instance order, so this deck draws the same die, and the port nets read the extracted array as well as the schematic. The transfer bench compares five sources between the two. At tt with samples 1 and 2 (`signoff sim signoff/ampexcite.toml transfer --corner tt --samples 2`, commit 12c73d7) they agreed within 1.7e-5 of the source current, against about 3e-3 for another die, and the model's INL agreed with the transistors' within 0.0012 and 0.0014 LSB. The model bench's own trim picked the same codes as the transistors' on both dies.
+
+**.noise stopped without an AC value.** In the block deck `.noise` ended with "too many iterations without convergence", although `op` and `ac` of the same deck converged. It runs once the input source IREF carries `ac 1`. The deck also leaves out KLU, which breaks `.noise`.
+
+**Harmonics in the band.** The model plays 821 cycles in 2^18 samples at 3.2 MS/s (10.022 kHz), a number of cycles prime to the record, so the quantization error spreads over the whole spectrum. The second harmonic lies at 20.04 kHz, above the band, and no alias of harmonics 2 to 10 falls into 20 Hz to 20 kHz, so the SNR's noise holds every in-band bin but the tone. An ideal 10-bit transfer gives 80.25 dB (35 nA of quantization noise), which `tests/test_model.py` checks.
+
+**Yield record.** `make yield YIELD_CORES=4` at commit 9ee05ff (before the noise change of the bias): the transfer at tt on 64 mismatch samples, then `benches/yield_record.py`, which takes the unit spread of those dies from their block runs and draws 1000 model dies from it (seed 1), trimmed with the design's trim steps. The unary sources spread by 0.167% and the binary bits by 0.69%, 0.40%, 0.31% and 0.20% (bit 0 to bit 3).
+
+| | Dies | DNL mean, sigma, largest | INL mean, sigma, largest |
+|---|---|---|---|
+| Transistors | 64 | 0.083, 0.017, 0.144 LSB | 0.172, 0.045, 0.308 LSB |
+| Model | 1000 | 0.081, 0.016, 0.133 LSB | 0.185, 0.054, 0.380 LSB |
+| Model with the sequence's gradients | 1000 | 0.085, 0.015, 0.145 LSB | 0.188, 0.056, 0.444 LSB |
+
+Every model die met DNL within 0.5 LSB and INL within 1 LSB, with and without the gradients (1% linear at a random angle a die and 1% radial), so the model's yield against the specification is 1000 of 1000. The 64 transistor dies met both as well. A run of 300 transistor dies was not made.
+
 ## Logic flow
 
 `flow/flow.py` runs the kit's stock OpenROAD flow on `ampexcite_logic` (synthesis, floorplan, placement, clock tree, routing and finish) in the run folder it is given, then loads the routed design once more at the slow and fast Liberty corners with `flow/constraint.sdc` and the flow's extracted parasitics, and writes `logic_report.txt` there. `make flow` runs it into `build/flow`, and the `flow` bench of `signoff/ampexcite.toml` runs it in the sign-off run folder.
