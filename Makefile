@@ -6,7 +6,7 @@ CONFIG = signoff/ampexcite.toml
 RECORDS = benches/records.toml
 BUILD = build
 
-.PHONY: all build logic decks function blocks sweep transfer-reltol crossings ripple-clock ripple-clock-avdd ripple-clock-dvdd
+.PHONY: all build logic decks function blocks noise-ss noise-ff sweep transfer-reltol crossings ripple-clock ripple-clock-avdd ripple-clock-dvdd
 .PHONY: test pytest signoff pending clean
 
 all: build function
@@ -39,17 +39,35 @@ decks:
 function: build
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 
-# run the block check decks at tt, outside CI
+# run the block check decks at tt, outside CI, and rank the output noise contributors
 KIT = $(PDK_ROOT)/ihp-sg13g2
+SPICEINIT = printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+  $(foreach model,psp103 psp103_nqs r3_cmc mosvar,'osdi $(KIT)/libs.tech/ngspice/osdi/$(model).osdi') \
+  'setcs sourcepath = ( $$sourcepath $(KIT)/libs.tech/ngspice/models $(KIT)/libs.ref/sg13g2_stdcell/spice )'
 blocks:
 	mkdir -p $(BUILD)/blocks
-	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
-	  $(foreach model,psp103 psp103_nqs r3_cmc mosvar,'osdi $(KIT)/libs.tech/ngspice/osdi/$(model).osdi') \
-	  'setcs sourcepath = ( $$sourcepath $(KIT)/libs.tech/ngspice/models $(KIT)/libs.ref/sg13g2_stdcell/spice )' > $(BUILD)/blocks/.spiceinit
+	rm -f $(BUILD)/blocks/noise_check_devices.txt
+	$(SPICEINIT) > $(BUILD)/blocks/.spiceinit
 	cd benches/blocks && for deck in *.sp; do \
 	  echo "== $$deck"; SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/blocks ngspice -b $$deck > $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log 2>&1 \
 	  || { echo "$$deck failed, see $(BUILD)/blocks/$${deck%.sp}.log"; exit 1; }; \
 	  grep -E "PASS|FAIL|RESULT" $(CURDIR)/$(BUILD)/blocks/$${deck%.sp}.log | head -40; done
+	$(PYTHON) benches/noise_contributors.py $(BUILD)/blocks/noise_check_devices.txt
+
+# run the noise deck at the slow and fast corners, outside CI
+NOISE_ss = -e 's/mos_tt/mos_ss/g' -e 's/res_typ/res_wcs/' -e 's/cap_typ/cap_wcs/' -e 's/avdd=3.3 dvdd=1.2/avdd=3.0 dvdd=1.08/' -e 's/celsius = 27/celsius = -40/'
+NOISE_ff = -e 's/mos_tt/mos_ff/g' -e 's/res_typ/res_bcs/' -e 's/cap_typ/cap_bcs/' -e 's/avdd=3.3 dvdd=1.2/avdd=3.6 dvdd=1.32/' -e 's/celsius = 27/celsius = 125/'
+noise-ss noise-ff: noise-%:
+	mkdir -p $(BUILD)/noise_$*
+	rm -f $(BUILD)/noise_$*/noise_check_devices.txt
+	$(SPICEINIT) > $(BUILD)/noise_$*/.spiceinit
+	sed $(NOISE_$*) -e 's#\.\./\.\./circuits/#$(CURDIR)/circuits/#' -e 's#\.\./\.\./build/blocks/#$(CURDIR)/$(BUILD)/noise_$*/#' \
+	  benches/blocks/noise_check.sp > $(BUILD)/noise_$*/noise_check.sp
+	! grep -nE 'mos_tt|res_typ|cap_typ|avdd=3.3|celsius = 27' $(BUILD)/noise_$*/noise_check.sp || { echo "the copy still holds tt settings"; exit 1; }
+	cd $(BUILD)/noise_$* && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/noise_$* ngspice -b noise_check.sp > noise_check.log 2>&1 \
+	  || { echo "noise_check.sp failed at $*, see $(BUILD)/noise_$*/noise_check.log"; exit 1; }
+	grep -E "PASS|FAIL|RESULT" $(BUILD)/noise_$*/noise_check.log
+	$(PYTHON) benches/noise_contributors.py $(BUILD)/noise_$*/noise_check_devices.txt
 
 # simulate every code of mismatch sample 1 at tt on 7 sessions, against the built transfer
 sweep: build
