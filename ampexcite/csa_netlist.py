@@ -116,8 +116,9 @@ def check_netlist(text):
     for i in range(sequence.BINARY_BITS):
         if counts[(f"BN{i}", "VBPB")] != 2 ** i:
             faults.append(f"BN{i} has {counts[(f'BN{i}', 'VBPB')]} units, {2 ** i} expected")
-    if counts[("RU", "VBPU")] != 16:
-        faults.append(f"RU has {counts[('RU', 'VBPU')]} units, 16 expected")
+    references = sequence.QUADRANTS * sequence.UNARY_REFERENCE_PER_QUADRANT
+    if counts[("RU", "VBPU")] != references:
+        faults.append(f"RU has {counts[('RU', 'VBPU')]} units, {references} expected")
     if counts[("RB", "VBPB")] != 4:
         faults.append(f"RB has {counts[('RB', 'VBPB')]} units, 4 expected")
     expected = set(PORTS[3:]) | {"AVDD"}

@@ -14,9 +14,9 @@ UNARY_SOURCES = 63
 QUADRANTS = 4
 LSB_PER_SOURCE = 16
 BINARY_BITS = 4
-UNARY_REFERENCE_PER_QUADRANT = 4
+UNARY_REFERENCE_PER_QUADRANT = 16
 BINARY_SITES_PER_QUADRANT = 5
-GRID_COLUMNS = 18
+GRID_COLUMNS = 22
 GRID_ROWS = 16
 
 # Drawn unit pitch (layout/csa.py) for sg13_hv_pmos w=2u l=6u ng=1, whose kit PCell
@@ -144,8 +144,9 @@ def local_xy(grid, i, j):
     return (i + 0.5) * grid.pitch_x, (j + 0.5) * grid.pitch_y
 
 
-def _cluster(grid, candidates, size, pool=10):
-    """Pick `size` sites near the quadrant centroid whose own centroid sits closest to it."""
+def _cluster(grid, candidates, size, spare=6):
+    """Pick `size` sites near the quadrant centroid whose own centroid sits closest to it, from
+    the `size + spare` nearest (10 at least)."""
     cx = (grid.quadrant_columns / 2) * grid.pitch_x
     cy = (grid.quadrant_rows / 2) * grid.pitch_y
 
@@ -153,7 +154,7 @@ def _cluster(grid, candidates, size, pool=10):
         x, y = local_xy(grid, *site)
         return math.hypot(x - cx, y - cy)
 
-    nearest = sorted(candidates, key=lambda s: (distance(s), s[1], s[0]))[:pool]
+    nearest = sorted(candidates, key=lambda s: (distance(s), s[1], s[0]))[:max(10, size + spare)]
     best = None
     for combo in itertools.combinations(nearest, size):
         points = [local_xy(grid, *s) for s in combo]

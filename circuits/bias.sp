@@ -3,11 +3,11 @@
 .subckt bias AVDD AVSS DVDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU VBPU VBPB VBC
 
 * reference input
-XN0 NX0 IREF AVSS AVSS sg13_hv_nmos w=20u l=40u ng=25 as=3.92p ad=3.92p ps=30.6u pd=30.6u  $ 25 fingers of 0.64 uA, large area for low flicker noise
+XN0 NX0 IREF AVSS AVSS sg13_hv_nmos w=40u l=80u ng=50 as=7.84p ad=7.6p ps=61.2u pd=59u  $ 50 fingers of 0.8u by 80u, 4 times the gate area at the same VDSAT, for low flicker noise
 XNC0 IREF VNC NX0 AVSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 1u per uA on the NMOS cascodes, 0.4u at least, VDSAT 0.2 V at ss and 125 C
 
 * auxiliary currents, 4 uA each
-XNA1 VPA IREF AVSS AVSS sg13_hv_nmos w=5u l=40u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ quarter of N0
+XNA1 VPA IREF AVSS AVSS sg13_hv_nmos w=5u l=40u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ quarter of N0, sets the cascode gate levels
 XPA1 VPA VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPA2 VNC VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPA3 VNL VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -33,71 +33,67 @@ XPBB VBC VBC NBC AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * master current, TRIM_G legs
 * A leg that is off is steered into AVDD, so its mirror keeps conducting and the gate line load never changes.
-XNGB NGBS IREF AVSS AVSS sg13_hv_nmos w=73.6u l=40u ng=92 as=14.22p ad=13.98p ps=110.8u pd=108.6u  $ 92 fingers, 0.92 of the 64 uA master
-XNGBC VPM VNC NGBS AVSS sg13_hv_nmos w=58.88u l=1u ng=8 as=13.4p ad=11.19p ps=77.24u pd=61.92u
-XNG0A NGS0 IREF NG0_1 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.16 uA
-XNG0B NG0_1 IREF NG0_2 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNG0C NG0_2 IREF NG0_3 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNG0D NG0_3 IREF AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* The master sink and every leg are built from the diode's 0.8u by 80u finger, so their ratios hold over temperature.
+XNGB NGBS IREF AVSS AVSS sg13_hv_nmos w=294.4u l=80u ng=368 as=56.176p ad=55.936p ps=436.44u pd=434.24u  $ 368 fingers, 0.92 of the 128 uA master
+XNGBC VPM VNC NGBS AVSS sg13_hv_nmos w=117.76u l=1u ng=16 as=24.5824p ad=22.3744p ps=139.16u pd=123.84u
+XNG0 NGS0 IREF AVSS AVSS sg13_hv_nmos w=0.8u l=80u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.32 uA
 XNGC0 NGD0 VNC NGS0 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XSG0 VPM ENG0 NGD0 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ NMOS, so no junction of an off switch can forward-bias
 XDG0 NGD0 ENG0 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNG1A NGS1 IREF NG1_1 AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.32 uA
-XNG1B NG1_1 IREF AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNGC1 NGD1 VNC NGS1 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNG1 NGS1 IREF AVSS AVSS sg13_hv_nmos w=1.6u l=80u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  $ 0.64 uA
+XNGC1 NGD1 VNC NGS1 AVSS sg13_hv_nmos w=0.64u l=1u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
 XSG1 VPM ENG1 NGD1 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDG1 NGD1 ENG1 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNG2 NGS2 IREF AVSS AVSS sg13_hv_nmos w=0.8u l=40u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 0.64 uA
-XNGC2 NGD2 VNC NGS2 AVSS sg13_hv_nmos w=0.64u l=1u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XNG2 NGS2 IREF AVSS AVSS sg13_hv_nmos w=3.2u l=80u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u  $ 1.28 uA
+XNGC2 NGD2 VNC NGS2 AVSS sg13_hv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
 XSG2 VPM ENG2 NGD2 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDG2 NGD2 ENG2 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNG3 NGS3 IREF AVSS AVSS sg13_hv_nmos w=1.6u l=40u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  $ 1.28 uA
-XNGC3 NGD3 VNC NGS3 AVSS sg13_hv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
+XNG3 NGS3 IREF AVSS AVSS sg13_hv_nmos w=6.4u l=80u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u  $ 2.56 uA
+XNGC3 NGD3 VNC NGS3 AVSS sg13_hv_nmos w=2.56u l=1u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u
 XSG3 VPM ENG3 NGD3 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDG3 NGD3 ENG3 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNG4 NGS4 IREF AVSS AVSS sg13_hv_nmos w=3.2u l=40u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u  $ 2.56 uA
-XNGC4 NGD4 VNC NGS4 AVSS sg13_hv_nmos w=2.56u l=1u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u
+XNG4 NGS4 IREF AVSS AVSS sg13_hv_nmos w=12.8u l=80u ng=16 as=2.672p ad=2.432p ps=21.08u pd=18.88u  $ 5.12 uA
+XNGC4 NGD4 VNC NGS4 AVSS sg13_hv_nmos w=5.12u l=1u ng=1 as=1.7408p ad=1.7408p ps=10.92u pd=10.92u
 XSG4 VPM ENG4 NGD4 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDG4 NGD4 ENG4 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNG5 NGS5 IREF AVSS AVSS sg13_hv_nmos w=6.4u l=40u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u  $ 5.12 uA
-XNGC5 NGD5 VNC NGS5 AVSS sg13_hv_nmos w=5.12u l=1u ng=1 as=1.741p ad=1.741p ps=10.92u pd=10.92u
-XSG5 VPM ENG5 NGD5 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNG5 NGS5 IREF AVSS AVSS sg13_hv_nmos w=25.6u l=80u ng=32 as=5.104p ad=4.864p ps=39.96u pd=37.76u  $ 10.24 uA
+XNGC5 NGD5 VNC NGS5 AVSS sg13_hv_nmos w=10.24u l=1u ng=1 as=3.4816p ad=3.4816p ps=21.16u pd=21.16u
+XSG5 VPM ENG5 NGD5 AVSS sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 4u per 5.12 uA of leg current, so the cascode keeps its drain voltage
 XDG5 NGD5 ENG5 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * master mirror, PMOS
-XPM NPM VPM AVDD AVDD sg13_hv_pmos w=96u l=12u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u  $ 64 uA, 96u by 12u for low flicker noise
-XPMC VPM VPC NPM AVDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XPO NPO VPM AVDD AVDD sg13_hv_pmos w=96u l=12u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
-XPOC VNU VPC NPO AVDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XPM NPM VPM AVDD AVDD sg13_hv_pmos w=384u l=24u ng=32 as=76.56p ad=72.96p ps=420.76u pd=396.16u  $ 128 uA, 32 fingers of 12u by 24u for low thermal and flicker noise
+XPMC VPM VPC NPM AVDD sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XPO NPO VPM AVDD AVDD sg13_hv_pmos w=384u l=24u ng=32 as=76.56p ad=72.96p ps=420.76u pd=396.16u
+XPOC VNU VPC NPO AVDD sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 
 * master into the NMOS side
 * The VNU mirrors run at half the current density of those on IREF. Their VDSAT of 0.55 V at ss and 125 C leaves room for a cascode under VBPU, which is only 1.17 V there at AVDD 2.9 V.
-XNU NXU VNU AVSS AVSS sg13_hv_nmos w=160u l=40u ng=100 as=30.88p ad=30.4p ps=201.8u pd=198u  $ 100 fingers of 1.6u
-XNUC VNU VNK NXU AVSS sg13_hv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+XNU NXU VNU AVSS AVSS sg13_hv_nmos w=320u l=40u ng=200 as=61.28p ad=60.8p ps=399.8u pd=396u  $ 200 fingers of 1.6u
+XNUC VNU VNK NXU AVSS sg13_hv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 
 * unary reference sink, TRIM_U legs
-XNUB NUBS VNU AVSS AVSS sg13_hv_nmos w=147.2u l=40u ng=92 as=28.45p ad=27.97p ps=186u pd=182.2u  $ 92 fingers, 0.92 of 64 uA
-XNUBC VBPU VNK NUBS AVSS sg13_hv_nmos w=58.88u l=1u ng=8 as=13.4p ad=11.19p ps=77.24u pd=61.92u
-XNU0A NUS0 VNU NU0_1 AVSS sg13_hv_nmos w=1.6u l=40u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ 0.32 uA
-XNU0B NU0_1 VNU AVSS AVSS sg13_hv_nmos w=1.6u l=40u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XNUC0 NUD0 VNK NUS0 AVSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNUB NUBS VNU AVSS AVSS sg13_hv_nmos w=588.8u l=40u ng=368 as=112.352p ad=111.872p ps=732.44u pd=728.64u  $ 368 fingers, 0.92 of the 256 uA of 64 reference quarter units
+XNUBC VBPU VNK NUBS AVSS sg13_hv_nmos w=235.52u l=1u ng=32 as=46.9568p ad=44.7488p ps=263u pd=247.68u
+XNU0 NUS0 VNU AVSS AVSS sg13_hv_nmos w=3.2u l=40u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u  $ 1.28 uA
+XNUC0 NUD0 VNK NUS0 AVSS sg13_hv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
 XSU0 VBPU ENU0 NUD0 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDU0 NUD0 ENU0 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNU1 NUS1 VNU AVSS AVSS sg13_hv_nmos w=1.6u l=40u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ 0.64 uA
-XNUC1 NUD1 VNK NUS1 AVSS sg13_hv_nmos w=0.64u l=1u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XNU1 NUS1 VNU AVSS AVSS sg13_hv_nmos w=6.4u l=40u ng=4 as=1.696p ad=1.216p ps=11.72u pd=7.92u  $ 2.56 uA
+XNUC1 NUD1 VNK NUS1 AVSS sg13_hv_nmos w=2.56u l=1u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u
 XSU1 VBPU ENU1 NUD1 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDU1 NUD1 ENU1 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNU2 NUS2 VNU AVSS AVSS sg13_hv_nmos w=3.2u l=40u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u  $ 1.28 uA
-XNUC2 NUD2 VNK NUS2 AVSS sg13_hv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
+XNU2 NUS2 VNU AVSS AVSS sg13_hv_nmos w=12.8u l=40u ng=8 as=2.912p ad=2.432p ps=19.64u pd=15.84u  $ 5.12 uA
+XNUC2 NUD2 VNK NUS2 AVSS sg13_hv_nmos w=5.12u l=1u ng=1 as=1.7408p ad=1.7408p ps=10.92u pd=10.92u
 XSU2 VBPU ENU2 NUD2 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDU2 NUD2 ENU2 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNU3 NUS3 VNU AVSS AVSS sg13_hv_nmos w=6.4u l=40u ng=4 as=1.696p ad=1.216p ps=11.72u pd=7.92u  $ 2.56 uA
-XNUC3 NUD3 VNK NUS3 AVSS sg13_hv_nmos w=2.56u l=1u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u
-XSU3 VBPU ENU3 NUD3 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNU3 NUS3 VNU AVSS AVSS sg13_hv_nmos w=25.6u l=40u ng=16 as=5.344p ad=4.864p ps=35.48u pd=31.68u  $ 10.24 uA
+XNUC3 NUD3 VNK NUS3 AVSS sg13_hv_nmos w=10.24u l=1u ng=1 as=3.4816p ad=3.4816p ps=21.16u pd=21.16u
+XSU3 VBPU ENU3 NUD3 AVSS sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XDU3 NUD3 ENU3 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNU4 NUS4 VNU AVSS AVSS sg13_hv_nmos w=12.8u l=40u ng=8 as=2.912p ad=2.432p ps=19.64u pd=15.84u  $ 5.12 uA
-XNUC4 NUD4 VNK NUS4 AVSS sg13_hv_nmos w=5.12u l=1u ng=1 as=1.741p ad=1.741p ps=10.92u pd=10.92u
-XSU4 VBPU ENU4 NUD4 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNU4 NUS4 VNU AVSS AVSS sg13_hv_nmos w=51.2u l=40u ng=32 as=10.208p ad=9.728p ps=67.16u pd=63.36u  $ 20.48 uA
+XNUC4 NUD4 VNK NUS4 AVSS sg13_hv_nmos w=20.48u l=1u ng=1 as=6.9632p ad=6.9632p ps=41.64u pd=41.64u
+XSU4 VBPU ENU4 NUD4 AVSS sg13_hv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 4u per 5.12 uA of leg current, like XSG5
 XDU4 NUD4 ENU4 AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * binary reference sink
@@ -113,10 +109,10 @@ XNBCS VBPB VNC NBS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * VSG = 1.0 V to 1.2 V below AVDD at 1 uA a unit, and a PMOS cascode on VBC, body at AVDD, ran in
 * triode at every corner (0.03 V across it at fast). Diode connected, their drains sit at VSG, closer
 * to the 1.16 V of the array's binary units than with the cascode.
-XPRU0 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPRU1 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPRU2 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPRU3 VBPU VBC RU AVDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPRU0 VBPU VBC RU AVDD sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  $ w=8u l=1u at 16 uA, scaled to 64 uA
+XPRU1 VBPU VBC RU AVDD sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XPRU2 VBPU VBC RU AVDD sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XPRU3 VBPU VBC RU AVDD sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * trim level shifters
 * EN is the bit at AVDD level and drives both switches of its leg, ENB only closes the latch.

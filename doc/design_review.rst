@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - R4
      - A unary reference of one quarter unit carries its noise to the output multiplied by 252, 22 to 33 nA rms against a 16 nA budget.
      - medium
-     - The unary reference is 16 quarter units (64 µA), four in each quadrant, and the binary reference 4 binary units.
-     - ``csa`` netlist tests. ``noise_na`` of the model bench is open.
+     - The unary reference is 64 quarter units (256 µA), 16 in each quadrant, and the binary reference 4 binary units. With 16 quarter units (64 µA) the flicker noise of the reference alone came to 15.3 nA rms at tt, so the count was raised after the review (design notes, output noise).
+     - ``csa`` netlist tests and ``benches/blocks/noise_check.sp`` at tt, ss and ff. ``noise_na`` of the model bench is open.
    * - R5
      - The latches close on the edge that launches the register. A fast register moves the binary bits half a period before the unary bits, 15 LSB wrong for 156 ns at the 511 to 512 carry.
      - medium
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - R9
      - A 16 by 16 grid holds the 252 quarter units but not the binary units and references.
      - low
-     - The array is 18 by 16 sites, and the sequence places the binary units and both reference clusters.
+     - The array is 22 by 16 sites, and the sequence places the binary units and both reference clusters.
      - ``tests/test_sequence.py`` and ``tests/test_csa_netlist.py``.
    * - R10
      - ngspice's default reltol of 1e-3 is coarser than a 0.05 LSB figure (5e-5 of full scale).

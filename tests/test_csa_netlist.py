@@ -58,10 +58,10 @@ def check_structure(text):
         assert counts[(f"U{k}", "VBPU")] == 4, k
     for i in range(4):
         assert counts[(f"BN{i}", "VBPB")] == 2 ** i, i
-    assert counts[("RU", "VBPU")] == 16
+    assert counts[("RU", "VBPU")] == 64
     assert counts[("RB", "VBPB")] == 4
-    assert counts[("AVDD", "AVDD")] == 73
-    assert sum(counts.values()) == 252 + 15 + 16 + 4 + 73
+    assert counts[("AVDD", "AVDD")] == 97
+    assert sum(counts.values()) == 252 + 15 + 64 + 4 + 97
     assert not re.search(r"(^|\s)m\s*=", text, re.IGNORECASE | re.MULTILINE)
     subckt = [line for line in logical_lines(text) if line.lower().startswith(".subckt")]
     assert len(subckt) == 1
@@ -147,7 +147,7 @@ def test_netlist_carries_16_ua_per_source_at_tt(tmp_path, committed):
     assert len(found) == len(nets), result.stdout[-2000:]
     for k in range(1, 64):
         assert found[f"U{k}"] == pytest.approx(16e-6, rel=0.01), k
-    assert found["RU"] == pytest.approx(64e-6, rel=0.01)
+    assert found["RU"] == pytest.approx(256e-6, rel=0.01)
     assert found["RB"] == pytest.approx(4e-6, rel=0.01)
     for i in range(4):
         assert found[f"BN{i}"] == pytest.approx(2 ** i * 1e-6, rel=0.01), i

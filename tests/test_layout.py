@@ -75,7 +75,7 @@ def test_drawn_pitch_is_the_sequence_pitch(drawn):
 def test_every_drawn_site_holds_its_unit_of_the_table(drawn, derived):
     devices, grid, sites = drawn
     _, units = derived
-    assert len(devices) == len(units) == 360
+    assert len(devices) == len(units) == 432
     centre_x = sum(d.x for d in devices) / len(devices)
     centre_y = sum(d.y for d in devices) / len(devices)
     for unit in units:
@@ -122,14 +122,14 @@ def test_reader_returns_the_drawn_orders(tmp_path):
 
 
 def test_linear_gradient_known_answer(tmp_path):
-    # Source 1 at mean x -28 um, source 63 at +28 um: 16 * 28 um * 1% over the 132.60 um
+    # Source 1 at mean x -28 um, source 63 at +28 um: 16 * 28 um * 1% over the 158.21 um
     # diagonal, negative, at 0 degrees
     grid = seq.Grid()
     path = write_array(tmp_path / "swapped.gds", grid, seq.placement(grid, _swapped_order(grid)))
     read_grid, orders, _ = drawn_order.score(path)
     model = seq.GradientModel(read_grid, linear=1.0, quadratic=0.0)
     (angle, value), _, _ = model.score(orders)
-    expected = 16 * 28 * 0.01 / math.hypot(17 * 7.0, 15 * 3.9)
+    expected = 16 * 28 * 0.01 / math.hypot(21 * 7.0, 15 * 3.9)
     assert angle == 0.0
     assert value == pytest.approx(-expected, rel=1e-6)
 
@@ -141,7 +141,7 @@ def test_raster_order_scores_high(tmp_path, capsys):
     value = float(re.search(r"^drawn_order_lsb = (\S+)$", capsys.readouterr().out, re.M)[1])
     expected = abs(seq.GradientModel(grid).score(seq.order_raster(grid))[2][1])
     assert value == pytest.approx(expected, abs=1e-4)
-    assert value > 10 * 0.03
+    assert value > 5 * 0.03
 
 
 def test_missing_file_fails(tmp_path, capsys):

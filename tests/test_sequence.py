@@ -38,8 +38,8 @@ def test_every_site_holds_exactly_one_unit(grid, units):
 
 def test_unit_counts_by_role(units):
     roles = Counter(u.role for u in units)
-    assert roles == {"unary": 252, "unary_reference": 16, "binary": 15,
-                     "binary_reference": 4, "dummy": 2 * (20 + 18) - 4 + 1}
+    assert roles == {"unary": 252, "unary_reference": 64, "binary": 15,
+                     "binary_reference": 4, "dummy": 2 * (24 + 18) - 4 + 4 * 4 + 1}
     bits = Counter(u.source for u in units if u.role == "binary")
     assert bits == {0: 1, 1: 2, 2: 4, 3: 8}
 
@@ -62,7 +62,7 @@ def test_quadrant_matches_position(units):
 
 
 def test_references_sit_in_every_quadrant_around_the_centre(units):
-    for role, per_quadrant in (("unary_reference", 4), ("binary_reference", 1)):
+    for role, per_quadrant in (("unary_reference", 16), ("binary_reference", 1)):
         found = [u for u in units if u.role == role]
         assert Counter(u.quadrant for u in found) == {q: per_quadrant for q in (1, 2, 3, 4)}
         assert abs(sum(u.x for u in found)) < 1e-6
@@ -115,9 +115,9 @@ def _swapped_order(grid):
 def test_linear_gradient_known_answer(grid):
     # Source 1 sits at local column 0 in quadrants 1 and 4 and at column 8 in quadrants 2 and 3,
     # so its mean x is (2 * 3.5 - 2 * 59.5) / 4 = -28 um; source 63 gets +28 um. The INL holds at
-    # 16 * (-28 um) * 1% / 132.60 um (corner to corner) for codes 1 to 62.
+    # 16 * (-28 um) * 1% / 158.21 um (corner to corner) for codes 1 to 62.
     model = seq.GradientModel(grid, linear=1.0, quadratic=0.0)
-    diagonal = math.hypot(17 * 7.0, 15 * 3.9)
+    diagonal = math.hypot(21 * 7.0, 15 * 3.9)
     expected = 16 * 28 * 0.01 / diagonal
     (angle, value), quadratic, (c_angle, c_value) = model.score(_swapped_order(grid))
     assert quadratic == 0.0
@@ -227,9 +227,9 @@ def test_placement_rejects_a_short_order(grid):
 
 
 def test_larger_grid_fills_spare_sites_with_dummies():
-    grid = seq.Grid(columns=20, rows=16)
+    grid = seq.Grid(columns=24, rows=16)
     units = seq.placement(grid, seq.order_row_column(grid))
-    assert len(units) == 22 * 18
+    assert len(units) == 26 * 18
     assert Counter(u.role for u in units)["unary"] == 252
 
 
@@ -242,4 +242,4 @@ def test_command_line_prints_table_and_writes_csv(tmp_path, capsys):
         assert family in out
     assert "<- chosen" in out and "chosen: " in out
     with open(path) as handle:
-        assert sum(1 for _ in handle) == 360 + 1
+        assert sum(1 for _ in handle) == 432 + 1

@@ -108,7 +108,7 @@ foreach celsius -40 27 125
   print v(vbpu) v(vbpb) v(vbc) v(ru) v(u1) v(xbias.vpm) v(xbias.vnc) v(xbias.vnk)
 
   * check NMOS sources and cascodes
-  foreach dev xbias.xn0 xbias.xnc0 xbias.xna1 xbias.xnl xbias.xna2 xbias.xna3 xbias.xnvc xbias.xnvk xbias.xngb xbias.xngbc xbias.xng0a xbias.xngc0 xbias.xng1a xbias.xngc1 xbias.xng2 xbias.xngc2 xbias.xng3 xbias.xngc3 xbias.xng4 xbias.xngc4 xbias.xng5 xbias.xngc5 xbias.xnu xbias.xnuc xbias.xnub xbias.xnubc xbias.xnu0a xbias.xnuc0 xbias.xnu1 xbias.xnuc1 xbias.xnu2 xbias.xnuc2 xbias.xnu3 xbias.xnuc3 xbias.xnu4 xbias.xnuc4 xbias.xnb xbias.xnbqa xbias.xnbcs
+  foreach dev xbias.xn0 xbias.xnc0 xbias.xna1 xbias.xnl xbias.xna2 xbias.xna3 xbias.xnvc xbias.xnvk xbias.xngb xbias.xngbc xbias.xng0 xbias.xngc0 xbias.xng1 xbias.xngc1 xbias.xng2 xbias.xngc2 xbias.xng3 xbias.xngc3 xbias.xng4 xbias.xngc4 xbias.xng5 xbias.xngc5 xbias.xnu xbias.xnuc xbias.xnub xbias.xnubc xbias.xnu0 xbias.xnuc0 xbias.xnu1 xbias.xnuc1 xbias.xnu2 xbias.xnuc2 xbias.xnu3 xbias.xnuc3 xbias.xnu4 xbias.xnuc4 xbias.xnb xbias.xnbqa xbias.xnbcs
     let vds = -1
     let vdsat = 10
     let vds = @n.{$dev}.nsg13_hv_nmos[vds]
@@ -124,7 +124,7 @@ foreach celsius -40 27 125
 
   * check PMOS sources and cascodes; the csa devices are named by their sites in circuits/csa.sp, and a
   * name that the sequence no longer holds prints a margin of -11 V and fails
-  foreach dev xbias.xpa1 xbias.xpa2 xbias.xpa3 xbias.xpa4 xbias.xpvc xbias.xpbb xbias.xpm xbias.xpmc xbias.xpo xbias.xpoc xbias.xpru0 xbias.xpru1 xbias.xpru2 xbias.xpru3 xcsa.xu1_r16c17 xcsa.xu63_r09c13 xcsa.xru_r12c14 xcsa.xrb_r12c13 xcsa.xb0_r15c05 xcsa.xb3_r12c15 xsteer1.xmc xsteer63.xmc xsteerb0.xmc xsteerb1.xmc xsteerb2.xmc xsteerb3.xmc
+  foreach dev xbias.xpa1 xbias.xpa2 xbias.xpa3 xbias.xpa4 xbias.xpvc xbias.xpbb xbias.xpm xbias.xpmc xbias.xpo xbias.xpoc xbias.xpru0 xbias.xpru1 xbias.xpru2 xbias.xpru3 xcsa.xu1_r12c22 xcsa.xu63_r15c12 xcsa.xru_r12c17 xcsa.xrb_r15c18 xcsa.xb0_r11c04 xcsa.xb3_r10c16 xsteer1.xmc xsteer63.xmc xsteerb0.xmc xsteerb1.xmc xsteerb2.xmc xsteerb3.xmc
     let vds = -1
     let vdsat = 10
     let vds = @n.{$dev}.nsg13_hv_pmos[vds]

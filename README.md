@@ -82,15 +82,15 @@ D is sampled on the rising edge of CLK by the input register, clocked from the p
 
 ## Switching sequence
 
-`python3 -m ampexcite.sequence` scores the candidate orders for the 18 by 16 grid at the drawn pitch of 7.0 µm by 3.9 µm, against a linear gradient of 1% at every angle in 5° steps and a radial gradient of 1%, and keeps the smallest worst accumulated error (combined figure, from its run at the drawn pitch):
+`python3 -m ampexcite.sequence` scores the candidate orders for the 22 by 16 grid at the drawn pitch of 7.0 µm by 3.9 µm, against a linear gradient of 1% at every angle in 5° steps and a radial gradient of 1%, and keeps the smallest worst accumulated error (combined figure, from its run at the drawn pitch):
 
 | Order | Combined worst accumulated error |
 |---|---|
-| raster (scored last, the baseline) | 0.4464 LSB |
-| hierarchical symmetrical | 0.4506 LSB |
-| row-column symmetrical | 0.2252 LSB |
-| Q² random walk, best of 64 seeds | 0.0937 LSB |
-| optimised local search (chosen) | 0.0176 LSB |
+| raster (scored last, the baseline) | 0.2918 LSB |
+| hierarchical symmetrical | 0.3970 LSB |
+| row-column symmetrical | 0.1317 LSB |
+| Q² random walk, best of 64 seeds | 0.0580 LSB |
+| optimised local search (chosen) | 0.0209 LSB |
 
 `layout/csa.py` draws every site of that placement from one PCell variant of the unit (`doc/csa_layout.png`), and the `drawn_order` bench of `signoff/csa.toml` reads the sites and drain nets back from the GDS and scores them with the same gradient model.
 

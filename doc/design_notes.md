@@ -12,7 +12,49 @@ Each entry is a failure met while building the circuit or its benches, with its 
 
 **Binary reference cascode in triode.** The binary reference units ran through a PMOS cascode XPRB on VBC, like the unary ones. Its margin above VDSAT was -0.099 V at tt and -0.344 V at fast in the transfer bench (headroom row missed), because VBPB sits only VSG = 1.0 V below AVDD at 1 µA a unit and the cascode, body at AVDD, needed 1.4 V of VSG: at fast its source sat 0.03 V above its drain. No gate voltage on VBC can fix it, and the array's binary drains sit 1.16 V below AVDD, above VSG, so no cascode can bring the reference drains level with them either. XPRB is gone and the binary reference units are diode connected (csa's RB port joins VBPB at the top level). Their drains now sit at VSG, nearer the array's than before. Transfer bench after the change, plain runs on the extracted csa: reference margin 0.319 V at tt, 0.293 V at slow and 0.201 V at fast (now set by the unary cascodes XPRU), partition step -0.0327, -0.0304 and -0.0353 LSB.
 
-**Output noise over budget (open).** A `.noise` run at tt, whose deck is not in the repository, puts about 19.5 nA rms from bias and 15.8 nA rms from the 16 reference quarter units at the output in 20 Hz to 20 kHz, against 16 nA for the whole macro. The largest contributors are the IREF diode and the PMOS master mirror. The model bench that turns this into the SNR row is not built yet.
+**Output noise over budget.** `benches/blocks/noise_check.sp` holds bias, the schematic csa and 67 steer cells with every channel on IOUTP (code 1023), trims at G=32 and U=16, into 500 Ω and 10 pF, and runs `.noise` from 20 Hz to 20 kHz on the sparse solver. The load's own noise is left out (`noisy=0`). Its impedance is 500 Ω to within 2e-7 up to 20 kHz, so the integrated output voltage divided by 500 Ω is the output current noise. `benches/noise_contributors.py` ranks the per-device totals that ngspice writes, taking the array units of one role and the 67 steer cells together. The deck also checks that the kit's poly resistor makes noise: the rppd termination on IOUTN gives 1.00 of the thermal noise of its own AC impedance.
+
+Run on the circuits of commit 33e97c4 with the master PMOS at 96 µm by 12 µm, the deck gave 22.56 nA rms at tt, of which 19.5 nA was flicker and 11.3 nA white noise. The 16 unary reference quarter units alone gave 15.26 nA at tt and 16.15 nA at ff, so no bias, however quiet, could bring the total below 16 nA with margin, and their number had to grow. Each unit's noise reaches the output multiplied by 252/N, and N units add in power, so the reference's share falls as 1/√N. About half of the bias noise was white. XN0 alone gave 6.1 nA of channel thermal noise, which its gate area does not change, because a 16 µA diode at a gm/ID of 2.45 V⁻¹ sets it and the headroom at AVDD 2.9 V sets that gm/ID. Area alone was therefore not enough for the rest of the chain either. These changes were made:
+
+- The unary reference is 64 quarter units (256 µA), 16 in each quadrant, on a 22 by 16 grid. The sequence was derived again (`python3 -m ampexcite.sequence`, optimised local search 0.0209 LSB), `circuits/csa.sp` was written again (`python3 -m ampexcite.csa_netlist`), and `signoff run signoff/csa.toml` passed (DRC, LVS, drawn order 0.0209 LSB and the layout fault). The unary sink, its trim legs and the XPRU cascodes grew 4 times, and the largest trim switches in proportion to their current.
+- The master current is 128 µA instead of 64 µA, which halves the relative white noise of XNGB, XPM, XPO and XNU.
+- Every device on IREF is built from 0.8 µm by 80 µm fingers, which gives XN0 4 times its gate area at the same VDSAT. With XN0 alone at 80 µm, full scale at nominal trims moved by 0.53% between ss at -40 C and ff at 125 C, against 0.06% with matched fingers, so the mirrors on IREF follow the diode.
+- XPM and XPO are 384 µm by 24 µm, 4 times the area at the same current density.
+
+Contributors at tt, with their share of the output noise power (`make blocks`, and the same deck on the circuits of commit 33e97c4 for the first columns):
+
+| Device | Before | Share | After | Share |
+|---|---|---|---|---|
+| Unary reference quarter units (16, then 64) | 15.26 nA | 45.8% | 7.63 nA | 33.1% |
+| XN0, IREF diode | 8.90 nA | 15.6% | 7.16 nA | 29.1% |
+| XPO, master mirror output | 7.55 nA | 11.2% | 3.52 nA | 7.0% |
+| XPM, master mirror diode | 7.55 nA | 11.2% | 3.52 nA | 7.0% |
+| XNU, VNU diode | 4.87 nA | 4.7% | 3.53 nA | 7.1% |
+| XNUB, unary reference sink | 4.60 nA | 4.2% | 2.45 nA | 3.4% |
+| XNGB, master sink on IREF | 4.35 nA | 3.7% | 2.63 nA | 3.9% |
+| 252 unary quarter units | 3.85 nA | 2.9% | 3.85 nA | 8.4% |
+| Total | 22.56 nA | | 13.27 nA | |
+
+After the change 9.8 nA of the total is flicker and 8.9 nA white noise. The totals at the corners are below:
+
+| Corner | Before | After | Command |
+|---|---|---|---|
+| tt, 27 C, 3.3 V | 22.56 nA | 13.27 nA | `make blocks` |
+| ss, -40 C, 3.0 V | 21.27 nA | 12.44 nA | `make noise-ss` |
+| ff, 125 C, 3.6 V | 23.74 nA | 14.00 nA | `make noise-ff` |
+
+The rows that were met still hold, each run once at one corner on the extracted csa:
+
+| Run | Figures |
+|---|---|
+| `signoff sim signoff/ampexcite.toml transfer --corner tt --samples 0` | DNL 0.0308 LSB, INL 0.0304 LSB, full scale 1021.7 µA, headroom 0.322 V, off switch 0.629 V, held-out 0.0002 LSB, trims G=31 and U=16 |
+| `signoff sim signoff/ampexcite.toml ripple --corner tt` | AVDD 0.124 LSB, DVDD 0.0011 LSB, AVDD at 125 C 0.130 LSB |
+| `signoff sim signoff/ampexcite.toml ripple --corner slow --at temp=125` | AVDD 0.142 LSB, DVDD 0.0011 LSB |
+| `signoff sim signoff/ampexcite.toml step --corner tt` | settling 39.6 ns, glitch 6.63 fC, no early moves |
+| `signoff sim signoff/ampexcite.toml sine --corner tt` | error 0.0130 LSB, power 5.33 mW |
+| `make blocks`, `headroom_check.sp` | worst margin 0.137 V (XNGC5 at 125 C), ss and AVDD 2.9 V |
+
+The change costs 320 µA more from AVDD. Power at tt rose from 4.21 mW to 5.33 mW, within the 8 mW row but above the plan's 5 mW budget. The HV gate area of bias rose from about 21,900 µm² to 91,800 µm², and the drawn csa is now 172 µm by 107 µm. The capacitance from VBPU to AVSS is about 0.09 pF, from the operating-point junction and overlap capacitance of XNUBC and the trim switches, the 40 fF wire load and 9 fF of extracted wiring, within its 2 pF budget. The devices added on IREF are NMOS with their gates over AVSS and their drains on cascode sources, so the IREF capacitance to AVDD is unchanged; it was not measured. The larger reference changes the architecture's unary reference of 16 quarter units, and that change has not had a design review of its own. The noise of the clocked circuit is an estimate from `.noise` on the DC operating point at code 1023.
 
 ## Unit array and sequence
 
