@@ -112,6 +112,11 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - high
      - The model's die comes from block runs that instantiate bias and then csa first, from the same netlist and seed as the whole circuit, and read each source at csa's port nets. The transfer bench compares five sources between the block runs and the whole circuit and fails unless they agree within 1e-4.
      - Row ``model_agreement`` at every corner and sample, with the same-die check inside the transfer bench.
+   * - M2
+     - A .noise run at tt put 22.6 nA rms at IOUTP in 20 Hz to 20 kHz at code 1023 against the plan's 16 nA, and the 16 unary reference quarter units alone gave 15.3 nA, so no quieter bias could meet the budget with margin.
+     - medium
+     - The unary reference is 64 quarter units on a 22 by 16 grid, the master current 128 µA, every device on IREF is built from 0.8 µm by 80 µm fingers, and the master PMOS is 384 µm by 24 µm. The output noise at tt is 13.3 nA. The change costs 320 µA from AVDD, so power at tt is 5.33 mW against the plan's 5 mW budget and the specification's 8 mW. It changes the architecture, and it was reviewed by reading its diff and its runs (headroom, ripple, settling, the csa sign-off), not by reviewers outside the design.
+     - Row ``noise`` (16 nA) at tt, with the planted small IREF diode that must fail it; ``snr`` at every corner and sample; ``benches/blocks/noise_check.sp`` at tt, ss and ff.
    * - M3
      - Timed as a plain second clock, the transfer from the input register to the retiming register on CKD is checked against the next edge, so the flow pads every bit by more than 1 ns and adds a cycle of latency that no bench simulates.
      - medium

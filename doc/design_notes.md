@@ -54,7 +54,7 @@ The rows that were met still hold, each run once at one corner on the extracted 
 | `signoff sim signoff/ampexcite.toml sine --corner tt` | error 0.0130 LSB, power 5.33 mW |
 | `make blocks`, `headroom_check.sp` | worst margin 0.137 V (XNGC5 at 125 C), ss and AVDD 2.9 V |
 
-The change costs 320 µA more from AVDD. Power at tt rose from 4.21 mW to 5.33 mW, within the 8 mW row but above the plan's 5 mW budget. The HV gate area of bias rose from about 21,900 µm² to 91,800 µm², and the drawn csa is now 172 µm by 107 µm. The capacitance from VBPU to AVSS is about 0.09 pF, from the operating-point junction and overlap capacitance of XNUBC and the trim switches, the 40 fF wire load and 9 fF of extracted wiring, within its 2 pF budget. The devices added on IREF are NMOS with their gates over AVSS and their drains on cascode sources, so the IREF capacitance to AVDD is unchanged; it was not measured. The larger reference changes the architecture's unary reference of 16 quarter units, and that change has not had a design review of its own. The noise of the clocked circuit is an estimate from `.noise` on the DC operating point at code 1023.
+The change costs 320 µA more from AVDD. Power at tt rose from 4.21 mW to 5.33 mW, within the 8 mW row but above the plan's 5 mW budget. The HV gate area of bias rose from about 21,900 µm² to 91,800 µm², and the drawn csa is now 172 µm by 107 µm. The capacitance from VBPU to AVSS is about 0.09 pF, from the operating-point junction and overlap capacitance of XNUBC and the trim switches, the 40 fF wire load and 9 fF of extracted wiring, within its 2 pF budget. The devices added on IREF are NMOS with their gates over AVSS and their drains on cascode sources, so the IREF capacitance to AVDD is unchanged; it was not measured. The larger reference changes the architecture's unary reference of 16 quarter units. The change was reviewed by reading its diff and the runs above, and is case M2 of the design review. The noise of the clocked circuit is an estimate from `.noise` on the DC operating point at code 1023.
 
 ## Unit array and sequence
 
