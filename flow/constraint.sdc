@@ -11,10 +11,11 @@ create_clock -name ck -period $clk_period
 
 # Latencies after the CLK pin's rising edge, early from the fast corner and late from the slow one.
 # ck_delay_ns and ckd_delay_ns of signoff sim signoff/ampexcite.toml step --corner fast and --corner slow.
+# CKD is latest at ss, 125 C and DVDD 1.08 V (slow_hot of make crossings), where the Liberty slow corner lies.
 set ck_early 0.243
 set ck_late 0.495
 set ckd_early 1.589
-set ckd_late 2.071
+set ckd_late 2.707
 set_clock_latency -source -early $ck_early [get_clocks ck]
 set_clock_latency -source -late $ck_late [get_clocks ck]
 set_clock_latency -source -early $ckd_early [get_clocks clk_late]

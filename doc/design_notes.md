@@ -118,16 +118,16 @@ The change costs 320 µA more from AVDD. Power at tt rose from 4.21 mW to 5.33 m
 
 ## Crossings
 
-`make crossings` at commit 9ad6078, on the extracted csa, no mismatch samples, 6 minutes of wall time on 8 cores (43 CPU-minutes). The corners are in `benches/records.toml`; the cold crossing, ss at -40 C with 3.0 V and 1.08 V, is the locked slow corner and runs in CI. Every row held at every crossing:
+`make crossings` at commit 6b21f9d (after the noise change, with the 64-unit reference), on the extracted csa, no mismatch samples, on 8 cores. The corners are in `benches/records.toml`; the cold crossing, ss at -40 C with 3.0 V and 1.08 V, is the locked slow corner and runs in CI. Every row held at every crossing:
 
 | Crossing | Process, AVDD, DVDD, temperature, passives | DNL, INL (LSB) | Full scale | Held-out | Headroom | Off switch | Settling | Glitch | Ripple AVDD, DVDD (LSB) |
 |---|---|---|---|---|---|---|---|---|---|
-| fast_hot_low | ff, 3.0 V, 1.08 V, 125 C, bcs | 0.0366, 0.0364 | 1021.7 µA | 0.0151 LSB | 0.211 V | 0.541 V | 39.5 ns | 5.99 fC | 0.137, 0.0012 |
-| fast_slow_passives | ff, 3.6 V, 1.32 V, 125 C, wcs | 0.0368, 0.0366 | 1022.3 µA | 0.0192 LSB | 0.201 V | 0.728 V | 39.5 ns | 7.93 fC | 0.131, 0.0015 |
-| slow_fast_passives | ss, 3.0 V, 1.08 V, -40 C, bcs | 0.0312, 0.0308 | 1024.0 µA | 0 LSB | 0.293 V | 0.442 V | 39.8 ns | 6.26 fC | 0.121, 0.0010 |
-| slow_hot | ss, 3.0 V, 1.08 V, 125 C, wcs | 0.0312, 0.0308 | 1023.9 µA | 0.0115 LSB | 0.334 V | 0.461 V | 39.9 ns | 6.34 fC | 0.144, 0.0011 |
+| fast_hot_low | ff, 3.0 V, 1.08 V, 125 C, bcs | 0.0366, 0.0364 | 1021.6 µA | 0.0151 LSB | 0.210 V | 0.541 V | 39.5 ns | 5.23 fC | 0.135, 0.0012 |
+| fast_slow_passives | ff, 3.6 V, 1.32 V, 125 C, wcs | 0.0368, 0.0366 | 1022.1 µA | 0.0192 LSB | 0.200 V | 0.728 V | 39.5 ns | 6.86 fC | 0.127, 0.0015 |
+| slow_fast_passives | ss, 3.0 V, 1.08 V, -40 C, bcs | 0.0315, 0.0310 | 1024.0 µA | 0 LSB | 0.297 V | 0.442 V | 39.8 ns | 6.18 fC | 0.118, 0.0010 |
+| slow_hot | ss, 3.0 V, 1.08 V, 125 C, wcs | 0.0312, 0.0308 | 1023.9 µA | 0.0115 LSB | 0.333 V | 0.461 V | 39.9 ns | 5.89 fC | 0.142, 0.0011 |
 
-The run also played the `ripple_avdd_hot` row at 125 C on each crossing; ss with bcs passives at 125 C gave 0.144 LSB. The block check decks in `benches/blocks` carry one set of model lines each and were not run at the crossings; the whole-DAC benches above hold every block as transistors.
+The run also played the `ripple_avdd_hot` row at 125 C on each crossing; ss with bcs passives at 125 C gave 0.142 LSB. The step bench's clock delays were 0.24 to 0.49 ns to CK and 1.60 to 2.71 ns to CKD, the latest at slow_hot (ss, 125 C, DVDD 1.08 V), which is later than the 2.07 ns of the locked slow corner at -40 C. The SDC takes its late CKD latency from slow_hot, because the flow's slow Liberty corner is at 125 C. The block check decks in `benches/blocks` carry one set of model lines each and were not run at the crossings; the whole-DAC benches above hold every block as transistors. An earlier run at commit 9ad6078, before the noise change, gave figures within 0.004 V of headroom and 1.1 fC of glitch of these.
 
 ## Model
 
@@ -160,7 +160,7 @@ The clock latencies are measured from the CLK pin's rising edge at half DVDD, av
 | CK latency, early | 0.243 ns | `signoff sim signoff/ampexcite.toml step --corner fast --out build/step_fast` (`ck_delay_ns`) |
 | CK latency, late | 0.495 ns | `signoff sim signoff/ampexcite.toml step --corner slow --out build/step_slow` (`ck_delay_ns`) |
 | CKD latency, early | 1.589 ns | the fast step run (`ckd_delay_ns`) |
-| CKD latency, late | 2.071 ns | the slow step run (`ckd_delay_ns`) |
+| CKD latency, late | 2.707 ns | the slow_hot crossing of `make crossings` (ss, 125 C, DVDD 1.08 V; `ckd_delay_ns`); 2.071 ns at the locked slow corner |
 | Latch hold time after CK rises | -0.094 ns, taken as 0 | `benches/blocks/clock_check.sp` copied to `build/blocks_fast` with the fast model lines (ff, bcs, 125 C, 3.6 V and 1.32 V), `ngspice -b` |
 
 The same clock check at the fast corner gave 0.243 ns from CLK to CK, 1.613 ns from CLK to CKD (its CKD load is 20 flip-flop clocks, the step bench's is 50 fF) and the same hold time for D rising and falling, on its 50 ps scan. The decoder outputs must therefore hold until 0.795 ns after the CLK edge (CK's late latency plus 0.3 ns).
