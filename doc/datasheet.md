@@ -1,0 +1,96 @@
+# ampexcite datasheet
+
+ampexcite is a 10-bit current-steering DAC for IHP SG13G2 that sources a full-scale current of 1.023 mA at up to 3.2 MS/s into a grounded 500 Ω load in parallel with 10 pF. It is built to excite the primaries of LVDTs and RVDTs with a sine between 1.5 and 10 kHz from a sine table clocked at 3.2 MHz. You supply a 16 µA reference current, a clock, a code and two static trim codes, which a production test sets once for each die.
+
+The six MSBs steer 63 equal unary sources of 16 µA and the four LSBs four binary sources of 1, 2, 4 and 8 µA, so one LSB is 1 µA. The sources are cascoded sg13_hv PMOS devices on AVDD. Each source is split into four quarter units, one in each quadrant of a 22 by 16 array, placed in a switching sequence derived for the array's drawn size. sg13_lv PMOS switch pairs, driven by retiming latches on DVDD, steer each source to IOUTP or to IOUTN, which is terminated inside the macro.
+
+## Block diagram
+
+```
+ D[9:0] ─►┌──────────────────┐ T1..T63    ┌──────────┐ GP/GN  ┌──────────┐
+ CLK ────►│ ampexcite_logic  │───────────►│  latch   │───────►│  steer   │──► IOUTP
+ RST_N ──►│ register, retime │  B0..B3    │ x67      │  x67   │ cascode+ │──► IOUTN ─ 500 Ω
+          │ and decoder      │            └────▲─────┘        │ switches │
+          └────────▲─────────┘                 │ CK/CKB       └────▲─────┘
+                   └──── CKD ◄──── clock ◄─────┴── CLK             │ U1..U63, BN0..BN3
+ IREF ──►┌──────────┐ VBPU VBPB ┌────────────────────────┐         │
+ TRIM_G ►│   bias   │──────────►│ csa: 432 units, refs,  │─────────┘
+ TRIM_U ►│ + trims  │ VBC ─────►│ dummy ring             │
+         └──────────┘           └────────────────────────┘
+```
+
+| Block | Contents |
+|---|---|
+| ampexcite_logic | 10-bit input register on CLK, retiming register on CKD, 6-to-63 thermometer decoder, 4 binary lines (SystemVerilog, stock OpenROAD flow) |
+| bias | IREF input mirror, 6-bit gain trim on the 128 µA master current, unary reference sink with the 5-bit partition trim, binary reference sink, cascode biases, level shifters for the 11 trim bits |
+| csa | 252 unary quarter units, 15 binary units, the unary reference (64 quarter units) and the binary reference (4 units) as diodes inside the array, and a dummy ring (the drawn core) |
+| steer | HV PMOS cascode and LV PMOS switch pair, one a source |
+| latch, clock | LV retiming latches, transparent while CLK is low, and the clock driver with the late tap CKD |
+
+The macro holds no feedback amplifier and no self-biased block. Every bias current is mirrored from IREF, so the DAC needs no start-up circuit and has no loop whose stability must be shown, and the datasheet carries no stability or start-up row.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| AVDD, AVSS | supply | 3.0 to 3.6 V |
+| DVDD, DVSS | supply | 1.08 to 1.32 V |
+| IREF | input | 16 µA into the pin, from an AVDD-referenced source of at least 100 MΩ at 10 kHz with at most 0.2 pF |
+| CLK | input | sample clock, 3.2 MHz |
+| RST_N | input | asynchronous reset of both logic registers, active low; release it between 10 ns and half a period after a rising CLK edge |
+| D[9:0] | input | code, straight binary, sampled on the rising edge of CLK |
+| TRIM_G[5:0] | input | gain trim, code 32 nominal, 0.25% a step, must be driven |
+| TRIM_U[4:0] | input | partition trim, code 16 nominal, 0.5% a step, must be driven |
+| IOUTP | output | 0 to 1.023 mA into 500 Ω in parallel with 10 pF; keep it below 0.6 V |
+| IOUTN | output | complementary current into the internal 500 Ω termination; it needs no load |
+
+The range covered is -40 to 125 C.
+
+## Timing
+
+D is sampled on the rising edge of CLK and must be held 0 ns after it at the pin. The retiming register takes the code on the same edge from CKD, 1.6 to 2.1 ns later, and the decoder then drives the latches, which hold while CLK is high. When CLK falls every switch moves together, so IOUTP starts to move half a period after the edge that sampled D (156 ns at 3.2 MHz, plus the clock driver's 0.24 to 0.50 ns), and a full-scale step settles to 0.5 LSB about 40 ns later. The latency from D to IOUTP is therefore half a sample period. The delays come from `signoff sim signoff/ampexcite.toml step` at the fast and slow corners (`ck_delay_ns`, `ckd_delay_ns`), and the flow's timing of the logic is in the design notes.
+
+## Trim procedure
+
+The two trims are static. Find them once for each die at 27 C, AVDD 3.3 V and DVDD 1.2 V with `ampexcite/trim.py`, which acts as a production tester through two calls, `set_trims(gain, unary)` and `measure(codes)`, the second returning the DC output current at each code:
+
+1. Set TRIM_G to 32 and TRIM_U to 16, and measure the codes on both sides of every unary step. The mean unary source against sixteen binary LSBs gives the untrimmed partition step.
+2. Pick TRIM_U for a unary source of exactly sixteen binary LSBs, measure again, and move it by a step where the reading asks for it.
+3. Read code 1023 and pick TRIM_G for 1.023 mA, then confirm it the same way.
+
+Hold both codes for every other supply and temperature of that die. With the clock held low the latches are transparent, so the tester can step D and read the DC output at each code.
+
+## Performance
+
+TABLE
+
+## Curves
+
+![DNL and INL of the worst sample](linearity.png)
+
+![Spectrum of the 10 kHz sine on the model](spectrum.png)
+
+![Full-scale step and the 511 to 512 carry](step.png)
+
+![The drawn unit array](csa_layout.png)
+
+CURVES
+
+## Odd inputs
+
+Each case below comes from one run at tt on the whole analog core, with the latches transparent and the code on the latch inputs, `signoff sim benches/records.toml odd_inputs --corner tt` at commit 6b21f9d (`benches/odd_inputs.py`).
+
+| Input | IOUTP | Other figures |
+|---|---|---|
+| TRIM_G 0, TRIM_U 16 | 942.4 µA at code 1023 | DNL at code 16 -0.031 LSB |
+| TRIM_G 63, TRIM_U 16 | 1103.7 µA at code 1023 | DNL at code 16 -0.031 LSB |
+| TRIM_G 32, TRIM_U 0 | 943.6 µA at code 1023 | DNL at code 16 -1.337 LSB |
+| TRIM_G 32, TRIM_U 31 | 1100.0 µA at code 1023 | DNL at code 16 +1.020 LSB |
+| IREF 12.8 µA (20% low), trims nominal | 819.8 µA at code 1023 | headroom 0.282 V, off switch 0.681 V |
+| IREF 19.2 µA (20% high), trims nominal | 1228.8 µA at code 1023 | headroom 0.357 V, off switch 0.548 V |
+| AVDD absent, DVDD 1.2 V, IREF off | 0 µA at codes 0 and 1023 | DVDD draws 0.02 µA |
+| DVDD absent, AVDD 3.3 V | 434.1 µA at codes 0 and 1023 | AVDD draws 1.43 mA |
+
+Full scale follows IREF in proportion, and the gain trim's ends give 942 and 1104 µA at full scale, about 8% either side of nominal. At the ends of the partition trim a unary source sits 1.34 LSB below and 1.02 LSB above sixteen binary LSBs. With DVDD absent the latches hold both switch gates of every pair low, so each source splits between IOUTP and IOUTN and IOUTP carries about 0.42 of full scale whatever the code. Keep DVDD up whenever AVDD is, or hold the load off until DVDD is present. With AVDD absent the output carries no current and DVDD draws only leakage.
+
+With the clock stopped low the latches stay transparent and IOUTP follows the decoder, which holds the last code registered. The ripple bench runs in exactly that state, with code 1023 registered and CLK then held low, and its output holds full scale to the ripple figures in the table above. With the clock stopped high the latches hold the code they last took; no run was made of that case.
