@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - An HV NMOS trim switch gated from a 1.08 V pin degenerates its leg, so 100 mV on DVDD moves full scale by about 3 LSB.
      - high
      - The 11 trim bits are level-shifted to AVDD in ``bias``, and each leg's current is steered into its branch or to AVDD, so no switch sits at a mirror's source.
-     - ``ripple_dvdd`` at every corner, with the high trim pins driven from the rippling DVDD through kit buffers. The planted fault that gates a leg from DVDD is open.
+     - ``ripple_dvdd`` at every corner, with the high trim pins driven from the rippling DVDD through kit buffers. No planted fault gates a leg from DVDD; the circuit faults are the crossed switch gates and the small IREF diode.
    * - R3
      - Any current into IREF reaches IOUTP multiplied by 64. A 1 pF capacitor from the IREF diode's gate line to AVDD gives 0.4 LSB, and a plain PMOS bench source gives 2.1 LSB.
      - high
      - PMOS gate lines are decoupled to AVDD and NMOS gate lines to AVSS, and the IREF node has less than 0.3 pF to AVDD. Every bench feeds IREF as 16 µA with 100 MΩ in parallel with 0.2 pF.
-     - ``ripple_avdd`` at every corner. The planted fault of 2 pF on the IREF gate line is open.
+     - ``ripple_avdd`` at every corner. No planted fault adds capacitance to the IREF gate line.
    * - R4
      - A unary reference of one quarter unit carries its noise to the output multiplied by 252, 22 to 33 nA rms against a 16 nA budget.
      - medium

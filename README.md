@@ -10,7 +10,7 @@ ampexcite is a 10-bit segmented current-steering DAC hard macro for IHP SG13G2. 
           └────────▲─────────┘                 │ CK/CKB       └────▲─────┘
                    └──── CKD ◄──── clock ◄─────┴── CLK             │ U1..U63, BN0..BN3
  IREF ──►┌──────────┐ VBPU VBPB ┌────────────────────────┐         │
- TRIM_G ►│   bias   │──────────►│ csa: 360 units, refs,  │─────────┘
+ TRIM_G ►│   bias   │──────────►│ csa: 432 units, refs,  │─────────┘
  TRIM_U ►│ + trims  │ VBC ─────►│ dummy ring             │
          └──────────┘           └────────────────────────┘
 ```
@@ -55,6 +55,11 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `make transfer-reltol` | the transfer at tt with the solver's tolerances ten times tighter |
 | `make crossings` | transfer, step and ripple once at the four crossing corners of `benches/records.toml` |
 | `make -j2 ripple-clock` | the ripple bench with the clock running at tt, one deck a supply (about 35 minutes on 2 cores) |
+| `make yield` | the transfer at tt on 64 mismatch samples, then 1000 model dies drawn from their spread (`YIELD_CORES=4` for fewer cores) |
+| `make noise-ss`, `make noise-ff` | the noise check deck at ss and at ff |
+| `signoff sim benches/records.toml odd_inputs --corner tt` | the odd-input cases of the datasheet |
+| `python3 benches/plots.py build/signoff/ampexcite/spec` | draws the datasheet's curves into `doc/` from a whole run (needs matplotlib) |
+| `python3 benches/datasheet_table.py build/signoff/ampexcite/spec` | prints the datasheet's table of rows from a whole run |
 | `make flow` | runs the logic's stock OpenROAD flow at the slow and fast corners into `build/flow` and prints violations, slack and power (about 2 CPU-minutes) |
 | `make doc/csa_layout.png` | renders the drawn array into the picture in `doc/` |
 | `signoff sim signoff/ampexcite.toml BENCH --corner tt` | one bench at one corner |
