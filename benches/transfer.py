@@ -99,8 +99,11 @@ def margin_vectors():
 BIAS_NODES = re.compile(r"(?i)^(xdut\.xbias\..*|xdut\.vb\w+|xdut\.ru|iref)$")
 
 
-def bias_nodesets(text):
-    """Nodeset lines for the bias nodes, from the .ic lines that ngspice's wrnodev writes."""
+def bias_nodesets(text, prefix=""):
+    """Nodeset lines for the bias nodes, from the .ic lines that ngspice's wrnodev writes.
+
+    With a prefix, the nodes come from a deck that holds bias at the top level, such as the model's
+    block runs, and each takes the prefix of the whole circuit's instance."""
     lines = []
     for line in text.splitlines():
         if not line.strip() or line.startswith("*"):
@@ -112,8 +115,9 @@ def bias_nodesets(text):
             value = float(found[2])
         except ValueError:
             raise BenchError(f"unreadable node voltage in '{line.strip()}'") from None
-        if BIAS_NODES.match(found[1]):
-            lines.append(f".nodeset v({found[1]})={value:.10g}")
+        node = found[1] if not prefix or found[1] == "iref" else prefix + found[1]
+        if BIAS_NODES.match(node):
+            lines.append(f".nodeset v({node})={value:.10g}")
     if not lines:
         raise BenchError("no bias node voltage to start from")
     return lines
@@ -126,10 +130,13 @@ class Die:
     in a NaN. Once one point has converged, guess() reloads the die with its bias node voltages as
     nodesets. Where a code still finds no solution, source stepping and the transient operating point
     would spend ten minutes more, so they are left out, and the point is tried again with other
-    tolerances and then reached by a DC sweep from a code that converged."""
+    tolerances and then reached by a DC sweep from a code that converged. A die whose first point
+    finds no solution at all is loaded again with the bias node voltages that bootstrap() gives,
+    for example from the block runs of the same die."""
 
-    def __init__(self, writer, folder, nodesets=(), tolerances=None):
+    def __init__(self, writer, folder, nodesets=(), tolerances=None, bootstrap=None):
         self.writer, self.folder = writer, folder
+        self.bootstrap = bootstrap
         self.tolerances = dict(tolerances or TOLERANCES)
         self.condition = None
         self.trims = (trim.GAIN_NOMINAL, trim.UNARY_NOMINAL)
@@ -191,7 +198,10 @@ class Die:
         vectors += list(extra)
         found = None
         self.session.run([f"alter vcode dc={code}"])
-        for scale in RETRY_SCALES:
+
+        # The first point of a die with a bootstrap goes straight to it, since other tolerances seldom rescue it
+        first = self.solved is None and not self.nodesets and self.bootstrap is not None
+        for scale in RETRY_SCALES[:1] if first else RETRY_SCALES:
             try:
                 if scale != 1:
                     self.retries += 1
@@ -204,6 +214,14 @@ class Die:
                 continue
             finally:
                 self._tolerances(1)
+        if found is None and self.solved is None and not self.nodesets and self.bootstrap:
+            print(f"no operating point at code {code}: loading the die again with the bias of its block runs", flush=True)
+            self.nodesets = self.bootstrap(self.condition, self.trims)
+            self.session.close()
+            self._load()
+            self.set_condition(**self.condition)
+            self.operating_points -= 1
+            return self.operate(code, extra)
         if found is None:
             found = self._detour(code, vectors)
         self.solved = code
@@ -270,7 +288,7 @@ class ChannelTester:
 
 # Sources compared between the block runs and the whole circuit: both ends of each partition and the middle
 SAME_DIE_SOURCES = (0, 31, 62, 63, 66)
-SAME_DIE_TOLERANCE = 1e-4
+SAME_DIE_TOLERANCE = 5e-4
 
 
 def same_die(block_die, channels, sources=SAME_DIE_SOURCES, tolerance=SAME_DIE_TOLERANCE):
@@ -385,6 +403,22 @@ def sweep(writer, nodesets, tolerances, folder, condition, trims, workers, refer
     return direct, sorted(unsolved)
 
 
+def block_bias(folder, header, netlist):
+    """A bootstrap for Die: the bias node voltages of the die's block runs at a condition and trims."""
+    def bootstrap(condition, trims):
+        blocks = die_blocks.Blocks(folder, header, netlist, name="bootstrap")
+        nodes = folder / "bootstrap.nodes"
+        try:
+            blocks.set_condition(**condition)
+            blocks.set_trims(*trims)
+            blocks.operate(model.LOAD_OHMS)
+            blocks.session.run([f"wrnodev {nodes}"])
+        finally:
+            blocks.close()
+        return bias_nodesets(nodes.read_text(), prefix="xdut.")
+    return bootstrap
+
+
 def write_deck(path, header, netlist, tighten, nodesets):
     body = ["* transfer, one die", header.rstrip(), f".include {netlist}"]
     body += [f".include {ROOT / level}" for level in LEVELS]
@@ -417,7 +451,7 @@ def main(argv=None):
         return write_deck(folder / f"die{loads}.sp", header, netlist, args.tighten, nodesets)
 
     tolerances = {name: value / args.tighten for name, value in TOLERANCES.items()}
-    die = Die(writer, folder, tolerances=tolerances)
+    die = Die(writer, folder, tolerances=tolerances, bootstrap=block_bias(folder, header, netlist))
     try:
         # find the die's bias once from zero
         die.set_condition(**TRIM_CONDITION)

@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - M1
      - A model that took its parameters from the channel currents that the transfer is built from would agree with the transistors by construction. A block deck with another instance order draws another die, the extracted csa cannot be probed by device name, and reading delvto and factuo back leaves out the w and l draws, about 8% of a unit's variance.
      - high
-     - The model's die comes from block runs that instantiate bias and then csa first, from the same netlist and seed as the whole circuit, and read each source at csa's port nets. The transfer bench compares five sources between the block runs and the whole circuit and fails unless they agree within 1e-4.
+     - The model's die comes from block runs that instantiate bias and then csa first, from the same netlist and seed as the whole circuit, and read each source at csa's port nets. The transfer bench compares five sources between the block runs and the whole circuit and fails unless they agree within 5e-4 of the source current.
      - Row ``model_agreement`` at every corner and sample, with the same-die check inside the transfer bench.
    * - M2
      - A .noise run at tt put 22.6 nA rms at IOUTP in 20 Hz to 20 kHz at code 1023 against the plan's 16 nA, and the 16 unary reference quarter units alone gave 15.3 nA, so no quieter bias could meet the budget with margin.

@@ -214,3 +214,10 @@ def test_bias_nodesets_keep_the_bias_alone():
 def test_missing_or_garbled_bias_voltages_fail(text):
     with pytest.raises(transfer.BenchError):
         transfer.bias_nodesets(text)
+
+
+def test_bias_nodesets_from_the_block_runs_take_the_instance_prefix():
+    text = (".ic v(avdd) = 3.3\n.ic v(vbpu) = 1.7\n.ic v(xbias.vnu) = 0.9\n.ic v(u5) = 2.0\n"
+            ".ic v(iref) = 1.1\n.ic v(s_u5) = 2.1\n.ic v(ru) = 2.2\n")
+    assert transfer.bias_nodesets(text, prefix="xdut.") == [
+        ".nodeset v(xdut.vbpu)=1.7", ".nodeset v(xdut.xbias.vnu)=0.9", ".nodeset v(iref)=1.1", ".nodeset v(xdut.ru)=2.2"]

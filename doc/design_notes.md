@@ -131,7 +131,9 @@ The run also played the `ripple_avdd_hot` row at 125 C on each crossing; ss with
 
 ## Model
 
-**One die in two decks.** The model takes its die from `benches/die_blocks.py`, a deck that instantiates bias and then csa first, from the netlist and seed of the whole-circuit run, and meters each csa port into its own steering cell, every channel on IOUTP. The kit draws each device's mismatch in instance order, so this deck draws the same die, and the port nets read the extracted array as well as the schematic. The transfer bench compares five sources between the two. At tt with samples 1 and 2 (`signoff sim signoff/ampexcite.toml transfer --corner tt --samples 2`, commit 12c73d7) they agreed within 1.7e-5 of the source current, against about 3e-3 for another die, and the model's INL agreed with the transistors' within 0.0012 and 0.0014 LSB. The model bench's own trim picked the same codes as the transistors' on both dies.
+**One die in two decks.** The model takes its die from `benches/die_blocks.py`, a deck that instantiates bias and then csa first, from the netlist and seed of the whole-circuit run, and meters each csa port into its own steering cell, every channel on IOUTP. The kit draws each device's mismatch in instance order, so this deck draws the same die, and the port nets read the extracted array as well as the schematic. The transfer bench compares five sources between the two. At tt with samples 1 and 2 (`signoff sim signoff/ampexcite.toml transfer --corner tt --samples 2`, commit 12c73d7) they agreed within 1.7e-5 of the source current, against about 3e-3 for another die, and the model's INL agreed with the transistors' within 0.0012 and 0.0014 LSB. The model bench's own trim picked the same codes as the transistors' on both dies. In the first whole run with the model (`.ci/run` on a clean clone of commit dd69f5b) the five sources agreed within 2.8e-5 at tt, 3.0e-5 at slow and 9.0e-5 at fast, where leakage at 125 C differs between the two decks, and the model's INL agreed within 0.0070 LSB over the 23 samples that ran. The check had failed at 1e-4, too close to the fast figure, and now fails beyond 5e-4, about a fifth of the difference between two dies.
+
+**A die with no first operating point.** In that run the transfer bench found no operating point at all for tt sample 4 after the noise change: gmin stepping ended in NaN at code 511 under every tolerance, source stepping failed as well, and a transient operating point ran 9 minutes and failed. The block deck of the same die converged in 4 s. A die whose first point fails is now loaded again with the bias node voltages of its block runs as nodesets, and then converged in one operating point.
 
 **.noise stopped without an AC value.** In the block deck `.noise` ended with "too many iterations without convergence", although `op` and `ac` of the same deck converged. It runs once the input source IREF carries `ac 1`. The deck also leaves out KLU, which breaks `.noise`.
 
