@@ -11,6 +11,7 @@ CORNERS = ("tt", "slow", "fast")
 SOURCES = {"transfer": "schematic, extracted array", "step": "schematic, extracted array",
            "ripple": "schematic, extracted array", "sine": "schematic, extracted array",
            "model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
+FIGURE_SOURCES = {"transfer.model_inl_error_lsb": "model against the schematic, extracted array"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 
 
@@ -103,7 +104,7 @@ def table(runs, config):
         span = f"{number(min(spread))} to {number(max(spread))}" if spread else ""
         values = [number(cells[corner]) if corner in cells else "" for corner in CORNERS]
         lines.append(f"| {row['name']}{where} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(values)
-                     + f" | {span} | {SOURCES.get(bench, bench)} |")
+                     + f" | {span} | {FIGURE_SOURCES.get(row['figure'], SOURCES.get(bench, bench))} |")
     return "\n".join(lines)
 
 

@@ -76,7 +76,7 @@ def spectrum(runs, out, sample):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBc, per bin of 12.2 Hz")
     axis.set_ylim(-160, 5)
-    axis.set_title(f"model, {sample}: SNR {result.snr_db:.1f} dB in 20 Hz to 20 kHz, SFDR {result.sfdr_dbc:.1f} dBc")
+    axis.set_title(f"model, {sample}: SNR {result.snr_db:.1f} dB (20 Hz to 20 kHz), SFDR {result.sfdr_dbc:.1f} dBc", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "spectrum.png", dpi=110)

@@ -62,7 +62,39 @@ Hold both codes for every other supply and temperature of that die. With the clo
 
 ## Performance
 
-TABLE
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 8587456 (20.8 minutes on 8 cores), whose `signoff run signoff/ampexcite.toml` ended SIGNOFF PASS. The table was written from that run's folders by `python3 benches/datasheet_table.py build/signoff/ampexcite/spec`. The corners are tt (27 C, AVDD 3.3 V, DVDD 1.2 V), slow (ss, -40 C, 3.0 V and 1.08 V, wcs passives) and fast (ff, 125 C, 3.6 V and 1.32 V, bcs passives). Rows with mismatch take 8 fixed-seed samples at each corner, and their corner figure is the worst sample; the other rows come from one run without mismatch. "Schematic, extracted array" means that the unit array is simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The model's noise is an estimate from `.noise` at the operating point of full scale, because ngspice has no periodic noise analysis. The logic and flow rows are single runs at no analog corner, and the flow times its own slow and fast Liberty corners.
+
+| Row | Limit | Unit | tt | slow | fast | Mismatch range | From |
+|---|---|---|---|---|---|---|---|
+| dnl | at most 0.5 | LSB | 0.0979 | 0.1008 | 0.1082 | 0.0482 to 0.1082 | schematic, extracted array |
+| inl | at most 1 | LSB | 0.2636 | 0.2801 | 0.2477 | 0.124 to 0.2801 | schematic, extracted array |
+| full_scale | at least 1012.77 and at most 1033.23 | uA | 1022 | 1024 | 1022 |  | schematic, extracted array |
+| partition_step | printed only | LSB | -0.0328 | -0.0305 | -0.0354 |  | schematic, extracted array |
+| settling | at most 150 | ns | 39.6 | 39.93 | 39.39 |  | schematic, extracted array |
+| ripple_avdd | at most 0.5 | LSB | 0.1241 | 0.1178 | 0.1269 |  | schematic, extracted array |
+| ripple_dvdd | at most 0.5 | LSB | 0.001117 | 0.001002 | 0.001532 |  | schematic, extracted array |
+| function_typical | at most 0.5 | LSB | 0.01298 |  |  |  | schematic, extracted array |
+| function | at most 0.5 | LSB | 0.01298 | 0.01251 | 0.01663 |  | schematic, extracted array |
+| power | at most 8 | mW | 5.332 |  |  |  | schematic, extracted array |
+| snr | at least 76 | dB | 79.64 | 79.7 | 79.58 | 79.58 to 79.74 | model |
+| sfdr | at least 70 (stretch) | dBc | 76.07 | 75.65 | 76.61 | 75.65 to 83.44 | model |
+| model_agreement | at most 0.2 | LSB | 0.0025 | 0.0026 | 0.007 | 0.0011 to 0.007 | model against the schematic, extracted array |
+| logic_bench | at most 0 |  | 0 |  |  |  | RTL in Icarus |
+| logic_reset | at most 0 |  | 0 |  |  |  | RTL in Icarus |
+| flow_violations | at most 0 |  | 0 |  |  |  | OpenROAD flow |
+| flow_setup | at least 0 | ns | 1.082 |  |  |  | OpenROAD flow |
+| flow_hold | at least 0 | ns | 0.1118 |  |  |  | OpenROAD flow |
+| heldout | at most 0.05 | LSB | 0.0002 | 0 | 0.0162 |  | schematic, extracted array |
+| headroom | at least 0.1 | V | 0.3219 | 0.2972 | 0.1999 |  | schematic, extracted array |
+| off_switch | at least 0.2 | V | 0.6294 | 0.4318 | 0.7808 |  | schematic, extracted array |
+| noise | at most 16 | nA | 13.27 |  |  |  | model |
+| glitch | at most 20 | fC | 6.629 | 6.213 | 6.445 |  | schematic, extracted array |
+| ripple_avdd_hot at temp 125 | at most 0.5 | LSB |  | 0.1418 |  |  | schematic, extracted array |
+| early_moves | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
+
+The rows dnl to power, snr, sfdr and model_agreement are the specification's (sfdr is a stretch row); the logic and flow rows are its logic rows. The others are the design's own. The power counts AVDD and DVDD while the sine plays, IREF included, with the logic in d_cosim drawing no current; the flow's power report adds 11.8 µW for the logic at its fast corner (7.8 µW at slow).
+
+Over the specification's ranges beyond the three corners (fast and hot at the low supplies, and passives of one extreme against transistors of the other) every row above that the whole circuit measures was met as well; the figures are in the design notes. The 64-die yield record at tt gave no die outside the DNL and INL limits, and neither did 1000 dies of the model drawn from its spread.
 
 ## Curves
 
@@ -74,7 +106,7 @@ TABLE
 
 ![The drawn unit array](csa_layout.png)
 
-CURVES
+Each curve was drawn by `python3 benches/plots.py build/signoff/ampexcite/spec` from the same run: the DNL and INL of the sample with the largest INL (slow, sample 4), the spectrum of the 10.022 kHz sine on the model of tt sample 1 (821 cycles in 2^18 samples at 3.2 MS/s, held output, noise added in the band), and the full-scale step and the 511 to 512 carry of the step bench at tt. The layout picture comes from `make doc/csa_layout.png`.
 
 ## Odd inputs
 
