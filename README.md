@@ -19,26 +19,26 @@ The six MSBs are unary (63 sources of 16 µA, each four 4 µA quarter units, one
 
 ## Results
 
-Every figure below comes from the transistor schematics (no layout is drawn yet), in the last whole run of `.ci/run` on a clean clone of commit 5750e9f, as `signoff run signoff/ampexcite.toml` wrote them to `build/signoff/ampexcite/spec/table.md`. Mismatch rows take 8 fixed-seed samples at each corner. Rows that are not met yet are listed in `signoff/pending`.
+The figures below come from the last whole run of `.ci/run` on a clean clone of commit 8587456, in which `signoff run` ended SIGNOFF PASS on both configurations. The unit array is simulated from its extracted layout in every bench that holds it, and the other blocks from their schematics. `doc/datasheet.md` gives every row at each corner, its curves and the behaviour with odd inputs.
 
-| Row | Limit | Worst | Where | Range over corners and samples |
+| Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| DNL after trim | ±0.5 LSB | 0.133 LSB | slow, sample 1 | 0.050 to 0.133 LSB |
-| End-point INL after trim | ±1 LSB | 0.441 LSB | slow, sample 1 | 0.110 to 0.441 LSB |
-| Full scale after trim | 1012.77 to 1033.23 µA | 1022 µA | tt | 1022 to 1024 µA |
-| Untrimmed partition step (printed only) | none | -0.030 LSB | tt | -0.032 to -0.029 LSB |
-| Full-scale step settling to 0.5 LSB | 150 ns | 39.9 ns | slow | 39.4 to 39.9 ns |
-| Ripple, 100 mV at 10 kHz on AVDD | 0.5 LSB | 0.133 LSB | fast | 0.121 to 0.133 LSB |
-| Ripple, 100 mV at 10 kHz on DVDD | 0.5 LSB | 0.0015 LSB | fast | 0.0010 to 0.0015 LSB |
-| Sine, largest sample error, gain and offset fitted (typical) | 0.5 LSB | 0.016 LSB | tt | |
-| Sine, largest sample error, every corner | 0.5 LSB | 0.019 LSB | fast | 0.016 to 0.019 LSB |
-| Power while playing the sine | 8 mW | 4.18 mW | tt | |
-| Latch outputs moving while CLK is high | 0 | 0 | every corner | |
-| SNR, SFDR, model agreement, logic bench and reset, flow | | not measured | | the model bench, logic bench and flow were not built |
+| DNL after trim | ±0.5 LSB | 0.108 LSB | fast, 8 samples a corner | schematic, extracted array |
+| End-point INL after trim | ±1 LSB | 0.280 LSB | slow, 8 samples a corner | schematic, extracted array |
+| Full scale after trim | 1012.77 to 1033.23 µA | 1022 to 1024 µA | every corner | schematic, extracted array |
+| Full-scale step settling to 0.5 LSB | 150 ns | 39.9 ns | slow | schematic, extracted array |
+| Ripple, 100 mV at 10 kHz on AVDD | 0.5 LSB | 0.127 LSB (0.142 at ss and 125 C) | fast | schematic, extracted array |
+| Ripple, 100 mV at 10 kHz on DVDD | 0.5 LSB | 0.0015 LSB | fast | schematic, extracted array |
+| Sine, largest sample error | 0.5 LSB | 0.017 LSB | fast | schematic, extracted array |
+| Power while playing the sine | 8 mW | 5.33 mW | tt | schematic, extracted array |
+| SNR, 10 kHz full-scale sine, 20 Hz to 20 kHz | 76 dB | 79.58 dB | fast, 8 samples a corner | model |
+| SFDR, same sine (stretch) | 70 dBc | 75.65 dBc | slow, 8 samples a corner | model |
+| Model INL against the transistors | 0.2 LSB | 0.007 LSB | fast, 8 samples a corner | model against the schematic |
+| Output noise at full scale, 20 Hz to 20 kHz | 16 nA | 13.27 nA | tt | model (estimate from .noise) |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
+| Flow violations, setup slack, hold slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 1.08 ns, 0.112 ns | slow and fast Liberty corners | OpenROAD flow |
 
-The logic bench, added since that run, was run alone by `signoff sim signoff/ampexcite.toml logic --corner tt` and printed `failures = 0` and `unknown_outputs = 0` (rows logic_bench and logic_reset).
-
-The transfer figures are built from the 67 channel currents at four operating points of the transistor circuit, as the design notes explain, and not from a sweep of every code. The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current in it, so the logic's share is left out. The flow's power report puts it at 11.8 µW at the fast Liberty corner (`signoff sim signoff/ampexcite.toml flow`, see the design notes).
+The power figure counts the current into the macro's AVDD and DVDD pins, the IREF current included. The logic runs in d_cosim and draws no current there, so its share comes from the flow's power report, 11.8 µW at the fast Liberty corner, which brings the total at tt to 5.34 mW. The transfer figures are built from the 67 channel currents at four operating points of the transistor circuit, as the design notes explain, and the held-out codes and the full sweep check that build.
 
 ## Using it
 
@@ -107,19 +107,24 @@ D is sampled on the rising edge of CLK by the input register, clocked from the p
 
 ## Bench CPU time
 
-From the last whole run of `.ci/run` on a clean clone (eight cores, one ngspice thread a run), taken from the run folders' times:
+From the last whole run of `.ci/run` on a clean clone of commit 8587456 (eight cores, one ngspice thread a run, HOME empty), taken from the first and last file times of each run folder:
 
 | Bench | Runs | Time a run | Total |
 |---|---|---|---|
-| transfer | 27 (3 corners, 8 mismatch samples and one plain run each) | 144 s on average, 190 s at most | 65 minutes |
-| step | 3 | 320 s | 16 minutes |
-| ripple | 3 | 155 s | 8 minutes |
-| sine | 3, and once more for the planted fault | 800 s | 40 minutes, and 13 for the fault |
+| transfer | 27 (3 corners, 8 mismatch samples and one plain run each) | 65 s on average, 144 s at most | 29 minutes |
+| model | 25 (3 corners with 8 samples, and the plain run at tt) | 37 s on average, 43 s at most | 15 minutes |
+| step | 3 | 325 s | 16 minutes |
+| ripple | 4 (3 corners and ss at 125 C) | 159 s | 11 minutes |
+| sine | 3 | 222 s | 11 minutes |
+| flow | 1 | 113 s | 2 minutes |
+| logic | 1 | under 1 s | |
+| planted faults | 3 (sine at tt, model at tt, logic) | 206 s, 36 s, under 1 s | 4 minutes |
 
-The spec check took 23 minutes of wall time, the planted fault 13 minutes, and the whole `.ci/run` 36 minutes.
+pytest took 2.0 minutes, `signoff run signoff/csa.toml` about 1.5 minutes with its layout fault, the spec check 12.6 minutes of wall time and the planted faults 3.5 minutes. The whole `.ci/run` took 20.8 minutes (1249 s).
 
 ## Further documents
 
 - `doc/design_review.rst`: the cases found by reviewing the plan, with their fixes and the runs that cover them.
+- `doc/datasheet.md`: the user guide with every row at each corner, the curves and the odd inputs.
 - `doc/design_notes.md`: failures met in the design, with their causes and fixes.
 - `signoff/pending`: every row, part and fault that is not met or not built yet.

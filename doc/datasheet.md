@@ -94,7 +94,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of com
 
 The rows dnl to power, snr, sfdr and model_agreement are the specification's (sfdr is a stretch row); the logic and flow rows are its logic rows. The others are the design's own. The power counts AVDD and DVDD while the sine plays, IREF included, with the logic in d_cosim drawing no current; the flow's power report adds 11.8 µW for the logic at its fast corner (7.8 µW at slow).
 
-Over the specification's ranges beyond the three corners (fast and hot at the low supplies, and passives of one extreme against transistors of the other) every row above that the whole circuit measures was met as well; the figures are in the design notes. The 64-die yield record at tt gave no die outside the DNL and INL limits, and neither did 1000 dies of the model drawn from its spread.
+Over the specification's ranges beyond the three corners (fast and hot at the low supplies, and passives of one extreme against transistors of the other) every row of the transfer, step and ripple benches was met as well; the figures are in the design notes. The 64-die yield record at tt gave no die outside the DNL and INL limits, and neither did 1000 dies of the model drawn from its spread.
 
 ## Curves
 
