@@ -132,7 +132,10 @@ def harmonic_bins(samples=RECORD, cycles=SINE_CYCLES, harmonics=EXCLUDED_HARMONI
 
 @dataclasses.dataclass
 class NoiseDensity:
-    """Output current noise density in A^2/Hz at a list of frequencies, from .noise."""
+    """Output current noise density in A^2/Hz at a list of frequencies.
+
+    It is an estimate from .noise at the DC operating point of full scale, because ngspice has no
+    periodic noise analysis for the clocked circuit."""
 
     frequencies: np.ndarray
     density: np.ndarray
