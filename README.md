@@ -120,7 +120,7 @@ From the last whole run of `.ci/run` on a clean clone of commit 8587456 (eight c
 | logic | 1 | under 1 s | |
 | planted faults | 3 (sine at tt, model at tt, logic) | 206 s, 36 s, under 1 s | 4 minutes |
 
-pytest took 2.0 minutes, `signoff run signoff/csa.toml` about 1.5 minutes with its layout fault, the spec check 12.6 minutes of wall time and the planted faults 3.5 minutes. The whole `.ci/run` took 20.8 minutes (1249 s).
+pytest took 2.0 minutes, `signoff run signoff/csa.toml` about 1.5 minutes with its layout fault, the spec check 12.6 minutes of wall time and the planted faults 3.5 minutes. The whole `.ci/run` took 20.8 minutes (1249 s). `make` on a fresh clone of commit 1b428a9, which builds the logic, draws the array and plays the sine at tt on one core, took 5.3 minutes (318 s).
 
 ## Further documents
 
