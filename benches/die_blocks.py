@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 from ampexcite import elements, model, trim
-from benches.session import TOLERANCES, BenchError, Session, parse_values, trim_levels, trim_pins
+from benches.session import TOLERANCES, Bench, BenchError, Session, parse_values, trim_pins
 
 SOURCES = [f"u{source}" for source in range(1, elements.UNARY_SOURCES + 1)] + [f"bn{bit}" for bit in range(elements.BINARY_BITS)]
 LOADS = (model.LOAD_OHMS, model.LOAD_OHMS / 2)
@@ -37,7 +37,7 @@ def block_deck(path, header, netlist):
     return path
 
 
-class Blocks:
+class Blocks(Bench):
     """bias, csa and the steering cells of one die in one ngspice session."""
 
     def __init__(self, folder, header, netlist, name="blocks"):
@@ -48,18 +48,6 @@ class Blocks:
         self.condition = None
         self.trims = (trim.GAIN_NOMINAL, trim.UNARY_NOMINAL)
         self.operating_points = 0
-
-    def close(self):
-        self.session.close()
-
-    def set_condition(self, temp, vdd, dvdd):
-        self.condition = {"temp": temp, "vdd": vdd, "dvdd": dvdd}
-        self.session.run([f"option temp={temp:g}", f"alter vavdd dc={vdd:g}", f"alter vdvdd dc={dvdd:g}",
-                          *trim_levels(*self.trims, dvdd)])
-
-    def set_trims(self, gain, unary):
-        self.trims = (gain, unary)
-        self.session.run(trim_levels(gain, unary, self.condition["dvdd"]))
 
     def operate(self, load):
         """Each source's current and the output voltage at one load resistance."""

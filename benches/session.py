@@ -115,3 +115,21 @@ class Session:
                 pass
             self.process.wait()
         self.log.close()
+
+
+class Bench:
+    """Temperature, supplies and trim pins of a deck held in an ngspice session (self.session)."""
+
+    condition = None
+
+    def close(self):
+        self.session.close()
+
+    def set_condition(self, temp, vdd, dvdd):
+        self.condition = {"temp": temp, "vdd": vdd, "dvdd": dvdd}
+        self.session.run([f"option temp={temp:g}", f"alter vavdd dc={vdd:g}", f"alter vdvdd dc={dvdd:g}",
+                          *trim_levels(*self.trims, dvdd)])
+
+    def set_trims(self, gain, unary):
+        self.trims = (gain, unary)
+        self.session.run(trim_levels(gain, unary, self.condition["dvdd"]))

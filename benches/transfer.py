@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from ampexcite import elements, measure, model, trim  # noqa: E402
 from benches import die_blocks  # noqa: E402
-from benches.session import (TOLERANCES, TRIM_CONDITION, BenchError, NoSolution, Session, condition_of,  # noqa: E402
+from benches.session import (TOLERANCES, TRIM_CONDITION, Bench, BenchError, NoSolution, Session, condition_of,  # noqa: E402
                              parse_values, trim_levels, trim_pins)
 
 LEVELS = ["circuits/switch_array.sp", "circuits/ampexcite.sp"]
@@ -123,7 +123,7 @@ def bias_nodesets(text, prefix=""):
     return lines
 
 
-class Die:
+class Die(Bench):
     """The whole analog core of one die with its latches transparent, at any condition, trim and code.
 
     Every operating point starts from zero and needs gmin stepping, which at a few codes of a die ends
@@ -170,18 +170,6 @@ class Die:
         self._load()
         if self.condition:
             self.set_condition(**self.condition)
-
-    def close(self):
-        self.session.close()
-
-    def set_condition(self, temp, vdd, dvdd):
-        self.condition = {"temp": temp, "vdd": vdd, "dvdd": dvdd}
-        self.session.run([f"option temp={temp:g}", f"alter vavdd dc={vdd:g}", f"alter vdvdd dc={dvdd:g}",
-                          *trim_levels(*self.trims, dvdd)])
-
-    def set_trims(self, gain, unary):
-        self.trims = (gain, unary)
-        self.session.run(trim_levels(gain, unary, self.condition["dvdd"]))
 
     def operate(self, code, extra=()):
         """Operating point at one code: output, both output nodes, every channel's current and the extra vectors."""

@@ -137,6 +137,8 @@ The run also played the `ripple_avdd_hot` row at 125 C on each crossing; ss with
 
 **.noise stopped without an AC value.** In the block deck `.noise` ended with "too many iterations without convergence", although `op` and `ac` of the same deck converged. It runs once the input source IREF carries `ac 1`. The deck also leaves out KLU, which breaks `.noise`.
 
+**A supply absent in DC.** The first odd-input run held IREF at 16 µA with AVDD at 0 V, and the operating point found no solution at any tolerance or from a neighbouring code. IREF comes from an AVDD-referenced source, so the bench now turns it off with AVDD and starts that case on a die loaded afresh; it then converged at once.
+
 **Harmonics in the band.** The model plays 821 cycles in 2^18 samples at 3.2 MS/s (10.022 kHz), a number of cycles prime to the record, so the quantization error spreads over the whole spectrum. The second harmonic lies at 20.04 kHz, above the band, and no alias of harmonics 2 to 10 falls into 20 Hz to 20 kHz, so the SNR's noise holds every in-band bin but the tone. An ideal 10-bit transfer gives 80.25 dB (35 nA of quantization noise), which `tests/test_model.py` checks.
 
 **Yield record.** `make yield YIELD_CORES=4` at commit 9ee05ff (before the noise change of the bias): the transfer at tt on 64 mismatch samples, then `benches/yield_record.py`, which takes the unit spread of those dies from their block runs and draws 1000 model dies from it (seed 1), trimmed with the design's trim steps. The unary sources spread by 0.167% and the binary bits by 0.69%, 0.40%, 0.31% and 0.20% (bit 0 to bit 3).
