@@ -46,12 +46,12 @@ def harness(held=None):
         BANNER,
         "",
         "* circuits",
-        *(f".include ../circuits/{name}.sp" for name in ("bias", "csa", "steer", "latch", "clock", "switch_array", "ampexcite")),
+        *(f".include ../circuits/{name}.sp" for name in ("bias", "csa", "steer", "latch", "clock", "fault_comp", "switch_array", "ampexcite")),
         "",
         "* device under test, supply currents metered",
         "Vavdd_meter avdd avdd_dut 0",
         "Vdvdd_meter dvdd dvdd_dut 0",
-        f"Xdut avdd_dut 0 dvdd_dut 0 iref clk ckd {' '.join(pins)} {trims} ioutp ioutn ampexcite",
+        f"Xdut avdd_dut 0 dvdd_dut 0 iref clk ckd fault fault_in {' '.join(pins)} {trims} ioutp ioutn ampexcite",
         "",
         "* reference current from a cascoded PMOS source",
         "Iref avdd_dut iref 16u",
@@ -62,8 +62,10 @@ def harness(held=None):
         f"Rload ioutp 0 {LOAD_OHMS:g}",
         f"Cload ioutp 0 {LOAD_FARADS * 1e12:g}p",
         "",
-        "* logic clock pins on the late tap",
+        "* logic clock pins on the late tap, the logic's comparator input, and the fault hold through a kit buffer",
         "Cckd ckd 0 50f",
+        "Cfault_in fault_in 0 10f",
+        "Xfault fault fault_drive dvdd 0 sg13g2_buf_1",
         "",
         "* trim pins through kit buffers",
         ".param tg=32 tu=16",
@@ -74,18 +76,19 @@ def harness(held=None):
             lines += [f"V{prefix}{bit} {prefix}in{bit} 0 {level}", f"X{prefix}{bit} {prefix}{bit} {prefix}in{bit} dvdd 0 sg13g2_buf_1"]
     if held is not None:
         levels = [line <= held >> 4 for line in range(1, UNARY_LINES + 1)] + [bool(held >> bit & 1) for bit in range(BINARY_LINES)]
-        lines += ["", f"* decoder outputs held at code {held}",
-                  *(f"V{source} {source} 0 {'{dvdd}' if level else '0'}" for source, level in zip(buffer_inputs, levels))]
+        lines += ["", f"* decoder outputs held at code {held}, no fault",
+                  *(f"V{source} {source} 0 {'{dvdd}' if level else '0'}" for source, level in zip(buffer_inputs, levels)),
+                  "Vfault_drive fault_drive 0 0"]
     else:
         lines += [
             "",
             "* register and decoder in Icarus, output delay at the kit flip-flop's fastest clock to Q",
             ".model logic_in adc_bridge(in_low={0.45 * dvdd} in_high={0.55 * dvdd} rise_delay=10p fall_delay=10p)",
-            f"Alogic_in [clk ckd rst_n {data_in}] [lclk lclk_late lrst {data_digital}] logic_in",
+            f"Alogic_in [clk ckd rst_n fault_in {data_in}] [lclk lclk_late lrst lfault_in {data_digital}] logic_in",
             '.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic_cosim.vvp"] delay=0.15n',
-            f"Alogic [lclk lclk_late lrst {data_digital}] [{therm_out} {bin_out}] logic_model",
+            f"Alogic [lclk lclk_late lrst lfault_in {data_digital}] [{therm_out} {bin_out} lfault] logic_model",
             ".model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=0.1n t_fall=0.1n)",
-            f"Alogic_out [{' '.join(logic_lines)}] [{' '.join(buffer_inputs)}] logic_out"]
+            f"Alogic_out [{' '.join(logic_lines)} lfault] [{' '.join(buffer_inputs)} fault_drive] logic_out"]
     lines += [
         "",
         "* decoder outputs through kit buffers",

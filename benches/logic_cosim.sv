@@ -6,15 +6,17 @@ module logic_cosim (
     input  logic        clk,
     input  logic        clk_late,
     input  logic        rst_n,
+    input  logic        fault_in,
     input  logic [9:0]  d,
     output logic [30:0] therm_high,
     output logic [31:0] therm_low,
-    output logic [3:0]  bin
+    output logic [3:0]  bin,
+    output logic        fault
 );
 
   logic [62:0] therm;
 
-  ampexcite_logic logic_core (.clk, .clk_late, .rst_n, .d, .therm, .bin);
+  ampexcite_logic logic_core (.clk, .clk_late, .rst_n, .fault_in, .d, .therm, .bin, .fault);
 
   assign therm_high = therm[62:32];
   assign therm_low  = therm[31:0];

@@ -18,13 +18,14 @@
 .include ../circuits/steer.sp
 .include ../circuits/latch.sp
 .include ../circuits/clock.sp
+.include ../circuits/fault_comp.sp
 .include ../circuits/switch_array.sp
 .include ../circuits/ampexcite.sp
 
 * device under test, supply currents metered
 Vavdd_meter avdd avdd_dut 0
 Vdvdd_meter dvdd dvdd_dut 0
-Xdut avdd_dut 0 dvdd_dut 0 iref clk ckd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 b0 b1 b2 b3 tg0 tg1 tg2 tg3 tg4 tg5 tu0 tu1 tu2 tu3 tu4 ioutp ioutn ampexcite
+Xdut avdd_dut 0 dvdd_dut 0 iref clk ckd fault fault_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 b0 b1 b2 b3 tg0 tg1 tg2 tg3 tg4 tg5 tu0 tu1 tu2 tu3 tu4 ioutp ioutn ampexcite
 
 * reference current from a cascoded PMOS source
 Iref avdd_dut iref 16u
@@ -35,8 +36,10 @@ Cref avdd_dut iref 0.2p
 Rload ioutp 0 500
 Cload ioutp 0 10p
 
-* logic clock pins on the late tap
+* logic clock pins on the late tap, the logic's comparator input, and the fault hold through a kit buffer
 Cckd ckd 0 50f
+Cfault_in fault_in 0 10f
+Xfault fault fault_drive dvdd 0 sg13g2_buf_1
 
 * trim pins through kit buffers
 .param tg=32 tu=16
@@ -63,7 +66,7 @@ Xtu3 tu3 tuin3 dvdd 0 sg13g2_buf_1
 Vtu4 tuin4 0 {dvdd * (floor(tu / 16) - 2 * floor(tu / 32))}
 Xtu4 tu4 tuin4 dvdd 0 sg13g2_buf_1
 
-* decoder outputs held at code 1023
+* decoder outputs held at code 1023, no fault
 Vtin1 tin1 0 {dvdd}
 Vtin2 tin2 0 {dvdd}
 Vtin3 tin3 0 {dvdd}
@@ -131,6 +134,7 @@ Vbin0 bin0 0 {dvdd}
 Vbin1 bin1 0 {dvdd}
 Vbin2 bin2 0 {dvdd}
 Vbin3 bin3 0 {dvdd}
+Vfault_drive fault_drive 0 0
 
 * decoder outputs through kit buffers
 Xt1 t1 tin1 dvdd 0 sg13g2_buf_1

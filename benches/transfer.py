@@ -63,8 +63,8 @@ def harness():
     partition = " ".join(f"tu{bit}" for bit in range(5))
     return ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {dvdd}",
             "Iref avdd iref 16u", "Rref avdd iref 100meg", "Cref avdd iref 0.2p",
-            "Vclk clk_source 0 0", "Rclk clk_source clk 100", "Cckd ckd 0 50f",
-            f"Xdut avdd 0 dvdd 0 iref clk ckd {unary} {binary} {gain} {partition} ioutp ioutn ampexcite",
+            "Vclk clk_source 0 0", "Rclk clk_source clk 100", "Cckd ckd 0 50f", "Vfault fault 0 0", "Cfault_in fault_in 0 10f",
+            f"Xdut avdd 0 dvdd 0 iref clk ckd fault fault_in {unary} {binary} {gain} {partition} ioutp ioutn ampexcite",
             "Vmeter ioutp load 0", "Rload load 0 500", "Cload load 0 10p"]
 
 

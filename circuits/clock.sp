@@ -1,11 +1,16 @@
 * Latch clock driver
-.subckt clock CLK CK CKB CKD DVDD DVSS
+.subckt clock CLK HOLD CK CKB CKD DVDD DVSS
 
 * square up the pin
 XMN_N CLKN CLK DVSS DVSS sg13_lv_nmos w=0.84u l=0.13u ng=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u ; small pin load
 XMN_P CLKN CLK DVDD DVDD sg13_lv_pmos w=1.26u l=0.13u ng=1 as=0.4284p ad=0.4284p ps=3.2u pd=3.2u ; balanced threshold
+
+* gate the clock with the fault hold
+* HOLD high keeps CLKI low, so CK stays low and CKB high and every latch passes its input.
 XMI_N CLKI CLKN DVSS DVSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives both phases and the CKD chain
-XMI_P CLKI CLKN DVDD DVDD sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; balanced threshold
+XMH_N CLKI HOLD DVSS DVSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; static hold, minimum
+XMH_P CLKH HOLD DVDD DVDD sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u ; twice XMI_P's old width, so the stack rises as fast
+XMI_P CLKI CLKN CLKH DVDD sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u ; next to the output, so CLKN's edge sees the least charge
 
 * split into two phases
 * The always-on pass gate stands in for one inverter delay, so both phases leave CLKI in step.

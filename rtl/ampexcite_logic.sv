@@ -1,27 +1,61 @@
-// ampexcite input register and decoder
+// ampexcite input register, decoder and fault flag
 `timescale 1ns / 1ps
 
-module ampexcite_logic (
+module ampexcite_logic #(
+    parameter int BLANK_CYCLES = 8
+) (
     input  logic        clk,
     input  logic        clk_late,
     input  logic        rst_n,
+    input  logic        fault_in,
     input  logic [9:0]  d,
     output logic [62:0] therm,
-    output logic [3:0]  bin
+    output logic [3:0]  bin,
+    output logic        fault
 );
+
+  // count CLK cycles after reset before the comparator is heeded
+  // While AVDD or IREF settles the comparator's offset decides its output, so it is blanked.
+  logic [$clog2(BLANK_CYCLES + 1) - 1:0] blank;
+  logic armed;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      blank <= '0;
+      armed <= 1'b0;
+    end else if (!armed) begin
+      blank <= blank + 1'b1;
+      armed <= blank == BLANK_CYCLES - 1;
+    end
+  end
+
+  // set the fault flag on the comparator's rising edge, clear it only by reset
+  // The flag is clocked by the comparator itself, so it is set with CLK stopped as well, and it holds
+  // once the parked output has fallen back through the threshold.
+  logic trip;
+  assign trip = fault_in & armed;
+
+  always_ff @(posedge trip or negedge rst_n) begin
+    if (!rst_n) fault <= 1'b0;
+    else fault <= 1'b1;
+  end
+
+  // hold both code registers at zero in reset and while the flag is set
+  logic clear_n;
+  assign clear_n = rst_n & ~fault;
 
   logic [9:0] sampled;
   logic [9:0] code;
 
   // sample D on the CLK pin's rising edge
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) sampled <= '0;
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) sampled <= '0;
     else sampled <= d;
   end
 
   // Retime on the late tap, so the decoder moves only after every switch latch has closed.
-  always_ff @(posedge clk_late or negedge rst_n) begin
-    if (!rst_n) code <= '0;
+  always_ff @(posedge clk_late or negedge clear_n) begin
+    if (!clear_n) code <= '0;
     else code <= sampled;
   end
 
