@@ -12,16 +12,21 @@ module logic_bench;
   logic        clk = 1'b0;
   logic        clk_late = 1'b0;
   logic        rst_n = 1'b1;
+  logic        fault_in = 1'b0;
   logic [9:0]  d = '0;
   logic [62:0] therm;
   logic [3:0]  bin;
+  logic        fault;
 
-  ampexcite_logic dut (.clk, .clk_late, .rst_n, .d, .therm, .bin);
+  ampexcite_logic dut (.clk, .clk_late, .rst_n, .fault_in, .d, .therm, .bin, .fault);
 
   // model state
   int sampled_queue[$];
   int sampled_last = 0;
   int expected = 0;
+  int edges = 0;
+  bit flag = 1'b0;
+  int blank_cycles;
 
   int failures = 0;
   int checks = 0;
@@ -39,35 +44,91 @@ module logic_bench;
     return 4'(value % 16);
   endfunction
 
+  function automatic void fail(input string message);
+    failures++;
+    if (failures <= 20) $display("MISMATCH %s at %0t", message, $time);
+  endfunction
+
   task automatic compare(input int value, input string where);
     checks++;
-    if (therm !== therm_of(value)) begin
-      failures++;
-      if (failures <= 20)
-        $display("MISMATCH %s at %0t: code %0d, therm %b, expected %b", where, $time, value, therm, therm_of(value));
+    if (therm !== therm_of(value))
+      fail($sformatf("%s: code %0d, therm %b, expected %b", where, value, therm, therm_of(value)));
+    if (bin !== bin_of(value))
+      fail($sformatf("%s: code %0d, bin %b, expected %b", where, value, bin, bin_of(value)));
+    if (fault !== flag)
+      fail($sformatf("%s: fault %b, expected %b", where, fault, flag));
+  endtask
+
+  // Read both code registers inside the logic, since the outputs show only the retiming register.
+  task automatic compare_registers(input string where);
+    checks++;
+    if (dut.sampled !== 10'(sampled_last))
+      fail($sformatf("%s: input register %0d, expected %0d", where, dut.sampled, sampled_last));
+    if (dut.code !== 10'(expected))
+      fail($sformatf("%s: retiming register %0d, expected %0d", where, dut.code, expected));
+  endtask
+
+  // Check the flag against the value that the case intends, apart from the model.
+  task automatic expect_flag(input bit value, input string where);
+    checks++;
+    if (flag !== value) fail($sformatf("%s: the model's flag is %b, the case intends %b", where, flag, value));
+    if (fault !== value) fail($sformatf("%s: fault %b, intended %b", where, fault, value));
+  endtask
+
+  // Set the model's flag once the comparator is high after the blanking count, and clear its registers.
+  task automatic update_flag();
+    if (rst_n === 1'b1 && fault_in === 1'b1 && edges >= blank_cycles && !flag) begin
+      flag = 1'b1;
+      sampled_queue.delete();
+      sampled_last = 0;
+      expected = 0;
     end
-    if (bin !== bin_of(value)) begin
-      failures++;
-      if (failures <= 20)
-        $display("MISMATCH %s at %0t: code %0d, bin %b, expected %b", where, $time, value, bin, bin_of(value));
+  endtask
+
+  task automatic set_comparator(input bit value);
+    fault_in = value;
+    update_flag();
+  endtask
+
+  task automatic enter_reset();
+    rst_n = 1'b0;
+    sampled_queue.delete();
+    sampled_last = 0;
+    expected = 0;
+    edges = 0;
+    flag = 1'b0;
+  endtask
+
+  task automatic leave_reset();
+    rst_n = 1'b1;
+  endtask
+
+  // Raise CLK, counting the edge and sampling D unless held.
+  task automatic rise_clk();
+    clk = 1'b1;
+    if (rst_n) begin
+      edges++;
+      if (!flag) begin
+        sampled_queue.push_back(int'(d));
+        sampled_last = int'(d);
+      end
+      update_flag();
     end
+  endtask
+
+  task automatic rise_late();
+    clk_late = 1'b1;
+    if (rst_n && !flag) expected = sampled_queue.size() > 0 ? sampled_queue.pop_front() : sampled_last;
   endtask
 
   // One period: CLK rises, the late tap rises 1.4 ns later, D moves 100 ns after the edge.
   // The outputs are checked between the two edges (they must still hold the previous code) and after the late edge.
   task automatic cycle(input int next_code, input bit pulse_clk = 1'b1);
-    if (pulse_clk) begin
-      clk = 1'b1;
-      if (rst_n) begin
-        sampled_queue.push_back(int'(d));
-        sampled_last = int'(d);
-      end
-    end
+    if (pulse_clk) rise_clk();
     #(LATE / 2);
     compare(expected, "before the late edge");
     #(LATE / 2);
-    clk_late = 1'b1;
-    if (rst_n) expected = sampled_queue.size() > 0 ? sampled_queue.pop_front() : sampled_last;
+    rise_late();
     #0.5;
     compare(expected, "after the late edge");
     #(DATA_CHANGE - LATE - 0.5);
@@ -90,10 +151,7 @@ module logic_bench;
       cycle(held);
       begin
         #into_period;
-        rst_n = 1'b0;
-        sampled_queue.delete();
-        sampled_last = 0;
-        expected = 0;
+        enter_reset();
         #1;
         compare(0, "during reset");
       end
@@ -104,7 +162,7 @@ module logic_bench;
 
     // Release between edges, then pulse the late tap alone.
     #(PERIOD / 3);
-    rst_n = 1'b1;
+    leave_reset();
     #(PERIOD - PERIOD / 3);
     cycle(held, 1'b0);
   endtask
@@ -113,16 +171,180 @@ module logic_bench;
     cycle(value);
   endtask
 
+  // Raise the comparator partway into a period and drop it again, checking the flag and both registers
+  // at once, before any clock edge.
+  task automatic comparator_pulse(input int next_code, input real at, input real width, input string what);
+    fork
+      cycle(next_code);
+      begin
+        #at;
+        set_comparator(1'b1);
+        #0.2;
+        compare(expected, {what, ", comparator high"});
+        compare_registers({what, ", comparator high"});
+        #(width - 0.2);
+        set_comparator(1'b0);
+        #0.2;
+        compare(expected, {what, ", comparator dropped"});
+        compare_registers({what, ", comparator dropped"});
+      end
+    join
+  endtask
+
+  // Play random codes, checking the registers after every period.
+  task automatic play_random(input int count, input string what);
+    repeat (count) begin
+      play($unsigned($random(seed)) % 1024);
+      compare_registers(what);
+    end
+  endtask
+
+  // Assert reset between edges and check that the flag and both registers clear at once.
+  task automatic reset_between_edges(input string what);
+    #(PERIOD / 4);
+    enter_reset();
+    #1;
+    compare(0, what);
+    compare_registers(what);
+    expect_flag(1'b0, what);
+    #(PERIOD / 4);
+    leave_reset();
+    #(PERIOD / 2 - 1);
+  endtask
+
+  // Hold a code in both registers, stop the clocks low, and trip the comparator without a clock edge.
+  task automatic stopped_low(input int code);
+    play(code); play(code); play(code ^ 10'h155);
+    #(PERIOD * 3);
+    compare(code, "stopped low, before the comparator");
+    compare_registers("stopped low, before the comparator");
+    set_comparator(1'b1);
+    #1;
+    compare(0, "stopped low, comparator high");
+    compare_registers("stopped low, comparator high");
+    expect_flag(1'b1, "stopped low, comparator high");
+    #(PERIOD * 2);
+    set_comparator(1'b0);
+    #(PERIOD * 3);
+    compare(0, "stopped low, comparator dropped");
+    compare_registers("stopped low, comparator dropped");
+    expect_flag(1'b1, "stopped low, comparator dropped");
+
+    // Clear the flag by reset with the clocks still stopped.
+    enter_reset();
+    #1;
+    compare(0, "stopped low, reset");
+    expect_flag(1'b0, "stopped low, reset");
+    #(PERIOD);
+    leave_reset();
+    #(PERIOD);
+  endtask
+
+  // Stop with both clocks high and a code held, then trip the comparator and clear the flag by reset
+  // before the clocks fall.
+  task automatic stopped_high(input int code);
+    play(code); play(code);
+    rise_clk();
+    #LATE;
+    rise_late();
+    d = 10'(code ^ 10'h2aa);
+    #(PERIOD / 4);
+    compare(code, "stopped high, before the comparator");
+    compare_registers("stopped high, before the comparator");
+    set_comparator(1'b1);
+    #1;
+    compare(0, "stopped high, comparator high");
+    compare_registers("stopped high, comparator high");
+    expect_flag(1'b1, "stopped high, comparator high");
+    #(PERIOD * 2);
+    set_comparator(1'b0);
+    #(PERIOD * 3);
+    compare(0, "stopped high, comparator dropped");
+    compare_registers("stopped high, comparator dropped");
+    expect_flag(1'b1, "stopped high, comparator dropped");
+
+    enter_reset();
+    #1;
+    compare(0, "stopped high, reset");
+    expect_flag(1'b0, "stopped high, reset");
+    #(PERIOD);
+    leave_reset();
+    #(PERIOD / 2);
+
+    // Let the clocks fall and resume on the next period.
+    clk = 1'b0;
+    #LATE;
+    clk_late = 1'b0;
+    #(PERIOD / 2 - LATE);
+  endtask
+
+  // Pulse the comparator in reset, before the first edge, and early and late between every edge of the
+  // count, which must all be ignored, then once just after the last edge of the count, which sets the flag.
+  task automatic blanking();
+    #(PERIOD / 4);
+    enter_reset();
+    #10 set_comparator(1'b1);
+    #20 set_comparator(1'b0);
+    #1;
+    expect_flag(1'b0, "blanking, pulse in reset");
+    #(PERIOD / 4);
+    leave_reset();
+    #(PERIOD / 8) set_comparator(1'b1);
+    #2 set_comparator(1'b0);
+    #1;
+    expect_flag(1'b0, "blanking, pulse before the first edge");
+    #(PERIOD / 2 - PERIOD / 8 - 3);
+
+    for (int edge_count = 1; edge_count < blank_cycles; edge_count++) begin
+      fork
+        cycle($unsigned($random(seed)) % 1024);
+        begin
+          #50 set_comparator(1'b1);
+          #2 set_comparator(1'b0);
+          #1;
+          expect_flag(1'b0, $sformatf("blanking, pulse early after edge %0d", edge_count));
+          #(PERIOD - 56) set_comparator(1'b1);
+          #2 set_comparator(1'b0);
+          #1;
+          expect_flag(1'b0, $sformatf("blanking, pulse just before edge %0d", edge_count + 1));
+        end
+      join
+    end
+
+    // arm on this edge and pulse just after it
+    comparator_pulse(0, 3.0, 2.0, "first pulse after arming");
+    expect_flag(1'b1, "first pulse after arming");
+  endtask
+
+  // Hold the comparator high through reset and the count, and check that the flag sets on the last edge.
+  task automatic high_when_armed();
+    set_comparator(1'b1);
+    reset_between_edges("reset with the comparator high");
+    for (int edge_count = 1; edge_count < blank_cycles; edge_count++) begin
+      play($unsigned($random(seed)) % 1024);
+      expect_flag(1'b0, $sformatf("comparator high, edge %0d of the count", edge_count));
+    end
+    play(1023);
+    expect_flag(1'b1, "comparator high when the count ends");
+    compare_registers("comparator high when the count ends");
+    set_comparator(1'b0);
+    play_random(4, "comparator high when the count ends, then dropped");
+    expect_flag(1'b1, "comparator high when the count ends, then dropped");
+  endtask
+
   initial begin
     int boundary;
     int value;
 
+    // follow the logic's blanking count
+    blank_cycles = dut.BLANK_CYCLES;
+
     // Start in reset with code 0. An initial value of 0 gives no falling edge, so reset is driven after time 0.
     $display("logic bench: reset");
     #(PERIOD / 4);
-    rst_n = 1'b0;
+    enter_reset();
     #(PERIOD / 4);
-    rst_n = 1'b1;
+    leave_reset();
     #(PERIOD / 2);
 
     // Play every code up and down.
@@ -158,6 +380,56 @@ module logic_bench;
       play($unsigned($random(seed)) % 1024);
       if (step == RANDOM_CODES / 2) reset_midway(PERIOD * 0.6, 1'b0);
     end
+    play(0); play(0);
+
+    // Trip the comparator with CLK high and drop it, then play codes that must be ignored.
+    $display("logic bench: comparator pulse, blanking count %0d", blank_cycles);
+    play(1023); play(1023); play(682);
+    compare_registers("before the pulse with CLK high");
+    comparator_pulse(341, PERIOD * 0.3, 20.0, "pulse with CLK high");
+    expect_flag(1'b1, "pulse with CLK high");
+    play_random(6, "flag set, D ignored");
+    expect_flag(1'b1, "flag set, D ignored");
+
+    // Hold the comparator high while the flag is reset, so the flag sets again once the count ends.
+    $display("logic bench: comparator high through reset and the count");
+    high_when_armed();
+
+    // Clear the flag by reset, then play codes again.
+    $display("logic bench: reset clears the flag");
+    reset_between_edges("reset with the comparator low");
+    play_random(blank_cycles + 4, "after the flag was cleared");
+    expect_flag(1'b0, "after the flag was cleared");
+
+    // Trip the comparator with CLK low.
+    play(1023); play(1023);
+    comparator_pulse(1023, PERIOD * 0.75, 50.0, "pulse with CLK low");
+    expect_flag(1'b1, "pulse with CLK low");
+    play_random(3, "flag set, D ignored");
+    reset_between_edges("reset after the pulse with CLK low");
+    play_random(blank_cycles + 2, "after the pulse with CLK low");
+
+    // Trip the comparator between the two clock edges, while the registers hold different codes.
+    play(100); play(900);
+    comparator_pulse(0, LATE / 4, LATE / 2, "pulse between the clock edges");
+    expect_flag(1'b1, "pulse between the clock edges");
+    play_random(3, "flag set, D ignored");
+    reset_between_edges("reset after the pulse between the clock edges");
+
+    // Pulse the comparator through the blanking count after a reset.
+    $display("logic bench: blanking after reset");
+    blanking();
+    play_random(3, "flag set after the count");
+    reset_between_edges("reset after the blanking case");
+    play_random(blank_cycles + 2, "after the blanking case");
+
+    // Trip the comparator with both clocks stopped, low and then high.
+    $display("logic bench: comparator with the clocks stopped low and high");
+    stopped_low(1023);
+    play_random(blank_cycles + 2, "after the stop low");
+    stopped_high(1023);
+    play_random(blank_cycles + 2, "after the stop high");
+    expect_flag(1'b0, "end");
     play(0); play(0);
 
     $display("logic bench: %0d cycles, %0d checks", cycles, checks);

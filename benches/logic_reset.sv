@@ -7,17 +7,23 @@ module logic_reset;
   localparam real LATE = 1.4;
 
   // D stays undriven and both clocks unknown until the reset has been checked.
+  // FAULT_IN is undriven at first and then driven unknown.
   wire  [9:0]  d;
+  wire         fault_in;
+  logic        fault_level = 1'bz;
   logic        clk;
   logic        clk_late;
   logic        rst_n;
   logic [62:0] therm;
   logic [3:0]  bin;
-  logic [66:0] unknown = '0;
+  logic        fault;
+  logic [67:0] unknown = '0;
 
-  ampexcite_logic dut (.clk, .clk_late, .rst_n, .d, .therm, .bin);
+  assign fault_in = fault_level;
 
-  function automatic int count_unknown(input logic [66:0] bits);
+  ampexcite_logic dut (.clk, .clk_late, .rst_n, .fault_in, .d, .therm, .bin, .fault);
+
+  function automatic int count_unknown(input logic [67:0] bits);
     int count = 0;
     foreach (bits[index]) if ($isunknown(bits[index])) count++;
     return count;
@@ -25,8 +31,8 @@ module logic_reset;
 
   // Report the output bits that are X or Z now, and mark them once reset has been asserted.
   task automatic look(input string when, input bit in_reset);
-    logic [66:0] outputs;
-    outputs = {therm, bin};
+    logic [67:0] outputs;
+    outputs = {therm, bin, fault};
     if (in_reset)
       foreach (outputs[index]) if ($isunknown(outputs[index])) unknown[index] = 1'b1;
     $display("reset test: %0d unknown outputs %s", count_unknown(outputs), when);
@@ -50,6 +56,11 @@ module logic_reset;
       #(PERIOD / 2 - LATE);
     end
     look("after two clocks in reset", 1'b1);
+
+    // Drive the comparator unknown, still in reset.
+    fault_level = 1'bx;
+    #(PERIOD / 4);
+    look("with the comparator unknown in reset", 1'b1);
 
     // Release reset and pulse the late tap alone, which shows the input register's state.
     rst_n = 1'b1;

@@ -9,6 +9,11 @@ create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name clk_late -period $clk_period [get_ports clk_late]
 create_clock -name ck -period $clk_period
 
+# The comparator's output clocks the fault flag, whose D is tied high, so FAULT_IN acts as an
+# asynchronous set. It is a clock of its own, unrelated to CLK. The comparator is quiet in normal
+# operation, so its nominal period is 1 ms, which keeps it out of the power figure.
+create_clock -name fault_in -period 1e6 [get_ports fault_in]
+
 # Latencies after the CLK pin's rising edge, early from the fast corner and late from the slow one.
 # ck_delay_ns and ckd_delay_ns of signoff sim signoff/ampexcite.toml step --corner fast and --corner slow.
 # CKD is latest at ss, 125 C and DVDD 1.08 V (slow_hot of make crossings), where the Liberty slow corner lies.
@@ -22,11 +27,13 @@ set_clock_latency -source -early $ckd_early [get_clocks clk_late]
 set_clock_latency -source -late $ckd_late [get_clocks clk_late]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  set_propagated_clock [get_clocks {clk clk_late}]
+  set_propagated_clock [get_clocks {clk clk_late fault_in}]
 }
 
 # drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {d[*] rst_n}]
+# sg13g2_inv_1 is the cell nearest to the comparator's output inverter, which drives FAULT_IN.
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports fault_in]
 set_input_transition 0.15 [get_ports {clk clk_late}]
 set_load 0.01 [all_outputs]
 set_max_fanout 8 [current_design]
@@ -50,6 +57,25 @@ set_multicycle_path 0 -setup -from [all_registers -clock clk] -to [all_registers
 set latch_hold 0.0
 set_output_delay -clock ck -clock_fall -max 5 $decoder_ports
 set_output_delay -clock ck -min [expr {-($latch_hold + 0.3)}] -add_delay $decoder_ports
+
+# FAULT is a status pin. It is referred to CLK with no external delay, and the set below is its only
+# requirement.
+set_output_delay -clock clk 0 [get_ports fault]
+
+# Time every path from FAULT_IN as an asynchronous set. The flag must reach FAULT and the clear pins of
+# both code registers within 10 ns of FAULT_IN, far inside the 2 us in which an open output must park.
+# OpenSTA checks the clear pins as recovery and adds the capturing clock's latency to the limit (up to
+# 2 ns for CKD), so flow.py prints the delay itself as fault_set_ns. It does not time the clears on
+# through the registers to the decoder outputs.
+# No hold applies, because the flag is never released by its own clock and the clock driver holds CK
+# low while it is set.
+set_max_delay 10 -from [get_clocks fault_in]
+set_false_path -hold -from [get_clocks fault_in]
+
+# The blanking count holds the flag's clock low for the first CLK edges after the reset is released, so
+# the flag's recovery and removal need no check. armed rising while FAULT_IN is high is meant to set
+# the flag, so the gating check that OpenSTA infers on armed is cut as well.
+set_false_path -from [get_clocks {clk clk_late}] -to [get_clocks fault_in]
 
 # derate
 set_timing_derate -early 0.95

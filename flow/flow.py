@@ -112,6 +112,34 @@ def padding(path):
                if (match := re.match(rf"^\s*{NUMBER}\s+{NUMBER}\s+[\^v]\s+hold\d+/\S+ \(", line)))
 
 
+def endpoint(path):
+    found = [match.group(1) for line in path if (match := re.match(r"^Endpoint: (\S+)", line))]
+    if len(found) != 1:
+        raise FlowError("a path without its endpoint")
+    return found[0]
+
+
+def unconstrained(text):
+    """Fail on anything that check_setup reports, such as a port without a delay or an unclocked register."""
+    found = [line.strip() for line in text.splitlines() if line.strip()]
+    if found:
+        raise FlowError("check_setup reports: " + "; ".join(found))
+
+
+def fault_set(parts):
+    """Longest delay from FAULT_IN, its worst slack and the number of endpoints it reaches."""
+    found = {corner: paths(section(parts, f"fault set {corner}")) for corner in CORNERS}
+    for corner, timed in found.items():
+        if not timed:
+            raise FlowError(f"no path from FAULT_IN is timed at the {corner} corner")
+        if "fault" not in {endpoint(path) for path in timed}:
+            raise FlowError(f"the FAULT pin is not timed from FAULT_IN at the {corner} corner")
+    every = [path for timed in found.values() for path in timed]
+    return {"fault_set_ns": max(arrival(path) for path in every),
+            "fault_set_slack_ns": min(worst_slack("\n".join(path)) for path in every),
+            "fault_set_endpoints": min(len({endpoint(path) for path in timed}) for timed in found.values())}
+
+
 def figures(report, drc):
     """The flow's figures from its report and the router's DRC report."""
     parts = sections(report)
@@ -119,6 +147,8 @@ def figures(report, drc):
     hold = {corner: worst_slack(section(parts, f"hold {corner}")) for corner in CORNERS}
     power = {corner: total_power(section(parts, f"power {corner}")) * 1e6 for corner in CORNERS}
     routing, antenna = drc_violations(drc), antenna_violations(section(parts, "antenna"))
+
+    unconstrained(section(parts, "unconstrained"))
 
     outputs = paths(section(parts, "shortest output fast"))
     held = paths(section(parts, "hold paths"))
@@ -134,6 +164,7 @@ def figures(report, drc):
     result["power_uw"] = max(power.values())
     result["shortest_output_ns"] = min(arrival(path) for path in outputs)
     result["hold_padding_ns"] = max(padding(path) for path in held)
+    result.update(fault_set(parts))
     return result
 
 

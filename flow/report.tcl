@@ -53,6 +53,15 @@ foreach corner {slow fast} {
   report_checks -path_delay min -scenes $corner -group_path_count 1000 -endpoint_path_count 1 -digits 4 >> $report
 }
 
+# every path from the comparator, and what is left unconstrained
+foreach corner {slow fast} {
+  section $report "fault set $corner"
+  report_checks -path_delay max -scenes $corner -from [get_clocks fault_in] -group_path_count 1000 \
+    -endpoint_path_count 1 -format full_clock_expanded -digits 4 >> $report
+}
+section $report "unconstrained"
+check_setup -verbose >> $report
+
 # antenna violations
 section $report "antenna"
 set antenna_nets [check_antennas]

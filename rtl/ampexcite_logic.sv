@@ -14,6 +14,11 @@ module ampexcite_logic #(
     output logic        fault
 );
 
+  // reject an empty blanking count
+  if (BLANK_CYCLES < 1) begin : g_blank_check
+    $error("BLANK_CYCLES must be at least 1, because armed is a register cleared by reset");
+  end
+
   // count CLK cycles after reset before the comparator is heeded
   // While AVDD or IREF settles the comparator's offset decides its output, so it is blanked.
   logic [$clog2(BLANK_CYCLES + 1) - 1:0] blank;
@@ -30,8 +35,10 @@ module ampexcite_logic #(
   end
 
   // set the fault flag on the comparator's rising edge, clear it only by reset
-  // The flag is clocked by the comparator itself, so it is set with CLK stopped as well, and it holds
-  // once the parked output has fallen back through the threshold.
+  // The flag is clocked by the comparator, with D tied high, because read_slang refuses a flip-flop with
+  // both an asynchronous set and reset. It is set with CLK stopped as well, and it holds once the parked
+  // output has fallen back through the threshold. A comparator already high when the count ends sets it
+  // through armed.
   logic trip;
   assign trip = fault_in & armed;
 

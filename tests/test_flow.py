@@ -36,6 +36,9 @@ def test_figures_of_a_known_report(tmp_path):
     assert figures["drc_violations"] == 2 and figures["antenna_violations"] == 0 and figures["violations"] == 2
     assert figures["shortest_output_ns"] == pytest.approx(1.9080 - 1.5890)
     assert figures["hold_padding_ns"] == pytest.approx(0.5559)
+    assert figures["fault_set_ns"] == pytest.approx(1.3166)
+    assert figures["fault_set_slack_ns"] == pytest.approx(8.7307)
+    assert figures["fault_set_endpoints"] == 2
     assert flow.figures(REPORT, clean_drc(tmp_path))["violations"] == 0
 
 
@@ -62,7 +65,32 @@ def test_power_takes_the_larger_corner(tmp_path):
         flow.figures(edited(tmp_path, "1.07e-07   1.18e-05", "1.07e-07   2.36e-05"), DRC)
 
 
-@pytest.mark.parametrize("title", ["setup slow", "hold fast", "power slow", "antenna", "shortest output fast", "hold paths"])
+def test_fault_set_takes_the_longer_delay_and_smaller_slack_of_either_corner(tmp_path):
+    path = edited(tmp_path, "0.5089   data arrival time", "1.5089   data arrival time")
+    assert flow.figures(path, DRC)["fault_set_ns"] == pytest.approx(1.5089)
+    path = edited(tmp_path, "11.1444   slack (MET)", "8.0000   slack (MET)")
+    assert flow.figures(path, DRC)["fault_set_slack_ns"] == pytest.approx(8.0)
+    path = edited(tmp_path, "1.3166   data arrival time", "0.3166   data arrival time")
+    assert flow.figures(path, DRC)["fault_set_ns"] == pytest.approx(0.5978)
+
+
+def test_fault_set_fails_without_its_paths(tmp_path):
+    with pytest.raises(flow.FlowError, match="no path from FAULT_IN"):
+        flow.figures(edited(tmp_path, "## fault set fast\n", "## fault set fast\n## something else\n"), DRC)
+    with pytest.raises(flow.FlowError, match="FAULT pin is not timed"):
+        flow.figures(edited(tmp_path, "Endpoint: fault (output port", "Endpoint: therm[3] (output port"), DRC)
+    with pytest.raises(flow.FlowError, match="without its endpoint"):
+        flow.figures(edited(tmp_path, "Endpoint: fault (output port", "Endpoint fault (output port"), DRC)
+
+
+def test_anything_check_setup_reports_fails(tmp_path):
+    warning = "## unconstrained\nWarning: There is 1 output port missing set_output_delay.\n  fault\n"
+    with pytest.raises(flow.FlowError, match="missing set_output_delay"):
+        flow.figures(edited(tmp_path, "## unconstrained\n", warning), DRC)
+
+
+@pytest.mark.parametrize("title", ["setup slow", "hold fast", "power slow", "antenna", "shortest output fast", "hold paths",
+                                   "fault set slow", "fault set fast", "unconstrained"])
 def test_a_missing_section_fails(tmp_path, title):
     with pytest.raises(flow.FlowError):
         flow.figures(edited(tmp_path, f"## {title}\n", "## something else\n"), DRC)

@@ -64,3 +64,37 @@ def test_bench_catches_the_planted_decoder_fault(tmp_path):
     figures = logic.run(copy / "rtl" / "ampexcite_logic.sv", tmp_path)
     assert figures["failures"] > 0
     assert figures["unknown_outputs"] == 0
+
+
+def variant(tmp_path, old, new):
+    """A copy of the RTL with one piece of text replaced."""
+    text = (ROOT / "rtl" / "ampexcite_logic.sv").read_text()
+    assert old in text
+    path = tmp_path / "ampexcite_logic.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_bench_follows_the_blanking_count(tmp_path, count):
+    rtl = variant(tmp_path, "parameter int BLANK_CYCLES = 8", f"parameter int BLANK_CYCLES = {count}")
+    assert logic.run(rtl, tmp_path) == {"failures": 0, "unknown_outputs": 0}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("blank == BLANK_CYCLES - 1", "blank == BLANK_CYCLES - 2"),
+    ("blank == BLANK_CYCLES - 1", "blank == BLANK_CYCLES"),
+    ("assign trip = fault_in & armed", "assign trip = fault_in"),
+    ("assign clear_n = rst_n & ~fault", "assign clear_n = rst_n & ~trip"),
+    ("always_ff @(posedge trip or negedge rst_n) begin\n    if (!rst_n) fault <= 1'b0;\n    else fault <= 1'b1;",
+     "always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) fault <= 1'b0;\n    else if (trip) fault <= 1'b1;"),
+    ("always_ff @(posedge clk or negedge clear_n)", "always_ff @(posedge clk or negedge rst_n)"),
+    ("always_ff @(posedge clk_late or negedge clear_n)", "always_ff @(posedge clk_late or negedge rst_n)"),
+], ids=["early", "late", "unblanked", "released", "clocked", "input kept", "retiming kept"])
+def test_bench_catches_a_wrong_flag(tmp_path, old, new):
+    assert logic.run(variant(tmp_path, old, new), tmp_path)["failures"] > 0
+
+
+def test_reset_test_catches_a_flag_without_reset(tmp_path):
+    rtl = variant(tmp_path, "always_ff @(posedge trip or negedge rst_n)", "always_ff @(posedge trip)")
+    assert logic.run(rtl, tmp_path)["unknown_outputs"] > 0
