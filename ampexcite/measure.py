@@ -230,3 +230,31 @@ def window_mean(times, values, start, stop):
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
     grid = np.linspace(start, stop, 201)
     return float(np.mean(np.interp(grid, time, value)))
+
+
+def rises(times, values, level, start):
+    """Number of times a waveform rises through level from start on, counting one if it is already above level there."""
+    time = _array(times, "times")
+    value = _array(values, "values", time.size)
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the waveform")
+    moments, down = _crossings(time, value, level)
+    count = int(np.sum((moments > start) & ~down))
+    return count + int(np.interp(start, time, value) > level)
+
+
+def last_entry(times, values, level, start, above):
+    """Time after start from which a waveform stays above (or below) level to its end."""
+    time = _array(times, "times")
+    value = _array(values, "values", time.size)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the waveform")
+    inside = (value > level) if above else (value < level)
+    if not inside[-1]:
+        raise MeasureError(f"the waveform ends {'below' if above else 'above'} {level:g}")
+    outside = np.nonzero(~inside & (time >= start))[0]
+    if outside.size == 0:
+        return float(start)
+    moments, _ = _crossings(time, value, level)
+    later = moments[moments >= time[outside[-1]]]
+    return float(later[0])

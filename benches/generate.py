@@ -1,9 +1,11 @@
 """Writer of the transient bench decks"""
 
 import math
+import re
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+RTL = HERE.parent / "rtl" / "ampexcite_logic.sv"
 PERIOD = 312.5e-9
 FIRST_EDGE = 50e-9
 DATA_DELAY = 0.3e-9
@@ -12,6 +14,16 @@ LOAD_OHMS, LOAD_FARADS = 500.0, 10e-12
 STEP_CODES = [0, 0, 0, 1023, 1023, 0, 0, 511, 511, 512, 512, 512]
 SINE_SAMPLES = 8
 BANNER = "* Written by benches/generate.py; edit that and run it again."
+FAULT_VECTORS = "v(dvdd) v(rst_n) v(fault_in) v(fault)"
+
+
+def blank_cycles(text=None):
+    """The logic's count of CLK cycles after reset during which it ignores the comparator."""
+    text = RTL.read_text() if text is None else text
+    found = re.findall(r"parameter\s+int\s+BLANK_CYCLES\s*=\s*(\d+)\s*[,)]", text)
+    if len(found) != 1:
+        raise ValueError(f"the logic gives BLANK_CYCLES {len(found)} times, not once")
+    return int(found[0])
 
 
 def rising(cycle):
@@ -31,8 +43,11 @@ def seconds(value):
     return f"{value * 1e9:.4f}n"
 
 
-def harness(held=None):
-    """The circuit, its load and bench sources. With a code in held, DC sources hold the decoder outputs at that code in place of the logic."""
+def harness(held=None, opened=False, ramped=False):
+    """The circuit, its load and bench sources. With a code in held, DC sources hold the decoder outputs at that code in place of the logic.
+
+    With opened, the load hangs on a bench switch that the node load_closed drives. With ramped, IREF is
+    16 uA times the node iref_on, and the trim pins follow DVDD as it ramps."""
     therm_out = " ".join(f"lt{line}" for line in range(UNARY_LINES, 0, -1))
     bin_out = " ".join(f"lb{bit}" for bit in range(BINARY_LINES - 1, -1, -1))
     data_in = " ".join(f"d{bit}" for bit in range(9, -1, -1))
@@ -54,13 +69,12 @@ def harness(held=None):
         f"Xdut avdd_dut 0 dvdd_dut 0 iref clk ckd fault fault_in {' '.join(pins)} {trims} ioutp ioutn ampexcite",
         "",
         "* reference current from a cascoded PMOS source",
-        "Iref avdd_dut iref 16u",
+        "Biref avdd_dut iref I = 16u * v(iref_on)" if ramped else "Iref avdd_dut iref 16u",
         "Rref avdd_dut iref 100meg",
         "Cref avdd_dut iref 0.2p",
         "",
         "* load",
-        f"Rload ioutp 0 {LOAD_OHMS:g}",
-        f"Cload ioutp 0 {LOAD_FARADS * 1e12:g}p",
+        *load_lines(opened),
         "",
         "* logic clock pins on the late tap, the logic's comparator input, and the fault hold through a kit buffer",
         "Cckd ckd 0 50f",
@@ -73,7 +87,12 @@ def harness(held=None):
     for prefix, bits in (("tg", 6), ("tu", 5)):
         for bit in range(bits):
             level = f"{{dvdd * (floor({prefix} / {1 << bit}) - 2 * floor({prefix} / {2 << bit}))}}"
-            lines += [f"V{prefix}{bit} {prefix}in{bit} 0 {level}", f"X{prefix}{bit} {prefix}{bit} {prefix}in{bit} dvdd 0 sg13g2_buf_1"]
+            if ramped:
+                level = f"{{floor({prefix} / {1 << bit}) - 2 * floor({prefix} / {2 << bit})}}"
+                lines.append(f"E{prefix}{bit} {prefix}in{bit} 0 dvdd 0 {level}")
+            else:
+                lines.append(f"V{prefix}{bit} {prefix}in{bit} 0 {level}")
+            lines.append(f"X{prefix}{bit} {prefix}{bit} {prefix}in{bit} dvdd 0 sg13g2_buf_1")
     if held is not None:
         levels = [line <= held >> 4 for line in range(1, UNARY_LINES + 1)] + [bool(held >> bit & 1) for bit in range(BINARY_LINES)]
         lines += ["", f"* decoder outputs held at code {held}, no fault",
@@ -97,20 +116,48 @@ def harness(held=None):
     return lines
 
 
-def clock_source(cycles=None):
-    """CLK through 100 ohm with 0.2 ns edges, running, or stopping low after some cycles."""
+def load_lines(opened=False):
+    """The load on IOUTP, straight or behind a bench switch that opens when load_closed falls."""
+    if not opened:
+        return [f"Rload ioutp 0 {LOAD_OHMS:g}", f"Cload ioutp 0 {LOAD_FARADS * 1e12:g}p"]
+    return [".model load_switch sw(vt=0.5 vh=0.1 ron=0.1 roff=1e13)", "Sload ioutp ioutp_load load_closed 0 load_switch",
+            f"Rload ioutp_load 0 {LOAD_OHMS:g}", f"Cload ioutp_load 0 {LOAD_FARADS * 1e12:g}p"]
+
+
+def clock_source(cycles=None, offset=0.0):
+    """CLK through 100 ohm with 0.2 ns edges, running, or stopping low after some cycles that start at offset."""
     if cycles is None:
         return [f"Vclk clk_source 0 pulse(0 {{dvdd}} {seconds(FIRST_EDGE - 0.1e-9)} 0.2n 0.2n {seconds(PERIOD / 2 - 0.2e-9)} {seconds(PERIOD)})",
                 "Rclk clk_source clk 100"]
     points = ["0 0"]
     for cycle in range(cycles):
-        points += [f"{seconds(rising(cycle) - 0.1e-9)} 0", f"{seconds(rising(cycle) + 0.1e-9)} {{dvdd}}",
-                   f"{seconds(falling(cycle) - 0.1e-9)} {{dvdd}}", f"{seconds(falling(cycle) + 0.1e-9)} 0"]
+        points += [f"{seconds(offset + rising(cycle) - 0.1e-9)} 0", f"{seconds(offset + rising(cycle) + 0.1e-9)} {{dvdd}}",
+                   f"{seconds(offset + falling(cycle) - 0.1e-9)} {{dvdd}}", f"{seconds(offset + falling(cycle) + 0.1e-9)} 0"]
+    return [f"Vclk clk_source 0 pwl({' '.join(points)})", "Rclk clk_source clk 100"]
+
+
+# Levels of a clock that runs on (clock_mode 0), stops low (1) or stops high (2)
+MODE_HIGH = "{clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd}"
+MODE_LOW = "{clock_mode > 1.5 ? dvdd : 0}"
+
+
+def stopping_clock(cycles, stop):
+    """CLK that runs until cycle stop, and from its rising edge on runs, stays low or stays high by the param clock_mode."""
+    points = ["0 0"]
+    for cycle in range(cycles):
+        high, low = ("{dvdd}", "0") if cycle < stop else (MODE_HIGH, MODE_LOW)
+        before = "0" if cycle <= stop else MODE_LOW
+        points += [f"{seconds(rising(cycle) - 0.1e-9)} {before}", f"{seconds(rising(cycle) + 0.1e-9)} {high}",
+                   f"{seconds(falling(cycle) - 0.1e-9)} {high}", f"{seconds(falling(cycle) + 0.1e-9)} {low}"]
     return [f"Vclk clk_source 0 pwl({' '.join(points)})", "Rclk clk_source clk 100"]
 
 
 def reset_source(release=rising(0) + PERIOD / 4):
-    return [f"Vrst rst_n 0 pwl(0 0 {seconds(release)} 0 {seconds(release + 0.2e-9)} {{dvdd}})"]
+    """RST_N low from just after time 0 until release.
+
+    Icarus acts on an edge of an asynchronous reset only, so RST_N starts high and falls at 1 ns,
+    which clears every register of the logic, the fault flag among them, before any clock edge."""
+    return [f"Vrst rst_n 0 pwl(0 {{dvdd}} 1n {{dvdd}} 1.1n 0 {seconds(release)} 0 {seconds(release + 0.2e-9)} {{dvdd}})"]
 
 
 def data_sources(codes, first=1):
@@ -159,6 +206,7 @@ def step_deck():
             "setplot tran1",
             "wrdata step_carry.txt v(ioutp) v(xdut.xswitch.ck)",
             "wrdata step_clocks.txt v(dvdd) v(clk) v(xdut.xswitch.ck) v(ckd)",
+            f"wrdata step_fault.txt {FAULT_VECTORS}",
             "wrdata step_latches.txt v(xdut.xswitch.ck) " + " ".join(
                 [f"v(xdut.xswitch.gp{line})" for line in range(1, UNARY_LINES + 1)] + [f"v(xdut.xswitch.gpb{bit})" for bit in range(BINARY_LINES)]),
             ".endc"]
@@ -175,6 +223,7 @@ def sine_deck():
             f"tran 2n {seconds(stop)} 0 40n",
             *power_measure(falling(SINE_FIRST), falling(len(codes) + SINE_FIRST)),
             "wrdata sine_output.txt v(ioutp)",
+            f"wrdata sine_fault.txt {FAULT_VECTORS}",
             ".endc"]
 
 
@@ -221,6 +270,98 @@ def ripple_deck():
             ".endc"]
 
 
+# The event decks resolve times of tens of nanoseconds and voltages of tens of millivolts, so they
+# take ngspice's default reltol, which makes a clock cycle about three times cheaper.
+EVENT_OPTIONS = ".options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
+
+# The load opens a quarter period after the rising edge that follows arming, and the run ends 2.5 us later.
+OPEN_AFTER = 2.5e-6
+
+
+def open_cycle():
+    """Cycle in whose high phase the load opens: the first after the logic has armed."""
+    return blank_cycles() + 1
+
+
+def open_moment():
+    return rising(open_cycle()) + PERIOD / 4
+
+
+def switch_vectors():
+    """Both switch gates and the common node of every channel, by the switch array's net names."""
+    channels = [str(line) for line in range(1, UNARY_LINES + 1)] + [f"b{bit}" for bit in range(BINARY_LINES)]
+    vectors = []
+    for name in channels:
+        vectors += [f"v(xdut.xswitch.gp{name})", f"v(xdut.xswitch.gn{name})", f"v(xdut.xswitch.xsteer{name}.com)"]
+    return vectors
+
+
+def open_output_deck():
+    """Code 1023 into the load, which a bench switch then opens, with CLK running, stopped low or stopped high."""
+    stop = open_moment() + OPEN_AFTER
+    cycles = math.ceil((stop - FIRST_EDGE) / PERIOD) + 1
+    lines = ["* ampexcite open-output bench", BANNER, "", *harness(opened=True)[3:], "",
+             "* clock_mode 0 runs CLK on, 1 stops it low and 2 stops it high before the load opens",
+             ".param clock_mode=0", "",
+             "* supplies, clock, reset and code 1023",
+             *supplies(), *stopping_clock(cycles, open_cycle()), *reset_source(), *data_sources([1023]), "",
+             "* load opened by the bench switch",
+             f"Vload load_closed 0 pwl(0 1 {seconds(open_moment())} 1 {seconds(open_moment() + 1e-9)} 0)", "",
+             EVENT_OPTIONS,
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 1n {seconds(stop)} 0 5n",
+             f"wrdata open_output.txt v(clk) v(ioutp) v(ioutn) {FAULT_VECTORS}",
+             f"wrdata open_switches.txt v(dvdd) v(ioutp) v(ioutn) {' '.join(switch_vectors())}",
+             ".endc"]
+    return lines
+
+
+# Power-up: the first supply ramps at 1 us, the second at 8 us, each over 5 us, with IREF following AVDD.
+# RST_N is released at 30 us, CLK runs until the logic has armed and code 1023 is out, and then stops low.
+# IREF is switched off and on again while the protection is armed.
+RAMP, FIRST_RAMP, SECOND_RAMP = 5e-6, 1e-6, 8e-6
+POWER_RELEASE = 30e-6
+IREF_OFF_AFTER, IREF_OFF_FOR, IREF_EDGE, POWER_TAIL = 2e-6, 20e-6, 1e-6, 40e-6
+
+
+def power_timeline():
+    """Release of RST_N, the edges of the clock, the end of the clock, IREF off, IREF on and the end of the run."""
+    offset = POWER_RELEASE - PERIOD / 4 - rising(0)
+    cycles = blank_cycles() + 2
+    clock_end = offset + falling(cycles - 1)
+    off = clock_end + IREF_OFF_AFTER
+    on = off + IREF_EDGE + IREF_OFF_FOR
+    return {"release": POWER_RELEASE, "offset": offset, "cycles": cycles, "clock_end": clock_end,
+            "iref_off": off, "iref_on": on, "stop": on + IREF_EDGE + POWER_TAIL}
+
+
+def power_up_deck():
+    """Both supplies and IREF ramped in the order of the param avdd_first, reset released, then IREF off and on."""
+    times = power_timeline()
+    # A ternary inside a B-source's own braces is not evaluated, so the starts are params of their own.
+    first, second = (f"{moment:g}" for moment in (FIRST_RAMP, SECOND_RAMP))
+
+    def ramp(node, level, start):
+        return f"B{node} {node} 0 V = {level} * min(max((time - {start}) / {RAMP:g}, 0), 1)"
+
+    iref = (f"Viref_on iref_on_ramp 0 pwl(0 0 {seconds(times['iref_off'])} 0 {seconds(times['iref_off'] + IREF_EDGE)} -1 "
+            f"{seconds(times['iref_on'])} -1 {seconds(times['iref_on'] + IREF_EDGE)} 0)")
+    return ["* ampexcite power-up bench", BANNER, "", *harness(ramped=True)[3:], "",
+            "* supplies in the order of avdd_first, IREF with AVDD",
+            ".param avdd_first=1",
+            f".param avdd_start={{avdd_first > 0.5 ? {first} : {second}}} dvdd_start={{avdd_first > 0.5 ? {second} : {first}}}",
+            ramp("avdd", "{vdd}", "{avdd_start}"), ramp("dvdd", "{dvdd}", "{dvdd_start}"),
+            "Biref_on iref_on 0 V = min(max(v(avdd) / {vdd}, 0), 1) + v(iref_on_ramp)",
+            iref, "",
+            "* reset, clock until the logic has armed, and code 1023",
+            *reset_source(times["release"]), *clock_source(times["cycles"], times["offset"]), *data_sources([1023]), "",
+            EVENT_OPTIONS,
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 10n {seconds(times['stop'])} 0 0.2u",
+            f"wrdata power_up.txt v(avdd) v(ioutp) v(iref_on) {FAULT_VECTORS}",
+            ".endc"]
+
+
 def typical_corner():
     """Models and conditions of the typical corner, for a deck run outside sign-off."""
     libraries = [("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"), ("cornerCAP", "cap_typ"),
@@ -252,7 +393,8 @@ def ripple_clock_deck(supply):
 
 def main():
     decks = {"harness": harness(), "step": step_deck(), "sine": sine_deck(), "ripple": ripple_deck(),
-             "ripple_clock_avdd": ripple_clock_deck("avdd"), "ripple_clock_dvdd": ripple_clock_deck("dvdd")}
+             "ripple_clock_avdd": ripple_clock_deck("avdd"), "ripple_clock_dvdd": ripple_clock_deck("dvdd"),
+             "open_output": open_output_deck(), "power_up": power_up_deck()}
     for name, lines in decks.items():
         path = HERE / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")

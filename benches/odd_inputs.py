@@ -1,19 +1,32 @@
-"""Odd inputs: trim codes at both ends, IREF 20% off, either supply absent"""
+"""Odd inputs: trim codes at both ends, IREF 20% off, either supply absent, IOUTP open or shorted"""
 
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ampexcite import measure, trim  # noqa: E402
-from benches import transfer  # noqa: E402
+from benches import generate, post, transfer  # noqa: E402
 from benches.session import BenchError, condition_of  # noqa: E402
 
 IREF = 16e-6
 TRIM_ENDS = [(0, trim.UNARY_NOMINAL), (63, trim.UNARY_NOMINAL), (trim.GAIN_NOMINAL, 0), (trim.GAIN_NOMINAL, 31)]
 SUPPLIES = ["i(vavdd)", "i(vdvdd)"]
+
+# IOUTP faults without the protection acting: the latches hold the code on their inputs.
+# A bench resistor from IOUTP to AVDD stands open until the short to AVDD.
+OUTPUT_FAULTS = [("IOUTP open", 1e9, 1e15), ("IOUTP shorted to AVSS", 1e-3, 1e15), ("IOUTP shorted to AVDD", 1e9, 1e-3)]
+SHORT = "Rshort ioutp avdd 1e15"
+
+
+def switch_oxide(values):
+    """Largest gate-source and gate-drain voltage of any LV switch at one operating point."""
+    waves = {name: np.atleast_1d(value) for name, value in values.items()}
+    return float(post.oxide_voltages(waves, Path("operating point"))[1][0])
 
 
 def partition_lsb(points):
@@ -29,7 +42,12 @@ def main():
     corner = condition_of(header)
 
     def writer(nodesets, loads):
-        return transfer.write_deck(folder / f"die{loads}.sp", header, netlist, 1.0, nodesets)
+        deck = transfer.write_deck(folder / f"die{loads}.sp", header, netlist, 1.0, nodesets)
+        text = deck.read_text()
+        if not text.endswith(".end\n"):
+            raise BenchError(f"{deck.name} does not end in .end")
+        deck.write_text(text[:-len(".end\n")] + SHORT + "\n.end\n")
+        return deck
 
     die = transfer.Die(writer, folder)
     try:
@@ -55,6 +73,18 @@ def main():
             print(f"IREF {IREF * scale * 1e6:.1f} uA: full scale {points[1023]['i(vmeter)'] * 1e6:.2f} uA, "
                   f"headroom {headroom:.3f} V, off switch {worst['off_switch'][0]:.3f} V", flush=True)
         die.session.run([f"alter iref dc={IREF:g}"])
+        die.known.clear()
+
+        # IOUTP open or shorted at both ends of the code, the latches holding the code
+        vectors = generate.switch_vectors() + ["v(fault_in)"]
+        for name, load, short in OUTPUT_FAULTS:
+            die.session.run([f"alter rload {load:g}", f"alter rshort {short:g}"])
+            die.known.clear()
+            for code in (0, 1023):
+                values = die.operate(code, vectors)
+                print(f"{name}, code {code}: IOUTP {values['v(ioutp)']:.3f} V, IOUTN {values['v(ioutn)']:.3f} V, "
+                      f"LV switch oxide {switch_oxide(values):.3f} V, FAULT_IN {values['v(fault_in)']:.2f} V", flush=True)
+        die.session.run([f"alter rload {generate.LOAD_OHMS:g}", "alter rshort 1e15"])
         die.known.clear()
     finally:
         die.close()

@@ -127,7 +127,22 @@ def step(folder):
     figures["early_moves"] = measure.moves_while_high(time, clock, outputs, level)
 
     figures.update(clock_figures(folder))
+    figures.update(fault_figures(folder, "step_fault.txt"))
     return figures
+
+
+def fault_figures(folder, name):
+    """Comparator trips after RST_N rises and sets of the fault flag, from a file of the FAULT_VECTORS columns.
+
+    With a healthy load neither may happen. One real trip counts once in each."""
+    path = folder / name
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    level = 0.5 * float(np.max(column(waves, "v(dvdd)", path)))
+    release = measure.last_entry(time, column(waves, "v(rst_n)", path), level, time[0], above=True)
+    trips = measure.rises(time, column(waves, "v(fault_in)", path), level, release)
+    sets = measure.rises(time, column(waves, "v(fault)", path), level, release)
+    return {"comparator_trips": trips, "flag_sets": sets, "false_trips": trips + sets}
 
 
 def ripple(folder):
@@ -165,10 +180,84 @@ def sine(folder):
     ends = [generate.falling(index + generate.SINE_FIRST + 1) for index in range(len(codes))]
     samples = [measure.window_mean(time, current, end - early, end - late) for end in ends]
     return {"error_lsb": measure.sample_error(codes, samples),
-            "sample_low_ua": min(samples) * 1e6, "sample_high_ua": max(samples) * 1e6}
+            "sample_low_ua": min(samples) * 1e6, "sample_high_ua": max(samples) * 1e6,
+            **fault_figures(folder, "sine_fault.txt")}
 
 
-BENCHES = {"step": step, "ripple": ripple, "ripple_clock": ripple_clock, "sine": sine}
+OXIDE_LIMIT = 1.32
+
+
+def oxide_voltages(waves, path):
+    """Largest gate-source and gate-drain voltage of any LV switch at each time point.
+
+    Each switch's body is its common node, so gate to source covers gate to body as well."""
+    ioutp, ioutn = column(waves, "v(ioutp)", path), column(waves, "v(ioutn)", path)
+    names = [name[len("v(xdut.xswitch.gp"):-1] for name in waves if name.startswith("v(xdut.xswitch.gp")]
+    if len(names) != 67:
+        raise PostError(f"{path.name}: {len(names)} channels, expected 67")
+    worst = np.zeros_like(ioutp)
+    for name in names:
+        gp, gn = column(waves, f"v(xdut.xswitch.gp{name})", path), column(waves, f"v(xdut.xswitch.gn{name})", path)
+        common = column(waves, f"v(xdut.xswitch.xsteer{name}.com)", path)
+        for value in (gp - common, gp - ioutp, gn - common, gn - ioutn):
+            worst = np.maximum(worst, np.abs(value))
+    return names, worst
+
+
+def parked_moment(waves, path, start, level):
+    """Time from which every IOUTP switch gate stays above level and every IOUTN switch gate below it."""
+    time = column(waves, "time", path)
+    moments = []
+    for name in (name[len("v(xdut.xswitch.gp"):-1] for name in waves if name.startswith("v(xdut.xswitch.gp")):
+        moments.append(measure.last_entry(time, column(waves, f"v(xdut.xswitch.gp{name})", path), level, start, above=True))
+        moments.append(measure.last_entry(time, column(waves, f"v(xdut.xswitch.gn{name})", path), level, start, above=False))
+    return max(moments)
+
+
+def open_output(folder):
+    opened = generate.open_moment()
+    path = folder / "open_switches.txt"
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    level = 0.5 * measure.window_mean(time, column(waves, "v(dvdd)", path), time[0], time[-1])
+    parked = parked_moment(waves, path, opened, level)
+    _, oxide = oxide_voltages(waves, path)
+    before, between, after = time < opened, (time >= opened) & (time < parked), time >= parked
+    if not np.any(before) or not np.any(after):
+        raise PostError(f"{path.name}: the run does not reach both sides of the opening and the parking")
+    over = np.where(oxide > OXIDE_LIMIT, 1.0, 0.0)
+    figures = {"open_time_ns": (parked - opened) * 1e9,
+               "parked_oxide_v": float(np.max(oxide[after])),
+               "running_oxide_v": float(np.max(oxide[before])),
+               "peak_oxide_v": float(np.max(oxide[between | after])),
+               "overstress_ns": float(np.trapezoid(over[time >= opened], time[time >= opened])) * 1e9}
+
+    path = folder / "open_output.txt"
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    end = time[-1]
+    figures["fault_at_end"] = int(column(waves, "v(fault)", path)[-1] > level)
+    figures["comparator_at_end"] = int(column(waves, "v(fault_in)", path)[-1] > level)
+    figures["ioutp_parked_v"] = measure.window_mean(time, column(waves, "v(ioutp)", path), end - 100e-9, end)
+    figures["ioutn_parked_v"] = measure.window_mean(time, column(waves, "v(ioutn)", path), end - 100e-9, end)
+    figures["ioutp_before_v"] = measure.window_mean(time, column(waves, "v(ioutp)", path), opened - 100e-9, opened)
+    return figures
+
+
+def power_up(folder):
+    timeline = generate.power_timeline()
+    path = folder / "power_up.txt"
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    current = column(waves, "v(ioutp)", path) / LOAD
+    figures = fault_figures(folder, "power_up.txt")
+    figures["full_scale_ua"] = measure.window_mean(time, current, timeline["iref_off"] - 1e-6, timeline["iref_off"]) * 1e6
+    figures["end_ua"] = measure.window_mean(time, current, timeline["stop"] - 1e-6, timeline["stop"]) * 1e6
+    return figures
+
+
+BENCHES = {"step": step, "ripple": ripple, "ripple_clock": ripple_clock, "sine": sine, "open_output": open_output,
+           "power_up": power_up}
 
 
 def main(bench):

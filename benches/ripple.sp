@@ -14,7 +14,7 @@ Vdvdd dvdd_clean 0 {dvdd}
 * code 1023 registered, then CLK held low so the latches stay transparent
 Vclk clk_source 0 pwl(0 0 49.9000n 0 50.1000n {dvdd} 206.1500n {dvdd} 206.3500n 0 362.4000n 0 362.6000n {dvdd} 518.6500n {dvdd} 518.8500n 0 674.9000n 0 675.1000n {dvdd} 831.1500n {dvdd} 831.3500n 0)
 Rclk clk_source clk 100
-Vrst rst_n 0 pwl(0 0 128.1250n 0 128.3250n {dvdd})
+Vrst rst_n 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 128.1250n 0 128.3250n {dvdd})
 Vd0 d0 0 pwl(0 {dvdd * 1})
 Vd1 d1 0 pwl(0 {dvdd * 1})
 Vd2 d2 0 pwl(0 {dvdd * 1})

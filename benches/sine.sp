@@ -8,7 +8,7 @@ Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Vclk clk_source 0 pulse(0 {dvdd} 49.9000n 0.2n 0.2n 156.0500n 312.5000n)
 Rclk clk_source clk 100
-Vrst rst_n 0 pwl(0 0 25.0000n 0 25.2000n {dvdd})
+Vrst rst_n 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 25.0000n 0 25.2000n {dvdd})
 Vd0 d0 0 pwl(0 {dvdd * 0} 50.3000n {dvdd * 0} 50.4000n {dvdd * 1} 987.8000n {dvdd * 1} 987.9000n {dvdd * 0})
 Vd1 d1 0 pwl(0 {dvdd * 0} 362.8000n {dvdd * 0} 362.9000n {dvdd * 1} 675.3000n {dvdd * 1} 675.4000n {dvdd * 0} 1300.3000n {dvdd * 0} 1300.4000n {dvdd * 1} 1612.8000n {dvdd * 1} 1612.9000n {dvdd * 0} 1925.3000n {dvdd * 0} 1925.4000n {dvdd * 1})
 Vd2 d2 0 pwl(0 {dvdd * 0} 362.8000n {dvdd * 0} 362.9000n {dvdd * 1} 675.3000n {dvdd * 1} 675.4000n {dvdd * 0} 1300.3000n {dvdd * 0} 1300.4000n {dvdd * 1} 1612.8000n {dvdd * 1} 1612.9000n {dvdd * 0} 1925.3000n {dvdd * 0} 1925.4000n {dvdd * 1})
@@ -30,4 +30,5 @@ meas tran dvdd_current avg i(vdvdd_meter) from=206.2500n to=2706.2500n
 let power_mw = 1e3 * (avdd_current * v(avdd)[0] + dvdd_current * v(dvdd)[0])
 print power_mw
 wrdata sine_output.txt v(ioutp)
+wrdata sine_fault.txt v(dvdd) v(rst_n) v(fault_in) v(fault)
 .endc

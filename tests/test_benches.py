@@ -1,5 +1,7 @@
 """Tests of the benches' own helpers"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -215,3 +217,122 @@ def test_clock_delays_without_a_column_or_the_file_fail(tmp_path):
     write_clocks(tmp_path, columns=["v(dvdd)", "v(clk)", "v(xdut.xswitch.ck)"])
     with pytest.raises(post.PostError):
         post.clock_figures(tmp_path)
+
+
+def test_blank_cycles_read_from_the_logic():
+    assert generate.blank_cycles("module m #(\n    parameter int BLANK_CYCLES = 12\n) (") == 12
+    assert generate.blank_cycles() >= 1
+    with pytest.raises(ValueError):
+        generate.blank_cycles("module m; endmodule")
+    with pytest.raises(ValueError):
+        generate.blank_cycles("parameter int BLANK_CYCLES = 3,\nparameter int BLANK_CYCLES = 4)")
+
+
+def clock_levels(deck, mode, dvdd=1.2):
+    """Times and levels of the stopping clock's PWL with clock_mode set, its expressions evaluated."""
+    words = next(line for line in deck if line.startswith("Vclk ")).split("pwl(")[1].rstrip(")")
+    words = words.replace(generate.MODE_HIGH, "mode_high").replace(generate.MODE_LOW, "mode_low")
+    values = {"mode_high": dvdd if mode != 1 else 0.0, "mode_low": dvdd if mode == 2 else 0.0, "{dvdd}": dvdd, "0": 0.0}
+    tokens = words.split()
+    times = [float(token.rstrip("n")) * (1e-9 if token.endswith("n") else 1) for token in tokens[0::2]]
+    levels = [values[token] for token in tokens[1::2]]
+    return np.array(times), np.array(levels)
+
+
+@pytest.mark.parametrize("mode, after", [(0, None), (1, 0.0), (2, 1.2)])
+def test_open_output_clock_runs_or_stops_before_the_load_opens(mode, after):
+    deck = generate.open_output_deck()
+    time, level = clock_levels(deck, mode)
+    opened = generate.open_moment()
+    late = time > opened - generate.PERIOD / 4 + 1e-9
+    if after is None:
+        assert level[late].max() == 1.2 and level[late].min() == 0.0
+        assert np.interp(opened, time, level) == 1.2
+    else:
+        assert np.all(level[late] == after)
+    armed = generate.rising(generate.blank_cycles())
+    early = time < armed + 1e-9
+    assert level[early].max() == 1.2 and np.sum(np.diff(level[early]) > 0) == generate.blank_cycles() + 1
+    assert f"{generate.seconds(opened)} 1 {generate.seconds(opened + 1e-9)} 0" in "\n".join(deck)
+
+
+def test_power_timeline_releases_after_both_ramps_and_arms_before_iref_moves():
+    times = generate.power_timeline()
+    assert times["release"] > generate.SECOND_RAMP + generate.RAMP
+    assert times["offset"] + generate.rising(0) < times["release"] < times["offset"] + generate.rising(1)
+    armed = times["offset"] + generate.rising(generate.blank_cycles())
+    assert armed < times["clock_end"] < times["iref_off"] < times["iref_on"] < times["stop"]
+    deck = "\n".join(generate.power_up_deck())
+    assert "Biref avdd_dut iref I = 16u * v(iref_on)" in deck and "Etg0 tgin0 0 dvdd 0" in deck
+
+
+def write_fault_file(path, trip_moments=(), flag_moment=None, release=1e-6, supply=1.2):
+    """FAULT_VECTORS columns with comparator pulses of 50 ns at the given moments and the flag from its moment on."""
+    time = np.linspace(0, 5e-6, 5001)
+    reset = np.where(time > release, supply, 0.0)
+    comparator = np.zeros_like(time)
+    for moment in trip_moments:
+        comparator = np.where((time > moment) & (time < moment + 50e-9), supply, comparator)
+    flag = np.where(time > flag_moment, supply, 0.0) if flag_moment is not None else np.zeros_like(time)
+    rows = np.column_stack([time, np.full_like(time, supply), reset, comparator, flag])
+    path.write_text("time " + generate.FAULT_VECTORS + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_fault_figures_count_trips_after_release_and_flag_sets(tmp_path):
+    write_fault_file(tmp_path / "fault.txt", trip_moments=(0.5e-6, 2e-6, 3e-6))
+    figures = post.fault_figures(tmp_path, "fault.txt")
+    assert figures == {"comparator_trips": 2, "flag_sets": 0, "false_trips": 2}
+    write_fault_file(tmp_path / "fault.txt", trip_moments=(2e-6,), flag_moment=2.01e-6)
+    assert post.fault_figures(tmp_path, "fault.txt")["false_trips"] == 2
+    write_fault_file(tmp_path / "fault.txt", trip_moments=(0.2e-6,))
+    assert post.fault_figures(tmp_path, "fault.txt")["false_trips"] == 0
+
+
+def test_fault_figures_without_a_column_or_a_release_fail(tmp_path):
+    with pytest.raises(post.PostError):
+        post.fault_figures(tmp_path, "fault.txt")
+    (tmp_path / "fault.txt").write_text("time v(dvdd) v(rst_n) v(fault_in)\n0 1.2 0 0\n1e-9 1.2 1.2 0\n2e-9 1.2 1.2 0\n")
+    with pytest.raises(post.PostError):
+        post.fault_figures(tmp_path, "fault.txt")
+    write_fault_file(tmp_path / "fault.txt", release=6e-6)
+    with pytest.raises(measure.MeasureError):
+        post.fault_figures(tmp_path, "fault.txt")
+
+
+def switch_waves(time, parked, worst_channel=5, worst=1.0, supply=1.2):
+    """Gates and common nodes of 67 channels that park at parked[name], with one gate-drain voltage of worst after it."""
+    names = [str(line) for line in range(1, 64)] + [f"b{bit}" for bit in range(4)]
+    waves = {"time": time, "v(dvdd)": np.full_like(time, supply), "v(ioutp)": np.full_like(time, 0.9),
+             "v(ioutn)": np.full_like(time, 0.5)}
+    for index, name in enumerate(names):
+        moment = parked.get(name, 1e-6)
+        waves[f"v(xdut.xswitch.gp{name})"] = np.where(time > moment, supply, 0.0)
+        waves[f"v(xdut.xswitch.gn{name})"] = np.where(time > moment, 0.0, supply)
+        waves[f"v(xdut.xswitch.xsteer{name}.com)"] = np.full_like(time, 1.0)
+        if index == worst_channel:
+            waves[f"v(xdut.xswitch.xsteer{name}.com)"] = np.where(time > 2e-6, supply - worst, 1.0)
+    return waves
+
+
+def test_parked_moment_is_the_last_channel_either_side():
+    time = np.linspace(0, 3e-6, 3001)
+    path = Path("switches.txt")
+    waves = switch_waves(time, {"7": 1.5e-6, "b2": 1.2e-6})
+    assert post.parked_moment(waves, path, 0.5e-6, 0.6) == pytest.approx(1.5e-6, abs=2e-9)
+    waves = switch_waves(time, {"7": 1.2e-6, "b2": 1.5e-6})
+    assert post.parked_moment(waves, path, 0.5e-6, 0.6) == pytest.approx(1.5e-6, abs=2e-9)
+    waves["v(xdut.xswitch.gn9)"] = np.full_like(time, 1.2)
+    with pytest.raises(measure.MeasureError):
+        post.parked_moment(waves, path, 0.5e-6, 0.6)
+
+
+@pytest.mark.parametrize("channel", [0, 66])
+def test_oxide_voltages_take_the_largest_of_any_channel(channel):
+    time = np.linspace(0, 3e-6, 3001)
+    names, oxide = post.oxide_voltages(switch_waves(time, {}, worst_channel=channel, worst=1.5), Path("switches.txt"))
+    assert len(names) == 67
+    assert oxide[time > 2.1e-6].max() == pytest.approx(1.5) and oxide[time < 0.9e-6].max() == pytest.approx(1.0)
+    waves = switch_waves(time, {})
+    del waves["v(xdut.xswitch.xsteerb3.com)"]
+    with pytest.raises(post.PostError):
+        post.oxide_voltages(waves, Path("switches.txt"))

@@ -316,3 +316,37 @@ def test_glitch_of_garbled_input_fails():
         measure.glitch("time", load_step(time), 100e-9, 511e-6, 512e-6, 5e-9, 90e-9, 395e-9)
     with pytest.raises(measure.MeasureError):
         measure.glitch(time, load_step(time), 100e-9, 511e-6, 512e-6, 0, 90e-9, 395e-9)
+
+
+def test_rises_count_each_rise_after_start_and_a_high_start():
+    time = np.linspace(0, 10, 1001)
+    pulses = np.where((time > 2) & (time < 3), 1.0, 0.0) + np.where(time > 6, 1.0, 0.0)
+    assert measure.rises(time, pulses, 0.5, 0) == 2
+    assert measure.rises(time, pulses, 0.5, 4) == 1
+    assert measure.rises(time, pulses, 0.5, 2.5) == 2
+    assert measure.rises(time, pulses, 0.5, 7) == 1
+    assert measure.rises(time, 1 - pulses, 0.5, 4) == 1
+    assert measure.rises(time, 1 - pulses, 0.5, 0) == 2
+    assert measure.rises(time, pulses, 1.5, 0) == 0
+
+
+def test_rises_of_garbled_input_or_outside_start_fail():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.rises(time, np.zeros(10), 0.5, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.rises(time, np.zeros(11), 0.5, 12)
+    with pytest.raises(measure.MeasureError):
+        measure.rises(time, np.full(11, np.nan), 0.5, 0)
+
+
+def test_last_entry_finds_the_final_crossing_either_way():
+    time = np.linspace(0, 10, 1001)
+    bounce = np.where((time > 2) & (time < 3), 1.0, 0.0) + np.where(time > 6, 1.0, 0.0)
+    assert measure.last_entry(time, bounce, 0.5, 0, above=True) == pytest.approx(6.005, abs=0.01)
+    assert measure.last_entry(time, 1 - bounce, 0.5, 0, above=False) == pytest.approx(6.005, abs=0.01)
+    assert measure.last_entry(time, bounce, 0.5, 7, above=True) == 7
+    with pytest.raises(measure.MeasureError):
+        measure.last_entry(time, bounce, 0.5, 0, above=False)
+    with pytest.raises(measure.MeasureError):
+        measure.last_entry(time, bounce, 0.5, 11, above=True)

@@ -14,7 +14,7 @@ def test_ports_in_their_fixed_order():
     text = netlist().replace("\n+", " ")
     ports = re.search(r"(?m)^\.subckt switch_array (.*)$", text)[1].split()
     expected = ([f"T{line}" for line in range(1, 64)] + [f"B{bit}" for bit in range(4)] + [f"U{line}" for line in range(1, 64)]
-                + [f"BN{bit}" for bit in range(4)] + ["VBC", "CLK", "CKD", "IOUTP", "IOUTN", "AVDD", "DVDD", "DVSS"])
+                + [f"BN{bit}" for bit in range(4)] + ["VBC", "CLK", "FAULT", "CKD", "IOUTP", "IOUTN", "AVDD", "DVDD", "DVSS"])
     assert ports == expected
 
 
@@ -33,3 +33,7 @@ def test_one_clock_driver_and_no_multiplier():
     assert len(re.findall(r"(?m)^X\S+ .* clock$", text)) == 1
     assert len(re.findall(r"(?m)^XLATCH", text)) == 67 and len(re.findall(r"(?m)^XSTEER", text)) == 67
     assert not re.search(r"(?i)\bm\s*=", text)
+
+
+def test_clock_driver_takes_the_fault_hold():
+    assert re.search(r"(?m)^XCLOCK CLK FAULT CK CKB CKD DVDD DVSS clock$", netlist())
