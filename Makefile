@@ -29,7 +29,7 @@ doc/csa_layout.png: $(BUILD)/gds/csa.gds layout/csa_png.py
 logic: rtl/ampexcite_logic.sv
 	mkdir -p $(BUILD)
 	yosys -q -l $(BUILD)/yosys.log -p "read_slang rtl/ampexcite_logic.sv; hierarchy -check -top ampexcite_logic; synth -top ampexcite_logic; stat" 
-	@grep -A3 "Number of cells" $(BUILD)/yosys.log | head -4
+	@grep -E "^ +[0-9]+ cells$$" $(BUILD)/yosys.log | tail -1 | grep . || { echo "no cell count in $(BUILD)/yosys.log"; exit 1; }
 
 # run the logic's self-checking bench and reset test in Icarus
 logic-bench:

@@ -310,7 +310,7 @@ def open_output_deck():
              EVENT_OPTIONS,
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran 1n {seconds(stop)} 0 5n",
-             f"wrdata open_output.txt v(clk) v(ioutp) v(ioutn) {FAULT_VECTORS}",
+             f"wrdata open_output.txt v(clk) v(ioutp) v(ioutn) i(vavdd_meter) i(vdvdd_meter) {FAULT_VECTORS}",
              f"wrdata open_switches.txt v(dvdd) v(ioutp) v(ioutn) {' '.join(switch_vectors())}",
              ".endc"]
     return lines

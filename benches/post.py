@@ -241,6 +241,11 @@ def open_output(folder):
     figures["ioutp_parked_v"] = measure.window_mean(time, column(waves, "v(ioutp)", path), end - 100e-9, end)
     figures["ioutn_parked_v"] = measure.window_mean(time, column(waves, "v(ioutn)", path), end - 100e-9, end)
     figures["ioutp_before_v"] = measure.window_mean(time, column(waves, "v(ioutp)", path), opened - 100e-9, opened)
+
+    # supply currents once parked, over the last two clock periods
+    for supply in ("avdd", "dvdd"):
+        current = column(waves, f"i(v{supply}_meter)", path)
+        figures[f"{supply}_parked_ma"] = measure.window_mean(time, current, end - 2 * generate.PERIOD, end) * 1e3
     return figures
 
 

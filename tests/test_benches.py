@@ -336,3 +336,46 @@ def test_oxide_voltages_take_the_largest_of_any_channel(channel):
     del waves["v(xdut.xswitch.xsteerb3.com)"]
     with pytest.raises(post.PostError):
         post.oxide_voltages(waves, Path("switches.txt"))
+
+
+def write_open_output(folder, park_delay=20e-9, stuck=None):
+    """Both files of the open-output bench: every channel parks park_delay after the load opens, but stuck."""
+    opened = generate.open_moment()
+    time = np.linspace(opened - 1e-6, opened + generate.OPEN_AFTER, 4001)
+    waves = switch_waves(time, {}, worst=0.5)
+    for name in [str(line) for line in range(1, 64)] + [f"b{bit}" for bit in range(4)]:
+        moment = opened + (park_delay if name != stuck else 10e-6)
+        waves[f"v(xdut.xswitch.gp{name})"] = np.where(time > moment, 1.2, 0.0)
+        waves[f"v(xdut.xswitch.gn{name})"] = np.where(time > moment, 0.0, 1.2)
+    names = ["time", "v(dvdd)", "v(ioutp)", "v(ioutn)"] + [name for name in waves if name.startswith("v(xdut.")]
+    rows = np.column_stack([waves[name] for name in names])
+    (folder / "open_switches.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    fault = np.where(time > opened + 5e-9, 1.2, 0.0)
+    columns = {"time": time, "v(clk)": np.zeros_like(time), "v(ioutp)": np.where(time > opened, 1.0, 0.5),
+               "v(ioutn)": np.where(time > opened, 0.5, 0.0), "i(vavdd_meter)": np.full_like(time, 1.6e-3),
+               "i(vdvdd_meter)": np.full_like(time, 5e-6), "v(dvdd)": np.full_like(time, 1.2),
+               "v(rst_n)": np.full_like(time, 1.2), "v(fault_in)": fault, "v(fault)": fault}
+    rows = np.column_stack(list(columns.values()))
+    (folder / "open_output.txt").write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_open_output_figures_of_known_waveforms(tmp_path):
+    write_open_output(tmp_path)
+    figures = post.open_output(tmp_path)
+    assert figures["open_time_ns"] == pytest.approx(20, abs=0.5)
+    assert figures["fault_at_end"] == 1 and figures["comparator_at_end"] == 1
+    assert figures["ioutp_parked_v"] == pytest.approx(1.0) and figures["ioutn_parked_v"] == pytest.approx(0.5)
+    assert figures["avdd_parked_ma"] == pytest.approx(1.6) and figures["dvdd_parked_ma"] == pytest.approx(0.005)
+    write_open_output(tmp_path, park_delay=400e-9)
+    assert post.open_output(tmp_path)["open_time_ns"] == pytest.approx(400, abs=0.5)
+
+
+def test_open_output_with_a_channel_that_never_parks_fails(tmp_path):
+    write_open_output(tmp_path, stuck="b1")
+    with pytest.raises(measure.MeasureError):
+        post.open_output(tmp_path)
+    (tmp_path / "open_output.txt").unlink()
+    write_open_output(tmp_path)
+    (tmp_path / "open_output.txt").unlink()
+    with pytest.raises(post.PostError):
+        post.open_output(tmp_path)
