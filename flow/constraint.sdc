@@ -15,12 +15,13 @@ create_clock -name ck -period $clk_period
 create_clock -name fault_in -period 1e6 [get_ports fault_in]
 
 # Latencies after the CLK pin's rising edge, early from the fast corner and late from the slow one.
-# ck_delay_ns and ckd_delay_ns of signoff sim signoff/ampexcite.toml step --corner fast and --corner slow.
+# ck_delay_ns and ckd_delay_ns of signoff sim signoff/ampexcite.toml step --corner fast and --corner slow,
+# with the fault hold in the clock driver.
 # CKD is latest at ss, 125 C and DVDD 1.08 V (slow_hot of make crossings), where the Liberty slow corner lies.
-set ck_early 0.243
-set ck_late 0.495
-set ckd_early 1.589
-set ckd_late 2.707
+set ck_early 0.258
+set ck_late 0.530
+set ckd_early 1.604
+set ckd_late 2.739
 set_clock_latency -source -early $ck_early [get_clocks ck]
 set_clock_latency -source -late $ck_late [get_clocks ck]
 set_clock_latency -source -early $ckd_early [get_clocks clk_late]
