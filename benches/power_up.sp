@@ -138,11 +138,11 @@ Xb3 b3 bin3 dvdd 0 sg13g2_buf_1
 Bavdd avdd 0 V = {vdd} * min(max((time - {avdd_start}) / 5e-06, 0), 1)
 Bdvdd dvdd 0 V = {dvdd} * min(max((time - {dvdd_start}) / 5e-06, 0), 1)
 Biref_on iref_on 0 V = min(max(v(avdd) / {vdd}, 0), 1) + v(iref_on_ramp)
-Viref_on iref_on_ramp 0 pwl(0 0 34890.6250n 0 35890.6250n -1 55890.6250n -1 56890.6250n 0)
+Viref_on iref_on_ramp 0 pwl(0 0 33640.6250n 0 34640.6250n -1 54640.6250n -1 55640.6250n 0)
 
 * reset, clock until the logic has armed, and code 1023
 Vrst rst_n 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 30000.0000n 0 30000.2000n {dvdd})
-Vclk clk_source 0 pwl(0 0 29921.7750n 0 29921.9750n {dvdd} 30078.0250n {dvdd} 30078.2250n 0 30234.2750n 0 30234.4750n {dvdd} 30390.5250n {dvdd} 30390.7250n 0 30546.7750n 0 30546.9750n {dvdd} 30703.0250n {dvdd} 30703.2250n 0 30859.2750n 0 30859.4750n {dvdd} 31015.5250n {dvdd} 31015.7250n 0 31171.7750n 0 31171.9750n {dvdd} 31328.0250n {dvdd} 31328.2250n 0 31484.2750n 0 31484.4750n {dvdd} 31640.5250n {dvdd} 31640.7250n 0 31796.7750n 0 31796.9750n {dvdd} 31953.0250n {dvdd} 31953.2250n 0 32109.2750n 0 32109.4750n {dvdd} 32265.5250n {dvdd} 32265.7250n 0 32421.7750n 0 32421.9750n {dvdd} 32578.0250n {dvdd} 32578.2250n 0 32734.2750n 0 32734.4750n {dvdd} 32890.5250n {dvdd} 32890.7250n 0)
+Vclk clk_source 0 pwl(0 0 29921.7750n 0 29921.9750n {dvdd} 30078.0250n {dvdd} 30078.2250n 0 30234.2750n 0 30234.4750n {dvdd} 30390.5250n {dvdd} 30390.7250n 0 30546.7750n 0 30546.9750n {dvdd} 30703.0250n {dvdd} 30703.2250n 0 30859.2750n 0 30859.4750n {dvdd} 31015.5250n {dvdd} 31015.7250n 0 31171.7750n 0 31171.9750n {dvdd} 31328.0250n {dvdd} 31328.2250n 0 31484.2750n 0 31484.4750n {dvdd} 31640.5250n {dvdd} 31640.7250n 0)
 Rclk clk_source clk 100
 Vd0 d0 0 pwl(0 {dvdd * 1})
 Vd1 d1 0 pwl(0 {dvdd * 1})
@@ -159,6 +159,6 @@ Vd9 d9 0 pwl(0 {dvdd * 1})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 96890.6250n 0 0.2u
+tran 10n 95640.6250n 0 0.2u
 wrdata power_up.txt v(avdd) v(ioutp) v(iref_on) v(dvdd) v(rst_n) v(fault_in) v(fault)
 .endc

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module ampexcite_logic #(
-    parameter int BLANK_CYCLES = 8
+    parameter int BLANK_CYCLES = 4
 ) (
     input  logic        clk,
     input  logic        clk_late,
