@@ -338,11 +338,12 @@ def power_timeline():
 def power_up_deck():
     """Both supplies and IREF ramped in the order of the param avdd_first, reset released, then IREF off and on."""
     times = power_timeline()
-    # A ternary inside a B-source's own braces is not evaluated, so the starts are params of their own.
+    # The ramps are PWL sources, whose corners are breakpoints of the time step. Their starts are
+    # params of their own, because a ternary in a source's own braces is not evaluated.
     first, second = (f"{moment:g}" for moment in (FIRST_RAMP, SECOND_RAMP))
 
     def ramp(node, level, start):
-        return f"B{node} {node} 0 V = {level} * min(max((time - {start}) / {RAMP:g}, 0), 1)"
+        return f"V{node} {node} 0 pwl(0 0 {{{start}}} 0 {{{start} + {RAMP:g}}} {level})"
 
     iref = (f"Viref_on iref_on_ramp 0 pwl(0 0 {seconds(times['iref_off'])} 0 {seconds(times['iref_off'] + IREF_EDGE)} -1 "
             f"{seconds(times['iref_on'])} -1 {seconds(times['iref_on'] + IREF_EDGE)} 0)")
@@ -350,7 +351,7 @@ def power_up_deck():
             "* supplies in the order of avdd_first, IREF with AVDD",
             ".param avdd_first=1",
             f".param avdd_start={{avdd_first > 0.5 ? {first} : {second}}} dvdd_start={{avdd_first > 0.5 ? {second} : {first}}}",
-            ramp("avdd", "{vdd}", "{avdd_start}"), ramp("dvdd", "{dvdd}", "{dvdd_start}"),
+            ramp("avdd", "{vdd}", "avdd_start"), ramp("dvdd", "{dvdd}", "dvdd_start"),
             "Biref_on iref_on 0 V = min(max(v(avdd) / {vdd}, 0), 1) + v(iref_on_ramp)",
             iref, "",
             "* reset, clock until the logic has armed, and code 1023",

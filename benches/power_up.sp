@@ -135,8 +135,8 @@ Xb3 b3 bin3 dvdd 0 sg13g2_buf_1
 * supplies in the order of avdd_first, IREF with AVDD
 .param avdd_first=1
 .param avdd_start={avdd_first > 0.5 ? 1e-06 : 8e-06} dvdd_start={avdd_first > 0.5 ? 8e-06 : 1e-06}
-Bavdd avdd 0 V = {vdd} * min(max((time - {avdd_start}) / 5e-06, 0), 1)
-Bdvdd dvdd 0 V = {dvdd} * min(max((time - {dvdd_start}) / 5e-06, 0), 1)
+Vavdd avdd 0 pwl(0 0 {avdd_start} 0 {avdd_start + 5e-06} {vdd})
+Vdvdd dvdd 0 pwl(0 0 {dvdd_start} 0 {dvdd_start + 5e-06} {dvdd})
 Biref_on iref_on 0 V = min(max(v(avdd) / {vdd}, 0), 1) + v(iref_on_ramp)
 Viref_on iref_on_ramp 0 pwl(0 0 33640.6250n 0 34640.6250n -1 54640.6250n -1 55640.6250n 0)
 
