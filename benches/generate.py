@@ -316,10 +316,13 @@ def open_output_deck():
     return lines
 
 
-# Power-up: the first supply ramps at 1 us, the second at 8 us, each over 5 us, with IREF following AVDD.
+# Power-up: the first supply ramps at 1 us, the second at 8 us, each over 5 us, and IREF follows AVDD.
 # RST_N is released at 30 us, CLK runs until the logic has armed and code 1023 is out, and then stops low.
 # IREF is switched off and on again while the protection is armed.
+# IREF rises over 2 us, 1 us after AVDD is up: with IREF on AVDD's own ramp the step control failed
+# at the ramp's end at ss and -40 C.
 RAMP, FIRST_RAMP, SECOND_RAMP = 5e-6, 1e-6, 8e-6
+IREF_DELAY, IREF_RISE = 1e-6, 2e-6
 POWER_RELEASE = 30e-6
 IREF_OFF_AFTER, IREF_OFF_FOR, IREF_EDGE, POWER_TAIL = 2e-6, 20e-6, 1e-6, 40e-6
 
@@ -352,7 +355,8 @@ def power_up_deck():
             ".param avdd_first=1",
             f".param avdd_start={{avdd_first > 0.5 ? {first} : {second}}} dvdd_start={{avdd_first > 0.5 ? {second} : {first}}}",
             ramp("avdd", "{vdd}", "avdd_start"), ramp("dvdd", "{dvdd}", "dvdd_start"),
-            "Biref_on iref_on 0 V = min(max(v(avdd) / {vdd}, 0), 1) + v(iref_on_ramp)",
+            f"Viref_up iref_up 0 pwl(0 0 {{avdd_start + {RAMP + IREF_DELAY:g}}} 0 {{avdd_start + {RAMP + IREF_DELAY + IREF_RISE:g}}} 1)",
+            "Biref_on iref_on 0 V = v(iref_up) + v(iref_on_ramp)",
             iref, "",
             "* reset, clock until the logic has armed, and code 1023",
             *reset_source(times["release"]), *clock_source(times["cycles"], times["offset"]), *data_sources([1023]), "",

@@ -137,7 +137,8 @@ Xb3 b3 bin3 dvdd 0 sg13g2_buf_1
 .param avdd_start={avdd_first > 0.5 ? 1e-06 : 8e-06} dvdd_start={avdd_first > 0.5 ? 8e-06 : 1e-06}
 Vavdd avdd 0 pwl(0 0 {avdd_start} 0 {avdd_start + 5e-06} {vdd})
 Vdvdd dvdd 0 pwl(0 0 {dvdd_start} 0 {dvdd_start + 5e-06} {dvdd})
-Biref_on iref_on 0 V = min(max(v(avdd) / {vdd}, 0), 1) + v(iref_on_ramp)
+Viref_up iref_up 0 pwl(0 0 {avdd_start + 6e-06} 0 {avdd_start + 8e-06} 1)
+Biref_on iref_on 0 V = v(iref_up) + v(iref_on_ramp)
 Viref_on iref_on_ramp 0 pwl(0 0 33640.6250n 0 34640.6250n -1 54640.6250n -1 55640.6250n 0)
 
 * reset, clock until the logic has armed, and code 1023
