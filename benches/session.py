@@ -77,12 +77,14 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.marks = 0
+        self.kept = {}
         self.run([])
 
     def run(self, commands):
         """Send commands and return what ngspice printed for them, failing on any error."""
         self.marks += 1
         mark = f"@@done{self.marks}"
+        self._keep(commands)
         try:
             for command in commands:
                 self.process.stdin.write(command + "\n")
@@ -98,6 +100,7 @@ class Session:
             lines.append(line)
         else:
             raise BenchError(f"ngspice stopped before {mark}, after: {''.join(lines[-3:]).strip()}")
+        self.log.flush()
         unsolved = [line.strip() for line in lines if UNSOLVED.search(line)]
         if unsolved:
             raise NoSolution(f"ngspice found no operating point: {unsolved[0]}")
@@ -105,6 +108,24 @@ class Session:
         if bad:
             raise BenchError(f"ngspice failed: {bad[0]}")
         return lines
+
+    def _keep(self, commands):
+        settings = []
+        for command in commands:
+            words = command.split()
+            if words[:1] == ["alter"] and len(words) > 2:
+                settings.append((command.rsplit("=", 1)[0].strip() if "=" in command else " ".join(words[:-1]), command))
+            elif words[:1] == ["option"]:
+                settings += [(f"option {setting.split('=')[0]}", f"option {setting}") for setting in words[1:]]
+
+        # The latest setting goes last, so a replay ends as the session did.
+        for key, command in settings:
+            self.kept.pop(key, None)
+            self.kept[key] = command
+
+    def settings(self):
+        """The alter and option commands that hold the session's sources and options as they are now."""
+        return list(self.kept.values())
 
     def close(self):
         if self.process.poll() is None:

@@ -29,6 +29,10 @@ START = ".nodeset v(ioutp)=0.25 v(ioutn)=0.25"
 RETRY_SCALES = (1, 3, 1 / 3)
 PRINT_CHUNK = 16
 
+# Codes that a route may start from, besides the codes already solved and the code's neighbours
+ROUTE_STARTS = (0, 511, 1023)
+ROUTE_TRIES = 4
+
 # One operating point puts every channel at half scale, which is all the trim needs.
 TRIM_CODES = (511,)
 MARGIN_CODES = (0, 1023)
@@ -46,6 +50,17 @@ def stimulus():
         lines += [f"Bb{bit} bin{bit} 0 V = (floor((v(code) + 0.25) / {weight}) - 2 * floor((v(code) + 0.25) / {2 * weight})) * v(dvdd)",
                   f"Xb{bit} b{bit} bin{bit} dvdd 0 sg13g2_buf_1"]
     return lines
+
+
+def flips(start, code):
+    """Positions of the latch inputs (unary lines, then binary bits) that differ between two codes."""
+    return [position for position, (before, after) in enumerate(zip(elements.switched_on(start), elements.switched_on(code)))
+            if before != after]
+
+
+def route_order(code, starts):
+    """Start codes for a route to a code: the fewest latch inputs to move first, then the nearest code, then the lower."""
+    return sorted(set(starts) - {code}, key=lambda start: (len(flips(start, code)), abs(start - code), start))
 
 
 def replicas():
@@ -99,23 +114,43 @@ def margin_vectors():
 BIAS_NODES = re.compile(r"(?i)^(xdut\.xbias\..*|xdut\.vb\w+|xdut\.ru|iref)$")
 
 
+def driven_nodes(lines):
+    """Nodes that a deck's voltage and B sources hold against ground, which take no nodeset under KLU."""
+    return {line.split()[1].lower() for line in lines if line[:1] in "VB" and line.split()[2] == "0"}
+
+
+def node_voltages(text):
+    """Node voltages from the .ic lines that ngspice's wrnodev writes, by node."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        voltage = re.match(r"\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", line)
+        if not voltage:
+            raise BenchError(f"unreadable node voltage line '{line.strip()}'")
+        try:
+            found[voltage[1]] = float(voltage[2])
+        except ValueError:
+            raise BenchError(f"unreadable node voltage in '{line.strip()}'") from None
+    return found
+
+
+def solution_nodesets(text, driven):
+    """Nodeset lines for every node of a solution that no source holds."""
+    lines = [f".nodeset v({node})={value:.10g}" for node, value in node_voltages(text).items() if node.lower() not in driven]
+    if not lines:
+        raise BenchError("no node voltage to start from")
+    return lines
+
+
 def bias_nodesets(text, prefix=""):
     """Nodeset lines for the bias nodes, from the .ic lines that ngspice's wrnodev writes.
 
     With a prefix, the nodes come from a deck that holds bias at the top level, such as the model's
     block runs, and each takes the prefix of the whole circuit's instance."""
     lines = []
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        found = re.match(r"\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", line)
-        if not found:
-            raise BenchError(f"unreadable node voltage line '{line.strip()}'")
-        try:
-            value = float(found[2])
-        except ValueError:
-            raise BenchError(f"unreadable node voltage in '{line.strip()}'") from None
-        node = found[1] if not prefix or found[1] == "iref" else prefix + found[1]
+    for node, value in node_voltages(text).items():
+        node = node if not prefix or node == "iref" else prefix + node
         if BIAS_NODES.match(node):
             lines.append(f".nodeset v({node})={value:.10g}")
     if not lines:
@@ -130,9 +165,10 @@ class Die(Bench):
     in a NaN. Once one point has converged, guess() reloads the die with its bias node voltages as
     nodesets. Where a code still finds no solution, source stepping and the transient operating point
     would spend ten minutes more, so they are left out, and the point is tried again with other
-    tolerances and then reached by a DC sweep from a code that converged. A die whose first point
-    finds no solution at all is loaded again with the bias node voltages that bootstrap() gives,
-    for example from the block runs of the same die."""
+    tolerances and then reached by a route: the die is loaded again with every node voltage of a
+    nearby code that converged as nodesets. A die whose first point finds no solution at all is loaded
+    again with the bias node voltages that bootstrap() gives, for example from the block runs of the
+    same die."""
 
     def __init__(self, writer, folder, nodesets=(), tolerances=None, bootstrap=None):
         self.writer, self.folder = writer, folder
@@ -142,19 +178,26 @@ class Die(Bench):
         self.trims = (trim.GAIN_NOMINAL, trim.UNARY_NOMINAL)
         self.operating_points = 0
         self.retries = 0
-        self.detours = 0
+        self.routes = 0
         self.loads = 0
         self.solved = None
         self.nodesets = list(nodesets)
         self.known = {}
         self._load()
 
-    def _load(self):
-        self.deck = self.writer(self.nodesets, self.loads)
+    def _load(self, nodesets=None):
+        self.deck = self.writer(self.nodesets if nodesets is None else nodesets, self.loads)
         self.session = Session(self.deck, self.folder / f"{self.deck.stem}.log")
         self.session.run(["optran 0 1 0 0 10u 0"])
         self.loads += 1
         self.solved = None
+
+    def _reload(self, nodesets=None):
+        """Load the die again with other nodesets, keeping every source and option that was set."""
+        settings = self.session.settings()
+        self.session.close()
+        self._load(nodesets)
+        self.session.run(settings)
 
     def guess(self):
         """Reload the die with the bias node voltages of its last operating point as nodesets."""
@@ -171,37 +214,24 @@ class Die(Bench):
         if self.condition:
             self.set_condition(**self.condition)
 
+    def _key(self, code, extra=()):
+        return tuple(self.condition.values()), self.trims, code, tuple(extra)
+
     def operate(self, code, extra=()):
         """Operating point at one code: output, both output nodes, every channel's current and the extra vectors."""
         if self.condition is None:
             raise BenchError("no condition set before the operating point")
 
         # A point already solved under the same condition and trims is the same point
-        key = (tuple(self.condition.values()), self.trims, code, tuple(extra))
+        key = self._key(code, extra)
         if key in self.known:
             return dict(self.known[key])
         self.operating_points += 1
-        vectors = ["i(vmeter)", "v(ioutp)", "v(ioutn)", "v(avdd)", "v(dvdd)"]
-        vectors += [element_probe(channel, side) for channel in channel_names() for side in ("p", "n")]
-        vectors += list(extra)
-        found = None
-        self.session.run([f"alter vcode dc={code}"])
+        vectors = self._vectors(extra)
 
         # The first point of a die with a bootstrap goes straight to it, since other tolerances seldom rescue it
         first = self.solved is None and not self.nodesets and self.bootstrap is not None
-        for scale in RETRY_SCALES[:1] if first else RETRY_SCALES:
-            try:
-                if scale != 1:
-                    self.retries += 1
-                    print(f"no operating point at code {code}: trying again with the tolerances times {scale:g}", flush=True)
-                self._tolerances(scale)
-                self.session.run(["op"])
-                found = self._read(vectors, None)
-                break
-            except NoSolution:
-                continue
-            finally:
-                self._tolerances(1)
+        found = self._direct(code, vectors, RETRY_SCALES[:1] if first else RETRY_SCALES)
         if found is None and self.solved is None and not self.nodesets and self.bootstrap:
             print(f"no operating point at code {code}: loading the die again with the bias of its block runs", flush=True)
             self.nodesets = self.bootstrap(self.condition, self.trims)
@@ -211,26 +241,72 @@ class Die(Bench):
             self.operating_points -= 1
             return self.operate(code, extra)
         if found is None:
-            found = self._detour(code, vectors)
-        self.solved = code
+            found = self._route(code, extra)
         self.known[key] = dict(found)
         return found
+
+    @staticmethod
+    def _vectors(extra=()):
+        vectors = ["i(vmeter)", "v(ioutp)", "v(ioutn)", "v(avdd)", "v(dvdd)"]
+        vectors += [element_probe(channel, side) for channel in channel_names() for side in ("p", "n")]
+        return vectors + list(extra)
+
+    def _direct(self, code, vectors, scales):
+        """Operating point from the deck's own start, at each tolerance scale in turn, or None."""
+        self.session.run([f"alter vcode dc={code}"])
+        for scale in scales:
+            try:
+                if scale != 1:
+                    self.retries += 1
+                    print(f"no operating point at code {code}: trying again with the tolerances times {scale:g}", flush=True)
+                self._tolerances(scale)
+                self.session.run(["op"])
+                found = self._read(vectors, None)
+            except NoSolution:
+                continue
+            finally:
+                self._tolerances(1)
+            self.solved = code
+            return found
+        return None
 
     def _tolerances(self, scale):
         self.session.run([f"option {' '.join(f'{name}={value * scale:g}' for name, value in self.tolerances.items())}"])
 
-    def _detour(self, code, vectors):
-        """Reach the code by a DC sweep from the last code that converged, or from a neighbour."""
-        starts = [start for start in (self.solved, code - 1, code + 1) if start is not None and 0 <= start < 1024 and start != code]
-        for start in dict.fromkeys(starts):
-            self.detours += 1
-            print(f"no operating point at code {code}: sweeping from code {start}", flush=True)
-            try:
-                self.session.run([f"dc vcode {start} {code} {code - start}"])
-                return self._read(vectors, 1)
-            except NoSolution:
+    def _route(self, code, extra=()):
+        """Reach the code from the whole solution of a nearby code that converges directly.
+
+        The start code is solved again, the die is loaded with its every node voltage as nodesets and
+        the code is solved from there. The die is then loaded again as it was, so later points start
+        as before."""
+        vectors = self._vectors(extra)
+        here = self._key(None)[:2]
+        known = [key[2] for key in self.known if key[:2] == here]
+        starts = route_order(code, [start for start in (*known, code - 1, code + 1, *ROUTE_STARTS) if 0 <= start < 1024])
+        driven = driven_nodes(self.deck.read_text().splitlines())
+        nodes = self.folder / f"{self.deck.stem}.start"
+        tried = []
+        for start in starts[:ROUTE_TRIES]:
+            print(f"no operating point at code {code}: starting from the solution of code {start}", flush=True)
+            if self._direct(start, vectors, RETRY_SCALES[:1]) is None:
+                tried.append(f"code {start} found no operating point of its own")
                 continue
-        raise NoSolution(f"no operating point at code {code}, directly or from codes {starts}")
+            self.session.run([f"wrnodev {nodes}"])
+            self._reload(solution_nodesets(nodes.read_text(), driven))
+            found = self._direct(code, vectors, RETRY_SCALES[:1])
+
+            # A die that had no bias to start from takes it from this point, as guess() would.
+            if found is not None and not self.nodesets:
+                self.session.run([f"wrnodev {nodes}"])
+                self.nodesets = bias_nodesets(nodes.read_text())
+            self._reload()
+            if found is not None:
+                self.routes += 1
+                return found
+            tried.append(f"code {start} converged, and code {code} found no operating point from its solution")
+        scales = ", ".join(f"{scale:g}" for scale in RETRY_SCALES)
+        raise NoSolution(f"no operating point at code {code}, directly with the tolerances times {scales} "
+                         f"or from the solution of a nearby code: {'; '.join(tried)}")
 
     def _read(self, vectors, point):
         """Print the vectors, at one point of a sweep for node values, and check that each came back."""
@@ -362,7 +438,7 @@ def sweep(writer, nodesets, tolerances, folder, condition, trims, workers, refer
     check_code, check_current = reference
 
     def work(index):
-        die = Die(lambda start, loads: writer(folder / f"sweep{index}.sp", start), folder, nodesets, tolerances)
+        die = Die(lambda start, loads: writer(folder / f"sweep{index}_{loads}.sp", start), folder, nodesets, tolerances)
         try:
             die.set_condition(**condition)
             die.set_trims(*trims)
@@ -470,7 +546,7 @@ def main(argv=None):
             heldout = largest_difference_lsb(built, direct)
         worst = margins({code: points[code] for code in MARGIN_CODES})
         print(f"{die.operating_points} operating points on one die, {die.retries} tried again, "
-              f"{die.detours} sweeps from a code that converged", flush=True)
+              f"{die.routes} reached by a route", flush=True)
     finally:
         die.close()
 

@@ -221,3 +221,146 @@ def test_bias_nodesets_from_the_block_runs_take_the_instance_prefix():
             ".ic v(iref) = 1.1\n.ic v(s_u5) = 2.1\n.ic v(ru) = 2.2\n")
     assert transfer.bias_nodesets(text, prefix="xdut.") == [
         ".nodeset v(xdut.vbpu)=1.7", ".nodeset v(xdut.xbias.vnu)=0.9", ".nodeset v(iref)=1.1", ".nodeset v(xdut.ru)=2.2"]
+
+
+def test_flips_between_codes():
+    assert transfer.flips(14, 15) == [63]
+    assert transfer.flips(0, 15) == [63, 64, 65, 66]
+    assert transfer.flips(511, 512) == [31, 63, 64, 65, 66] == transfer.flips(512, 511)
+    assert transfer.flips(0, 1023) == list(range(67))
+    assert transfer.flips(700, 700) == []
+
+
+@pytest.mark.parametrize("starts", [[0, 511], [511, 0]])
+def test_route_starts_from_the_code_with_fewest_inputs_to_move(starts):
+    assert transfer.route_order(1023, starts) == [511, 0]
+    assert transfer.route_order(15, starts + [15]) == [0, 511]
+
+
+@pytest.mark.parametrize("starts", [[13, 14], [14, 13]])
+def test_route_starts_from_the_nearer_code_of_equal_moves(starts):
+    assert transfer.route_order(15, starts) == [14, 13]
+
+
+@pytest.mark.parametrize("starts", [[0, 32], [32, 0]])
+def test_route_starts_from_the_lower_code_of_equal_moves_and_distance(starts):
+    assert transfer.route_order(16, starts) == [0, 32]
+
+
+def test_driven_nodes_are_those_that_sources_hold_against_ground():
+    lines = ["Vavdd avdd 0 {vdd}", "Vmeter ioutp load 0", "Bt1 tin1 0 V = v(code) > 15.5 ? v(dvdd) : 0",
+             "Rload load 0 500", "Xt1 t1 tin1 dvdd 0 sg13g2_buf_1", "Iref avdd iref 16u"]
+    assert transfer.driven_nodes(lines) == {"avdd", "tin1"}
+    deck = transfer.driven_nodes(transfer.harness() + transfer.trim_pins() + transfer.stimulus() + transfer.replicas())
+    assert {"avdd", "dvdd", "code", "clk_source", "fault", "tgin5", "tuin0", "tin63", "bin3", "probe_u"} <= deck
+    assert not {"ioutp", "ioutn", "load", "iref", "t1", "b0", "clk"} & deck
+
+
+def test_solution_nodesets_leave_out_the_driven_nodes():
+    text = ("* Intermediate Transient Solution\n.ic v(avdd) = 3.3\n.ic v(xdut.vbpu) = 1.70625\n"
+            ".ic v(xdut.xswitch.xsteer3.com) = 0.66\n.ic v(tin1) = 1.2\n.ic v(ioutp) = 0.25\n")
+    assert transfer.solution_nodesets(text, {"avdd", "tin1"}) == [
+        ".nodeset v(xdut.vbpu)=1.70625", ".nodeset v(xdut.xswitch.xsteer3.com)=0.66", ".nodeset v(ioutp)=0.25"]
+
+
+@pytest.mark.parametrize("text", ["* nothing\n", ".ic v(ioutp) = banana\n", ".ic ioutp 1\n", ".ic v(avdd) = 3.3\n"])
+def test_missing_or_garbled_solution_fails(text):
+    with pytest.raises(transfer.BenchError):
+        transfer.solution_nodesets(text, {"avdd"})
+
+
+def test_session_keeps_the_latest_setting_of_each_source_and_option(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 1 0 3\nR1 1 2 1k\nR2 2 0 2k\n.end\n")
+    session = transfer.Session(deck, tmp_path / "divider.log")
+    try:
+        session.run(["alter v1 dc=1.5", "option reltol=1e-4 abstol=1e-10", "op", "alter r2 4k", "alter v1 dc=2", "option reltol=1e-5"])
+        assert session.settings() == ["option abstol=1e-10", "alter r2 4k", "alter v1 dc=2", "option reltol=1e-5"]
+    finally:
+        session.close()
+
+
+def test_reload_keeps_every_source_that_was_altered(tmp_path):
+    die = small_die(tmp_path, "* divider\nV1 1 0 3\nR1 1 2 1k\nR2 2 0 2k\n.end\n")
+    try:
+        die.session.run(["alter r2 4k", "alter v1 dc=1.5"])
+        die._reload([".nodeset v(2)=1"])
+        assert die.loads == 2 and ".nodeset v(2)=1" in die.deck.read_text()
+        assert transfer.parse_values(die.session.run(["op", "print v(2)"]))["v(2)"] == pytest.approx(1.2)
+    finally:
+        die.close()
+
+
+class SummingDie(transfer.Die):
+    """The latch inputs alone, each into a virtual ground through a resistor of its weight."""
+
+    @staticmethod
+    def _vectors(extra=()):
+        return ["i(vsum)", *extra]
+
+
+def summing_die(folder, fault=False):
+    """Die whose i(vsum) is 1.2 uA a code, and with a fault no operating point once line t1 is high."""
+    deck = ["* latch inputs", "Vavdd avdd 0 3.3", "Vdvdd dvdd 0 1.2", "Rref avdd iref 1k", "Rsink iref 0 1k",
+            *(line for line in transfer.trim_pins() if line.startswith("V")),
+            *(line for line in transfer.stimulus() if not line.startswith("X")),
+            "Vsum sum 0 0", *(f"Rt{line} tin{line} sum 62.5k" for line in range(1, 64)),
+            *(f"Rb{bit} bin{bit} sum {1e6 / (1 << bit):g}" for bit in range(4))]
+    if fault:
+        deck += ["Bfault 0 fault I = v(tin1) > 0.6 ? 1m : v(fault) * 1m", "Cfault fault 0 1p"]
+
+    def writer(nodesets, loads):
+        path = folder / f"summing{loads}.sp"
+        path.write_text("\n".join([*deck, *nodesets, ".end"]) + "\n")
+        return path
+
+    die = SummingDie(writer, folder)
+    die.set_condition(**transfer.TRIM_CONDITION)
+    return die
+
+
+def test_route_reaches_the_operating_point_of_the_code(tmp_path):
+    die = summing_die(tmp_path)
+    try:
+        direct = die.operate(700)["i(vsum)"]
+        assert direct == pytest.approx(700 * 1.2e-6, rel=1e-9)
+        assert die._route(700)["i(vsum)"] == pytest.approx(direct, rel=1e-9)
+        assert die.routes == 1 and die.loads == 3 and die.known[die._key(700)]["i(vsum)"] == direct
+    finally:
+        die.close()
+    assert "alter vcode dc=701" in (tmp_path / "summing0.log").read_text()
+    start = (tmp_path / "summing1.sp").read_text()
+    assert ".nodeset v(iref)=1.65" in start and "v(tin1)" not in start and "v(sum)" not in start
+
+    # The die takes the bias of the routed point, as guess() would, and keeps its sources
+    assert (tmp_path / "summing2.sp").read_text() == start
+    assert "alter vtg5 dc=1.2" in (tmp_path / "summing2.log").read_text()
+
+
+def test_a_die_with_its_bias_loads_again_as_it_was_after_a_route(tmp_path):
+    die = summing_die(tmp_path)
+    try:
+        die.nodesets = [".nodeset v(iref)=1.6"]
+        die._route(15)
+        assert die.nodesets == [".nodeset v(iref)=1.6"]
+        assert die.operate(16)["i(vsum)"] == pytest.approx(16 * 1.2e-6, rel=1e-9)
+    finally:
+        die.close()
+    assert ".nodeset v(iref)=1.6\n" in (tmp_path / "summing2.sp").read_text()
+
+
+def test_a_code_that_no_route_reaches_fails_and_says_what_was_tried(tmp_path):
+    die = summing_die(tmp_path, fault=True)
+    try:
+        assert die.operate(15)["i(vsum)"] == pytest.approx(15 * 1.2e-6, rel=1e-9)
+        with pytest.raises(transfer.NoSolution) as failure:
+            die.operate(16)
+        assert die.retries == 2 and die.routes == 0
+    finally:
+        die.close()
+    assert str(failure.value) == (
+        "no operating point at code 16, directly with the tolerances times 1, 3, 0.333333 or from the solution of a nearby code: "
+        "code 17 found no operating point of its own; "
+        "code 0 converged, and code 16 found no operating point from its solution; "
+        "code 15 converged, and code 16 found no operating point from its solution; "
+        "code 511 found no operating point of its own")
