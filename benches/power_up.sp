@@ -156,7 +156,8 @@ Vd7 d7 0 pwl(0 {dvdd * 1})
 Vd8 d8 0 pwl(0 {dvdd * 1})
 Vd9 d9 0 pwl(0 {dvdd * 1})
 
-.options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
+* The supply and IREF ramps stopped on a time step too small at reltol 1e-3.
+.options klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 .control
 set wr_singlescale
 set wr_vecnames
