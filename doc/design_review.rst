@@ -133,3 +133,28 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The macro holds no feedback amplifier and no self-biased block. Every bias current is mirrored from IREF, so no stability or start-up row applies.
      - The odd-input run at tt (IREF 20% low and high), in the datasheet.
 
+   * - W1
+     - Once every source is parked on IOUTN, an open IOUTP discharges through the IOUTP switches' drain junctions and falls back through the comparator's threshold. A FAULT pin taken from the comparator would then drop while the primary is still broken, release the code, and let IOUTP rise to 1.67 V again, over and over.
+     - high
+     - One fault flag in the logic, set by the comparator's rising edge and cleared only by RST_N, drives the FAULT pin, the code registers' clear and the clock driver's hold.
+     - Rows ``fault_held`` (FAULT still high 2.5 µs after the load opened; at fast the comparator had cleared by then) at every corner and clock mode, and the logic bench's cases of a comparator pulse that drops.
+   * - W2
+     - With CLK stopped low (the trim procedure's state) or high, a flag that reaches the latches only through the clocked registers never parks the sources, so an open output at code 1023 keeps 1.67 V on every on switch.
+     - high
+     - The flag clears both code registers asynchronously, as RST_N does, and holds CK low and CKB high in the clock driver, so the latches pass code 0 with CLK running or stopped.
+     - Rows ``open_output_time`` (2 µs) and ``parked_oxide`` (1.32 V) at every corner with CLK running, stopped low and stopped high, on the ``open_output`` bench.
+   * - W4
+     - While AVDD or IREF ramps, the threshold and IOUTP are both near 0 V and the comparator's offset decides its output, so a healthy die could latch a fault at power-up.
+     - medium
+     - The threshold is made from array quarter units on VBPU, so it follows the output current through any change of IREF or AVDD, a pull-down holds the comparator at no fault without bias, and the logic ignores the comparator for 4 CLK edges after RST_N rises. The datasheet says that RST_N stays low until AVDD, DVDD and IREF are up and that the protection arms only after those edges.
+     - Row ``false_trips_power_up`` at every corner in both supply orders, with IREF switched off and on while armed; rows ``false_trips_step`` and ``false_trips_sine``; the logic bench's blanking cases.
+   * - D1
+     - At tt on 8 mismatch samples of a seed that CI does not use, one die found no operating point at code 1023 after trim, and both detours failed: one swept from code 0 to 1023 in a single step, the other started from code 1022, which had never been solved. Once the comparator was in the netlist the plain run at tt failed the same way at code 15.
+     - high
+     - A code with no operating point of its own is reached from the whole solution of a nearby code that converges directly, loaded as nodesets on every node, and the bench fails only when no such route reaches it. A DC sweep that moved one latch input at a time fell back to gmin stepping from zero at every step and was not used.
+     - Every transfer row at every corner and sample; seeds 2 to 5 at tt (32 dies) and the yield record of 64 dies in the design notes, where every die converged.
+   * - D2
+     - The odd-input table did not say what an open or shorted IOUTP does to the LV switches, and the datasheet did not say how to release RST_N or when the protection arms.
+     - medium
+     - The odd-input bench adds IOUTP open at codes 0 and 1023 and shorted to AVSS and to AVDD, each with IOUTP, IOUTN and the largest LV gate-oxide voltage, at tt, slow and fast. The datasheet gives them before and after the protection, forbids a connection to AVDD, and states the reset and arming rules.
+     - ``signoff sim benches/records.toml odd_inputs --corner tt,slow,fast``, recorded in the design notes and the datasheet.

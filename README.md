@@ -4,16 +4,21 @@ ampexcite is a 10-bit segmented current-steering DAC hard macro for IHP SG13G2. 
 
 ```
  D[9:0] ─►┌──────────────────┐ T1..T63    ┌──────────┐ GP/GN  ┌──────────┐
- CLK ────►│ ampexcite_logic  │───────────►│  latch   │───────►│  steer   │──► IOUTP
- RST_N ──►│ register, retime │  B0..B3    │ x67      │  x67   │ cascode+ │──► IOUTN ─ 500 Ω
-          │ and decoder      │            └────▲─────┘        │ switches │
-          └────────▲─────────┘                 │ CK/CKB       └────▲─────┘
-                   └──── CKD ◄──── clock ◄─────┴── CLK             │ U1..U63, BN0..BN3
+ CLK ────►│ ampexcite_logic  │───────────►│  latch   │───────►│  steer   │──► IOUTN ─ 500 Ω
+ RST_N ──►│ register, retime,│  B0..B3    │ x67      │  x67   │ cascode+ │──► IOUTP ─┬─►
+ FAULT ◄──│ decoder and flag │            └────▲─────┘        │ switches │           │
+          └──▲──────▲─────┬──┘                 │ CK/CKB       └────▲─────┘           │
+             │      │     └─── FAULT ──►┌──────┴───┐               │                 │
+             │      └───────── CKD ◄────│  clock   │◄── CLK        │ U1..U63,        │
+             │                          └──────────┘               │ BN0..BN3        │
+             └──────────── FAULT_IN ◄──── fault_comp ◄─────────────┼─────────────────┘
  IREF ──►┌──────────┐ VBPU VBPB ┌────────────────────────┐         │
  TRIM_G ►│   bias   │──────────►│ csa: 432 units, refs,  │─────────┘
  TRIM_U ►│ + trims  │ VBC ─────►│ dummy ring             │
          └──────────┘           └────────────────────────┘
 ```
+
+A comparator on IOUTP detects an open output. The logic then sets a fault flag, which raises the FAULT pin, holds the code registers at zero and holds the latch clock low, so every source parks on IOUTN, with CLK running or stopped, until RST_N clears the flag.
 
 The six MSBs are unary (63 sources of 16 µA, each four 4 µA quarter units, one in each quadrant) and the four LSBs binary (1, 2, 4 and 8 µA from 1 µA units on their own gate line). The LSB is 1 µA.
 
@@ -57,7 +62,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `make -j2 ripple-clock` | the ripple bench with the clock running at tt, one deck a supply (about 35 minutes on 2 cores) |
 | `make yield` | the transfer at tt on 64 mismatch samples, then 1000 model dies drawn from their spread (`YIELD_CORES=4` for fewer cores) |
 | `make noise-ss`, `make noise-ff` | the noise check deck at ss and at ff |
-| `signoff sim benches/records.toml odd_inputs --corner tt` | the odd-input cases of the datasheet |
+| `signoff sim benches/records.toml odd_inputs --corner tt` | the odd-input cases of the datasheet, IOUTP open and shorted among them |
 | `python3 benches/plots.py build/signoff/ampexcite/spec` | draws the datasheet's curves into `doc/` from a whole run (needs matplotlib) |
 | `python3 benches/datasheet_table.py build/signoff/ampexcite/spec` | prints the datasheet's table of rows from a whole run |
 | `make flow` | runs the logic's stock OpenROAD flow at the slow and fast corners into `build/flow` and prints violations, slack and power (about 2 CPU-minutes) |
@@ -72,7 +77,9 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | DVDD, DVSS | supply | 1.08 to 1.32 V. The SPICE subcircuit names DVDD as VDDD (see the design notes) |
 | IREF | input | 16 µA into the pin, from an AVDD-referenced source of at least 100 MΩ at 10 kHz with at most 0.2 pF |
 | CLK | input | 3.2 MHz sample clock |
-| RST_N | input | asynchronous reset of the logic, active low (logic block) |
+| RST_N | input | asynchronous reset of the logic and its fault flag, active low; held low until AVDD, DVDD and IREF are up (logic block) |
+| FAULT | output | fault flag at DVDD level, set when IOUTP opens, cleared only by RST_N (logic block); the same net holds the macro's latch clock |
+| FAULT_IN | output | the open-output comparator's output into the logic (between the analog macro and the logic) |
 | D[9:0] | input | code, straight binary, sampled on the rising edge of CLK at the pin (logic block) |
 | T1..T63, B0..B3 | input | decoder outputs into the switch latches (between the logic and the analog macro) |
 | CKD | output | late clock tap for the logic, after every latch has closed |

@@ -8,11 +8,14 @@ The six MSBs steer 63 equal unary sources of 16 µA and the four LSBs four binar
 
 ```
  D[9:0] ─►┌──────────────────┐ T1..T63    ┌──────────┐ GP/GN  ┌──────────┐
- CLK ────►│ ampexcite_logic  │───────────►│  latch   │───────►│  steer   │──► IOUTP
- RST_N ──►│ register, retime │  B0..B3    │ x67      │  x67   │ cascode+ │──► IOUTN ─ 500 Ω
-          │ and decoder      │            └────▲─────┘        │ switches │
-          └────────▲─────────┘                 │ CK/CKB       └────▲─────┘
-                   └──── CKD ◄──── clock ◄─────┴── CLK             │ U1..U63, BN0..BN3
+ CLK ────►│ ampexcite_logic  │───────────►│  latch   │───────►│  steer   │──► IOUTN ─ 500 Ω
+ RST_N ──►│ register, retime,│  B0..B3    │ x67      │  x67   │ cascode+ │──► IOUTP ─┬─►
+ FAULT ◄──│ decoder and flag │            └────▲─────┘        │ switches │           │
+          └──▲──────▲─────┬──┘                 │ CK/CKB       └────▲─────┘           │
+             │      │     └─── FAULT ──►┌──────┴───┐               │                 │
+             │      └───────── CKD ◄────│  clock   │◄── CLK        │ U1..U63,        │
+             │                          └──────────┘               │ BN0..BN3        │
+             └──────────── FAULT_IN ◄──── fault_comp ◄─────────────┼─────────────────┘
  IREF ──►┌──────────┐ VBPU VBPB ┌────────────────────────┐         │
  TRIM_G ►│   bias   │──────────►│ csa: 432 units, refs,  │─────────┘
  TRIM_U ►│ + trims  │ VBC ─────►│ dummy ring             │
@@ -21,13 +24,14 @@ The six MSBs steer 63 equal unary sources of 16 µA and the four LSBs four binar
 
 | Block | Contents |
 |---|---|
-| ampexcite_logic | 10-bit input register on CLK, retiming register on CKD, 6-to-63 thermometer decoder, 4 binary lines (SystemVerilog, stock OpenROAD flow) |
+| ampexcite_logic | 10-bit input register on CLK, retiming register on CKD, 6-to-63 thermometer decoder, 4 binary lines, the fault flag and its blanking count (SystemVerilog, stock OpenROAD flow) |
 | bias | IREF input mirror, 6-bit gain trim on the 128 µA master current, unary reference sink with the 5-bit partition trim, binary reference sink, cascode biases, level shifters for the 11 trim bits |
 | csa | 252 unary quarter units, 15 binary units, the unary reference (64 quarter units) and the binary reference (4 units) as diodes inside the array, and a dummy ring (the drawn core) |
 | steer | HV PMOS cascode and LV PMOS switch pair, one a source |
-| latch, clock | LV retiming latches, transparent while CLK is low, and the clock driver with the late tap CKD |
+| latch, clock | LV retiming latches, transparent while CLK is low, and the clock driver with the late tap CKD and the fault hold, which keeps CK low and CKB high |
+| fault_comp | open-output comparator on IOUTP, with a threshold of two array quarter units through a poly resistor |
 
-The macro holds no feedback amplifier and no self-biased block. Every bias current is mirrored from IREF, so the DAC needs no start-up circuit and has no loop whose stability must be shown, and the datasheet carries no stability or start-up row.
+The macro holds no feedback amplifier and no self-biased block. Every bias current is mirrored from IREF, the comparator's among them, so the DAC needs no start-up circuit and has no loop whose stability must be shown, and the datasheet carries no stability or start-up row.
 
 ## Pins
 
@@ -37,12 +41,15 @@ The macro holds no feedback amplifier and no self-biased block. Every bias curre
 | DVDD, DVSS | supply | 1.08 to 1.32 V |
 | IREF | input | 16 µA into the pin, from an AVDD-referenced source of at least 100 MΩ at 10 kHz with at most 0.2 pF |
 | CLK | input | sample clock, 3.2 MHz |
-| RST_N | input | asynchronous reset of both logic registers, active low; release it between 10 ns and half a period after a rising CLK edge |
+| RST_N | input | asynchronous reset of both logic registers and the fault flag, active low; hold it low until AVDD, DVDD and IREF are up, and release it between 10 ns and half a period after a rising CLK edge |
+| FAULT | output | fault flag at DVDD level, high once an open IOUTP has been detected, cleared only by RST_N |
 | D[9:0] | input | code, straight binary, sampled on the rising edge of CLK |
 | TRIM_G[5:0] | input | gain trim, code 32 nominal, 0.25% a step, must be driven |
 | TRIM_U[4:0] | input | partition trim, code 16 nominal, 0.5% a step, must be driven |
 | IOUTP | output | 0 to 1.023 mA into 500 Ω in parallel with 10 pF; keep it below 0.6 V |
 | IOUTN | output | complementary current into the internal 500 Ω termination; it needs no load |
+
+Between the analog macro and the logic run the decoder outputs (T1 to T63, B0 to B3), the late clock tap CKD, the comparator's output FAULT_IN (macro to logic) and the fault flag back into the clock driver (logic to macro, the same net as the FAULT pin).
 
 The range covered is -40 to 125 C.
 
@@ -59,6 +66,25 @@ The two trims are static. Find them once for each die at 27 C, AVDD 3.3 V and DV
 3. Read code 1023 and pick TRIM_G for 1.023 mA, then confirm it the same way.
 
 Hold both codes for every other supply and temperature of that die. With the clock held low the latches are transparent, so the tester can step D and read the DC output at each code.
+
+## Open-output protection
+
+A broken primary or cable leaves IOUTP open. The full-scale current then lifts IOUTP and every switch's common node to about 1.65 V, which the LV switches would hold from gate to source. A comparator watches IOUTP against a threshold of 0.82 to 1.05 V over the specification's ranges (normal output is at most 0.52 V). When IOUTP rises through it, the comparator raises FAULT_IN and the logic sets its fault flag, which
+
+- drives the FAULT pin high,
+- holds both code registers at zero, as RST_N does, and
+- holds CK low and CKB high in the clock driver, so the latches pass code 0 whether CLK runs or is stopped low or high.
+
+Every source is then parked on IOUTN within 12 to 16 ns of the load opening, and the largest voltage across any LV gate oxide falls back to at most 1.15 V. The overstress lasts until then, 11 to 15 ns at up to 1.70 V. The flag holds until RST_N is asserted, also when the open IOUTP has discharged below the threshold and the comparator has cleared. To restart after the load is mended, pulse RST_N low.
+
+The logic ignores the comparator for 4 rising CLK edges after RST_N rises, so the protection arms only once CLK has run those cycles. Before that an open output is not detected, and with CLK stopped after reset it is never armed. Keep RST_N low until AVDD, DVDD and IREF are up.
+
+| Mode | IOUTP | IOUTN | AVDD | DVDD |
+|---|---|---|---|---|
+| On | the code's current into the load | the complement into the termination | 1.63 mA at tt whatever the code (sources, bias, comparator, IREF) | the latches and clock driver while CLK runs |
+| Fault parked, IOUTP open | no current; floats near 1.0 V and falls slowly through the switches' drain junctions | the whole 1.023 mA, 0.51 V at tt | 1.63 mA at tt | 1.1 to 3 µA, mostly the comparator's pull-up |
+
+The comparator adds 0.02 pF and no measurable leakage to IOUTP. Its figures at each corner, with the runs that made them, are in the table below and in the design notes.
 
 ## Performance
 
@@ -124,5 +150,18 @@ Each case below comes from one run at tt on the whole analog core, with the latc
 | DVDD absent, AVDD 3.3 V | 434.1 µA at codes 0 and 1023 | AVDD draws 1.43 mA |
 
 Full scale follows IREF in proportion, and the gain trim's ends give 942 and 1104 µA at full scale, about 8% either side of nominal. At the ends of the partition trim a unary source sits 1.34 LSB below and 1.02 LSB above sixteen binary LSBs. With DVDD absent the latches hold both switch gates of every pair low, so each source splits between IOUTP and IOUTN and IOUTP carries about 0.42 of full scale whatever the code. Keep DVDD up whenever AVDD is, or hold the load off until DVDD is present. With AVDD absent the output carries no current and DVDD draws only leakage.
+
+The output faults below come from the same bench at tt on the circuits of commit e9f332c, with the code held on the latch inputs, so that the protection cannot act (the figures at slow and fast are in the design notes). The column with the protection gives the parked state of `signoff sim signoff/ampexcite.toml open_output --corner tt` where the protection trips, and otherwise repeats the state without it, because the protection does not trip. The oxide figure is the largest gate-source or gate-drain voltage of any LV switch.
+
+| Output | Code | Without the protection: IOUTP, IOUTN, oxide | With the protection: IOUTP, IOUTN, oxide |
+|---|---|---|---|
+| IOUTP open | 1023 | 1.665 V, 0.512 V, 1.666 V | parked, FAULT high: 1.03 V, 0.512 V, 1.149 V |
+| IOUTP open | 0 | 0.173 V, 0.512 V, 1.027 V | no trip, the same |
+| IOUTP shorted to AVSS | 1023 | 0 V, 0 V, 1.200 V | no trip, the same |
+| IOUTP shorted to AVSS | 0 | 0 V, 0.512 V, 1.200 V | no trip, the same |
+| IOUTP shorted to AVDD | 1023 | 3.300 V, 3.245 V, 3.300 V | parked at code 0, FAULT high: 3.300 V, 3.245 V, 3.270 V |
+| IOUTP shorted to AVDD | 0 | 3.300 V, 3.245 V, 3.270 V | the same, FAULT high |
+
+Never connect IOUTP to AVDD or to any node above about 1.3 V. The IOUTP switches' drain junctions then conduct into their wells, IOUTN and every common node follow IOUTP, about 6.5 mA flows from IOUTP into the IOUTN termination, and the LV switches hold up to AVDD across their oxide. The protection raises FAULT but cannot remove that stress. A short to AVSS is harmless: the output current flows into it and the oxide voltages are those of normal operation. At code 0 an open IOUTP carries no current and is not detected until a code above 0 lifts it through the threshold.
 
 With the clock stopped low the latches stay transparent and IOUTP follows the decoder, which holds the last code registered. The ripple bench runs in exactly that state, with code 1023 registered and CLK then held low, and its output holds full scale to the ripple figures in the table above. With the clock stopped high the latches hold the code they last took; no run was made of that case.

@@ -195,3 +195,101 @@ Note that the Liberty corners and the analog corners differ in temperature (the 
 **Summary line read as the arrival.** The first parser read every `data arrival time` line of a path, including the summary's negated copy, and failed the run. It now takes the first one.
 
 **Hold at the D pins.** With D held to 0 ns at the pin, the input register's clock tree (0.16 ns at fast, 0.36 ns at slow) left every D bit 0.24 ns short of hold after the tree was built. The repair after the tree inserts one delay gate on each D input, and the margin HOLD_SLACK_MARGIN of 0.05 ns leaves 0.11 ns of hold slack at fast.
+
+## Open-output protection
+
+### The hazard without protection
+
+`signoff sim benches/records.toml odd_inputs --corner tt,slow,fast -j 3` on the circuits of commit e9f332c, each case a DC operating point of the whole analog core with the latches transparent and the code held on their inputs, so the protection cannot act. The load is 1 GΩ for an open IOUTP, 1 mΩ for a short to AVSS, and a bench resistor of 1 mΩ joins IOUTP to AVDD for the short to AVDD. The oxide figure is the largest gate-source or gate-drain voltage of any LV switch (the body is the common node, so gate to body is the gate-source figure).
+
+| Case | Code | tt: IOUTP, IOUTN, oxide | slow: IOUTP, IOUTN, oxide | fast: IOUTP, IOUTN, oxide |
+|---|---|---|---|---|
+| IOUTP open | 1023 | 1.665, 0.512, 1.666 V | 1.653, 0.558, 1.653 V | 1.644, 0.471, 1.644 V |
+| IOUTP open | 0 | 0.173, 0.512, 1.027 V | 0.029, 0.558, 1.051 V | 0.508, 0.471, 0.847 V |
+| IOUTP shorted to AVSS | 1023 | 0, 0, 1.200 V | 0, 0, 1.080 V | 0, 0, 1.320 V |
+| IOUTP shorted to AVSS | 0 | 0, 0.512, 1.200 V | 0, 0.558, 1.080 V | 0, 0.471, 1.320 V |
+| IOUTP shorted to AVDD | 1023 | 3.300, 3.245, 3.300 V | 3.000, 2.952, 3.000 V | 3.600, 3.542, 3.600 V |
+| IOUTP shorted to AVDD | 0 | 3.300, 3.245, 3.270 V | 3.000, 2.953, 2.973 V | 3.600, 3.542, 3.569 V |
+
+An open IOUTP at full scale rises until the off switches carry the current to IOUTN, so every common node and IOUTP sit near DVDD plus a threshold and every on switch holds that voltage from gate to source. At code 0 an open IOUTP floats at a level set by leakage and no switch sees more than DVDD. A short to AVSS is a normal code with no output voltage, and the largest oxide voltage is DVDD, from an off switch's gate to its drain. A short to AVDD forward-biases the IOUTP switches' drain junctions into their n-wells, lifts every common node and IOUTN to within 60 mV of AVDD, and drives about 6.5 mA from the AVDD short into the IOUTN termination. No protection inside the macro can undo that case, and the datasheet forbids it. The same run gave IOUTP 434 µA at tt with DVDD absent, as before; at slow the DVDD-absent case found no operating point from zero or from a nearby code, which the record leaves open.
+
+### The comparator
+
+`circuits/fault_comp.sp` compares IOUTP with a threshold made by two array quarter units on VBPU through an rppd resistor of about 116 kΩ (0.92 V at tt). Its tail is two more quarter units on VBPU, its input pair HV PMOS with the body on the tail, its load an HV NMOS mirror, and a second stage with a quarter-unit load drives an HV NMOS open drain into a DVDD node with a weak LV pull-up and an LV inverter, which gives FAULT_IN at DVDD level. Because the threshold current and the output current come from the same gate line, their ratio holds through every change of IREF or AVDD, which the power-up bench shows: IREF switched off and on while armed gave no comparator edge at any corner. A long HV NMOS with its gate at AVDD (XNP) holds the second stage low when the bias is absent, so the comparator says no fault without IREF.
+
+Threshold over 8 mismatch samples (`signoff sim signoff/ampexcite.toml threshold --corner C --samples 8 -j 2`, and `benches/records.toml` for the crossings):
+
+| Corner | Threshold | Offset against the threshold node |
+|---|---|---|
+| tt | 0.9225 to 0.9325 V | -3.4 to 4.1 mV |
+| slow | 1.0035 to 1.0145 V | ±3.6 mV |
+| fast | 0.8465 to 0.8575 V | -4.2 to 4.4 mV |
+| fast_hot_low | 0.8455 to 0.8555 V | |
+| fast_slow_passives | 1.0355 to 1.0465 V | |
+| slow_fast_passives | 0.8215 to 0.8315 V | |
+| slow_hot | 1.0335 to 1.0445 V | |
+| seeds 101 and 202 (`--seed N`), tt, slow, fast | 0.8405 to 1.0165 V | up to 8.8 mV |
+
+The input adds 0.018 to 0.020 pF to IOUTP and no leakage that the solver resolves (below 1e-17 A). An IOUTP step from 0.5 V to 1.7 V trips FAULT_IN in 9.8 to 13.4 ns. The comparator draws 20 µA from AVDD, and its pull-up draws 1.1 to 1.6 µA from DVDD only during a fault.
+
+### Parking
+
+`signoff sim signoff/ampexcite.toml open_output --corner C --at clock_mode=0,1,2 -j 1` at commit e9f332c. The load opens a quarter period after the rising edge that follows arming, at code 1023.
+
+| Corner | Time to park, CLK running, low, high | Oxide once parked | Peak oxide, time above 1.32 V | IOUTP, IOUTN at the end | Comparator at the end | FAULT at the end |
+|---|---|---|---|---|---|---|
+| tt | 14.5, 13.9, 14.5 ns | 1.149 V | 1.699 V, 13.1 ns | 1.028, 0.512 V | high | high |
+| slow | 16.0, 14.9, 16.0 ns | 1.126 V | 1.705 V, 14.5 ns | 1.161, 0.558 V | high | high |
+| fast | 12.6, 12.1, 12.6 ns | 1.138 V | 1.664 V, 11.2 ns | 0.603, 0.471 V | low | high |
+
+With CLK stopped high the latches are closed, and only the hold of CK low in the clock driver lets them pass code 0. Once parked, the open IOUTP discharges through the IOUTP switches' drain junctions. At fast it fell below the 0.85 V threshold within the 2.5 µs of the run and the comparator cleared, while the flag held FAULT high and the macro parked, which is the case that a flag taken from the comparator would have lost. AVDD draws 1.63 mA in the parked state, as at code 0 with the comparator's 20 µA, and DVDD 1.1 to 3.0 µA.
+
+Note that at fast the IOUTP switch gates overshoot DVDD by about 43 mV while the latches move, so an off switch sees 1.36 V from gate to drain for a few nanoseconds in normal operation (`running_oxide_v` of the same runs). The steady value is DVDD, 1.32 V. No row holds it.
+
+### Failures met
+
+**Fault reported with IREF off.** With the 16 µA source at zero, the bench's 100 MΩ still fed the bias about 28 nA, every current of the comparator fell to a few nanoamperes, and the second stage floated up, so FAULT_IN read 1.2 V with IOUTP at 1.64 V. XNP now holds the second stage low against its 4 µA load, which raised the trip delay from 4.6 ns to 12 ns.
+
+**Threshold off centre.** The first cut tripped at 0.904 V at tt, 0.831 V at fast and 0.985 V at slow. XRT went from 27 µm to 27.6 µm a segment, which puts tt at 0.9235 V.
+
+**A planted fault that left no figure.** The first threshold deck measured the rising edge of FAULT_IN, which a comparator with swapped inputs never makes, so the run was voided and the row had no value to miss. The deck now takes the threshold as the lowest IOUTP at which FAULT_IN is high: 0 V when it is high from the start, the sweep's 2 V when it never rises. The swapped inputs read 0 V.
+
+**Reference level before the first analysis.** `let half = v(dvdd)[0] / 2` written before the first analysis failed, because no vector exists yet. The threshold deck computes it after each analysis.
+
+**A ternary in a source's braces.** The first power-up deck wrote each supply ramp as a B source whose start was `{avdd_first > 0.5 ? 1u : 8u}`. ngspice left that expression unevaluated and both supplies sat at odd constant levels from time 0, so the code never reached the output. The starts are now params of their own, and the ramps are PWL sources.
+
+**Time step too small in the power-up deck.** With IREF following AVDD's ramp, the transient stopped at the end of the ramp at ss and -40 C ("trouble with node xdut.xbias.nx0"), and with IREF delayed it stopped later at tt and slow at reltol 1e-3. IREF now rises over 2 µs, 1 µs after AVDD is up, and the deck runs at reltol 1e-4, which passed in both supply orders at every corner in 244 to 282 s a run.
+
+**The flag in Icarus.** An asynchronous reset acts only on an edge in Icarus, so a RST_N low from time 0 would have left the flag unknown, and FAULT drives the clock driver. The transient benches start RST_N high and take it low at 1 ns.
+
+## Logic with the fault flag
+
+**Bench left FAULT_IN floating.** The logic bench as it stood never drove FAULT_IN, so the flag and the registers' clear went unknown and the new RTL gave 23989 failures. The bench drives FAULT_IN, and its model holds the flag and the blanking count.
+
+**A gating check on armed.** With FAULT_IN as a clock, OpenSTA took `armed` at the trip gate for a clock gate and reported -155.6 ns of hold against FAULT_IN's falling edge. Paths from clk and clk_late to fault_in are cut, because the blanking count holds trip low after reset and armed rising while FAULT_IN is high is meant to set the flag.
+
+**The comparator in the power figure.** At a 312.5 ns period the fault_in clock counted the flag and the trip gate as toggling at 3.2 MHz. `set_power_activity` does not take a clock port (STA-0310), so the clock's nominal period is 1 ms.
+
+**FAULT_IN unconstrained without a clock.** With no clock on FAULT_IN, `check_setup` reported the flag's clock pin unclocked and FAULT unconstrained. The flow now fails on any `check_setup` report.
+
+`signoff sim signoff/ampexcite.toml flow` with the clock latencies of the step runs with the fault hold: no violation, setup slack 1.077 ns at slow and 1.388 ns at fast, hold slack 0.319 ns and 0.105 ns, power 8.64 µW and 13.1 µW, FAULT_IN to the FAULT pin 1.32 ns at slow, 21 endpoints timed from FAULT_IN. OpenSTA does not time through the registers' clear-to-output arcs, so the decoder outputs are not timed from FAULT_IN. The blanking counter's five flip-flops are clocked every cycle after arming too, about 1 µW of the logic's power.
+
+## Operating points that need a route
+
+**A die with no operating point at code 1023.** Seed 2, sample 7 at tt (`signoff sim signoff/ampexcite.toml transfer --corner tt --seed 2 --samples 8 -j 3`) found no operating point at code 1023 after trim (TRIM_G 32, TRIM_U 16) once the comparator was in the netlist, at any tolerance scale, and both sweeps of the old detour failed: one swept from code 0 to 1023 in a single step, the other started from code 1022, which had never been solved. The plain run at tt failed the same way at code 15. A code with no operating point of its own is now reached by a route: a nearby code (fewest latch inputs to move, then nearest) is solved directly, the die is loaded again with every node voltage of that point as nodesets, and the code is solved from there. The die is then loaded back with its own bias. Sample 7 reached code 1023 from code 1022 with DNL 0.0957 LSB, INL 0.2475 LSB and full scale 1024.256 µA, and the plain run reached code 15 from code 14 with its earlier figures. Forced on codes that converge directly, the route gave the same output current to 0.3 pA. Seeds 2 to 5 at tt (32 dies) met every row with the repaired bench. A route costs about 35 s.
+
+**A DC sweep did not continue.** A detour that swept one latch input at a time, with itl2 at 400, stopped at every step on "singular matrix: check node xdut.xswitch.xsteer3.com", and ngspice fell back to gmin stepping from zero, which failed at the code sought. Even steps of a fiftieth of the input swing fell back once. Adding a start code and a route position to the latch-input sources changed the matrix of every point, and the same die then failed at code 0. The sources stay as they were.
+
+**Nodesets on source-held nodes.** Under KLU a nodeset on a node that only a voltage source holds cannot be stamped, and ngspice warned and solved nothing. The route leaves those nodes out.
+
+## Yield record after the protection
+
+`make yield` at commit e9f332c, with the comparator, the fault hold of the clock driver and the route of the transfer bench: the transfer at tt on 64 mismatch samples on 8 cores (18 minutes), then `benches/yield_record.py` with 1000 model dies drawn from their spread (seed 1). Every die converged: 61 directly, 2 after a retry with other tolerances, and sample 58 reached code 0 by a route from code 1. The plain run reached code 15 by a route from code 14. The unary sources spread by 0.168% and the binary bits by 0.68%, 0.37%, 0.26% and 0.21% (bit 0 to bit 3).
+
+| | Dies | DNL mean, sigma, largest | INL mean, sigma, largest |
+|---|---|---|---|
+| Transistors | 64 | 0.083, 0.016, 0.117 LSB | 0.191, 0.058, 0.328 LSB |
+| Model | 1000 | 0.081, 0.016, 0.132 LSB | 0.185, 0.054, 0.381 LSB |
+| Model with the sequence's gradients | 1000 | 0.089, 0.015, 0.164 LSB | 0.189, 0.056, 0.431 LSB |
+
+Every die of both met DNL within 0.5 LSB and INL within 1 LSB. The model's INL agreed with the transistors' within 0.0033 LSB on all 64 dies, full scale of the plain run was 1021.745 µA, headroom 0.322 V and off switch 0.629 V. This record replaces the one at commit 9ee05ff, which came before the noise change.
