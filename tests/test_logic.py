@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from benches import logic
+from benches import generate, logic
 
 ROOT = logic.ROOT
 GOOD = """logic bench: every code, both directions
@@ -75,9 +75,9 @@ def variant(tmp_path, old, new):
     return path
 
 
-@pytest.mark.parametrize("count", [1, 3])
+@pytest.mark.parametrize("count", [1, 3, 7])
 def test_bench_follows_the_blanking_count(tmp_path, count):
-    rtl = variant(tmp_path, "parameter int BLANK_CYCLES = 8", f"parameter int BLANK_CYCLES = {count}")
+    rtl = variant(tmp_path, f"parameter int BLANK_CYCLES = {generate.blank_cycles()}", f"parameter int BLANK_CYCLES = {count}")
     assert logic.run(rtl, tmp_path) == {"failures": 0, "unknown_outputs": 0}
 
 
