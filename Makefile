@@ -7,7 +7,7 @@ RECORDS = benches/records.toml
 BUILD = build
 
 .PHONY: all build logic logic-bench decks function blocks noise-ss noise-ff flow sweep transfer-reltol crossings yield ripple-clock ripple-clock-avdd ripple-clock-dvdd
-.PHONY: test pytest signoff pending clean
+.PHONY: test pytest signoff signoff-csa signoff-main pending clean
 
 all: build function
 
@@ -114,14 +114,22 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	$(MAKE) --no-print-directory signoff-csa signoff-main
+
+signoff-csa:
 	$(SIGNOFF) run signoff/csa.toml
+
+signoff-main:
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: build pytest signoff pending
+# run pytest and both sign-offs side by side after the build, each one's output kept together
+test: build
+	$(MAKE) --no-print-directory --output-sync=recurse -j3 pytest signoff-csa signoff-main
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf $(BUILD)

@@ -317,14 +317,14 @@ def open_output_deck():
 
 
 # Power-up: the first supply ramps at 1 us, the second at 8 us, each over 5 us, and IREF follows AVDD.
-# RST_N is released at 30 us, CLK runs until the logic has armed and code 1023 is out, and then stops low.
+# RST_N is released at 25 us, CLK runs until the logic has armed and code 1023 is out, and then stops low.
 # IREF is switched off and on again while the protection is armed.
 # IREF rises over 2 us, 1 us after AVDD is up: with IREF on AVDD's own ramp the step control failed
 # at the ramp's end at ss and -40 C.
 RAMP, FIRST_RAMP, SECOND_RAMP = 5e-6, 1e-6, 8e-6
 IREF_DELAY, IREF_RISE = 1e-6, 2e-6
-POWER_RELEASE = 30e-6
-IREF_OFF_AFTER, IREF_OFF_FOR, IREF_EDGE, POWER_TAIL = 2e-6, 20e-6, 1e-6, 40e-6
+POWER_RELEASE = 25e-6
+IREF_OFF_AFTER, IREF_OFF_FOR, IREF_EDGE, POWER_TAIL = 2e-6, 15e-6, 1e-6, 25e-6
 
 
 def power_timeline():

@@ -139,11 +139,11 @@ Vavdd avdd 0 pwl(0 0 {avdd_start} 0 {avdd_start + 5e-06} {vdd})
 Vdvdd dvdd 0 pwl(0 0 {dvdd_start} 0 {dvdd_start + 5e-06} {dvdd})
 Viref_up iref_up 0 pwl(0 0 {avdd_start + 6e-06} 0 {avdd_start + 8e-06} 1)
 Biref_on iref_on 0 V = v(iref_up) + v(iref_on_ramp)
-Viref_on iref_on_ramp 0 pwl(0 0 33640.6250n 0 34640.6250n -1 54640.6250n -1 55640.6250n 0)
+Viref_on iref_on_ramp 0 pwl(0 0 28640.6250n 0 29640.6250n -1 44640.6250n -1 45640.6250n 0)
 
 * reset, clock until the logic has armed, and code 1023
-Vrst rst_n 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 30000.0000n 0 30000.2000n {dvdd})
-Vclk clk_source 0 pwl(0 0 29921.7750n 0 29921.9750n {dvdd} 30078.0250n {dvdd} 30078.2250n 0 30234.2750n 0 30234.4750n {dvdd} 30390.5250n {dvdd} 30390.7250n 0 30546.7750n 0 30546.9750n {dvdd} 30703.0250n {dvdd} 30703.2250n 0 30859.2750n 0 30859.4750n {dvdd} 31015.5250n {dvdd} 31015.7250n 0 31171.7750n 0 31171.9750n {dvdd} 31328.0250n {dvdd} 31328.2250n 0 31484.2750n 0 31484.4750n {dvdd} 31640.5250n {dvdd} 31640.7250n 0)
+Vrst rst_n 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 25000.0000n 0 25000.2000n {dvdd})
+Vclk clk_source 0 pwl(0 0 24921.7750n 0 24921.9750n {dvdd} 25078.0250n {dvdd} 25078.2250n 0 25234.2750n 0 25234.4750n {dvdd} 25390.5250n {dvdd} 25390.7250n 0 25546.7750n 0 25546.9750n {dvdd} 25703.0250n {dvdd} 25703.2250n 0 25859.2750n 0 25859.4750n {dvdd} 26015.5250n {dvdd} 26015.7250n 0 26171.7750n 0 26171.9750n {dvdd} 26328.0250n {dvdd} 26328.2250n 0 26484.2750n 0 26484.4750n {dvdd} 26640.5250n {dvdd} 26640.7250n 0)
 Rclk clk_source clk 100
 Vd0 d0 0 pwl(0 {dvdd * 1})
 Vd1 d1 0 pwl(0 {dvdd * 1})
@@ -161,6 +161,6 @@ Vd9 d9 0 pwl(0 {dvdd * 1})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 95640.6250n 0 0.2u
+tran 10n 70640.6250n 0 0.2u
 wrdata power_up.txt v(avdd) v(ioutp) v(iref_on) v(dvdd) v(rst_n) v(fault_in) v(fault)
 .endc

@@ -52,7 +52,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic for d_cosim, reads the RTL in Yosys, draws the unit array into `build/gds/csa.gds`, and plays the sine at typical, printing its figures |
-| `make test` | what CI runs: the build, `signoff run` whole on `signoff/csa.toml` and then on `signoff/ampexcite.toml`, pytest, and the pending list |
+| `make test` | what CI runs: the build, then pytest, `signoff run signoff/csa.toml` and `signoff run signoff/ampexcite.toml` side by side, each one's output kept together, and the pending list |
 | `make logic-bench` | runs the logic's self-checking bench and reset test in Icarus and prints their figures |
 | `make decks` | rewrites the transient decks from `benches/generate.py` |
 | `make blocks` | runs the block check decks in `benches/blocks` outside CI, the headroom check at ss and AVDD 2.9 V among them |
