@@ -1,6 +1,7 @@
 """Datasheet table of every row from the run folders of one signoff run"""
 
 import argparse
+import itertools
 import re
 import sys
 import tomllib
@@ -10,7 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
 SOURCES = {"transfer": "schematic, extracted array", "step": "schematic, extracted array",
            "ripple": "schematic, extracted array", "sine": "schematic, extracted array",
-           "model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
+           "model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow",
+           "threshold": "schematic, extracted array", "open_output": "schematic, extracted array",
+           "power_up": "schematic, extracted array"}
 FIGURE_SOURCES = {"transfer.model_inl_error_lsb": "model against the schematic, extracted array"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 
@@ -40,6 +43,14 @@ def figures(folder):
                 except ValueError:
                     continue
     return values
+
+
+def settings(at):
+    """Each combination of a row's at values, a list standing for every one of its values."""
+    at = at or {}
+    names = sorted(at)
+    choices = [value if isinstance(value, list) else [value] for value in (at[name] for name in names)]
+    return [dict(zip(names, combination)) for combination in itertools.product(*choices)]
 
 
 def folder_name(corner, at):
@@ -72,40 +83,46 @@ def number(value):
 
 def table(runs, config):
     lines = ["| Row | Limit | Unit | tt | slow | fast | Mismatch range | From |", "|---|---|---|---|---|---|---|---|"]
-    for row in rows(config):
-        bench, name = row["figure"].split(".")
-        folders = runs / bench
-        if not folders.is_dir():
-            raise TableError(f"row {row['name']}: no run folder {folders}")
-        corners = row.get("corners", list(CORNERS))
-        cells, spread = {}, []
-        subfolders = sorted(path for path in folders.iterdir() if path.is_dir())
-        if len(subfolders) == 1 and subfolders[0].name not in CORNERS:
-            # a bench with no corners runs once
-            values = figures(subfolders[0])
-            if name not in values:
-                raise TableError(f"row {row['name']}: {subfolders[0]} printed no {name}")
-            cells = {corner: values[name] for corner in corners}
-        else:
-            for corner in corners:
-                plain = folders / folder_name(corner, row.get("at"))
-                samples = sorted(folders.glob(f"{corner}_sample_*")) if row.get("samples") else []
-                found = [figures(path)[name] for path in samples if name in figures(path)]
-                if len(found) != len(samples):
-                    raise TableError(f"row {row['name']}: a sample at {corner} printed no {name}")
-                spread += found
-                if found:
-                    cells[corner] = worst(found, row)
-                elif plain.is_dir() and name in figures(plain):
-                    cells[corner] = figures(plain)[name]
-                else:
-                    raise TableError(f"row {row['name']}: no figure {name} at {corner}")
-        where = f" at {', '.join(f'{key} {value:g}' for key, value in row['at'].items())}" if row.get("at") else ""
-        span = f"{number(min(spread))} to {number(max(spread))}" if spread else ""
-        values = [number(cells[corner]) if corner in cells else "" for corner in CORNERS]
-        lines.append(f"| {row['name']}{where} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(values)
-                     + f" | {span} | {FIGURE_SOURCES.get(row['figure'], SOURCES.get(bench, bench))} |")
+    for listed in rows(config):
+        for at in settings(listed.get("at")):
+            lines.append(line(runs, dict(listed, at=at)))
     return "\n".join(lines)
+
+
+def line(runs, row):
+    """The table line of one row at one setting of its at values."""
+    bench, name = row["figure"].split(".")
+    folders = runs / bench
+    if not folders.is_dir():
+        raise TableError(f"row {row['name']}: no run folder {folders}")
+    corners = row.get("corners", list(CORNERS))
+    cells, spread = {}, []
+    subfolders = sorted(path for path in folders.iterdir() if path.is_dir())
+    if len(subfolders) == 1 and subfolders[0].name not in CORNERS:
+        # a bench with no corners runs once
+        values = figures(subfolders[0])
+        if name not in values:
+            raise TableError(f"row {row['name']}: {subfolders[0]} printed no {name}")
+        cells = {corner: values[name] for corner in corners}
+    else:
+        for corner in corners:
+            plain = folders / folder_name(corner, row.get("at"))
+            samples = sorted(folders.glob(f"{corner}_sample_*")) if row.get("samples") else []
+            found = [figures(path)[name] for path in samples if name in figures(path)]
+            if len(found) != len(samples):
+                raise TableError(f"row {row['name']}: a sample at {corner} printed no {name}")
+            spread += found
+            if found:
+                cells[corner] = worst(found, row)
+            elif plain.is_dir() and name in figures(plain):
+                cells[corner] = figures(plain)[name]
+            else:
+                raise TableError(f"row {row['name']}: no figure {name} at {corner}")
+    where = f" at {', '.join(f'{key} {value:g}' for key, value in row['at'].items())}" if row.get("at") else ""
+    span = f"{number(min(spread))} to {number(max(spread))}" if spread else ""
+    values = [number(cells[corner]) if corner in cells else "" for corner in CORNERS]
+    return (f"| {row['name']}{where} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(values)
+            + f" | {span} | {FIGURE_SOURCES.get(row['figure'], SOURCES.get(bench, bench))} |")
 
 
 def main(argv=None):

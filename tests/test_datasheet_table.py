@@ -43,3 +43,16 @@ def test_missing_figure_fails(tmp_path):
         datasheet_table.table(tmp_path, config(tmp_path, ROW))
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.table(tmp_path / "none", config(tmp_path, ROW))
+
+
+def test_listed_at_values_give_a_line_each(tmp_path):
+    for corner, times in (("tt", (14.5, 13.9)), ("slow", (16.0, 14.9)), ("fast", (12.6, 12.1))):
+        for mode, time in enumerate(times):
+            run_folder(tmp_path, "open_output", f"{corner}_clock_mode_{mode}", f"open_time_ns = {time}\n")
+    row = '[[spec]]\nname = "open"\nfigure = "open_output.open_time_ns"\nmax = 2000\nunit = "ns"\nat = {clock_mode = [0, 1]}\n'
+    text = datasheet_table.table(tmp_path, config(tmp_path, row))
+    assert "| open at clock_mode 0 | at most 2000 | ns | 14.5 | 16 | 12.6 |" in text
+    assert "| open at clock_mode 1 | at most 2000 | ns | 13.9 | 14.9 | 12.1 |" in text
+    (tmp_path / "open_output" / "slow_clock_mode_1" / "command.log").write_text("other = 1\n")
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.table(tmp_path, config(tmp_path, row))
