@@ -55,7 +55,7 @@ The range covered is -40 to 125 C.
 
 ## Timing
 
-D is sampled on the rising edge of CLK and must be held 0 ns after it at the pin. The retiming register takes the code on the same edge from CKD, 1.6 to 2.1 ns later, and the decoder then drives the latches, which hold while CLK is high. When CLK falls every switch moves together, so IOUTP starts to move half a period after the edge that sampled D (156 ns at 3.2 MHz, plus the clock driver's 0.24 to 0.50 ns), and a full-scale step settles to 0.5 LSB about 40 ns later. The latency from D to IOUTP is therefore half a sample period. The delays come from `signoff sim signoff/ampexcite.toml step` at the fast and slow corners (`ck_delay_ns`, `ckd_delay_ns`), and the flow's timing of the logic is in the design notes.
+D is sampled on the rising edge of CLK and must be held 0 ns after it at the pin. The retiming register takes the code on the same edge from CKD, 1.6 to 2.1 ns later, and the decoder then drives the latches, which hold while CLK is high. When CLK falls every switch moves together, so IOUTP starts to move half a period after the edge that sampled D (156 ns at 3.2 MHz, plus the clock driver's 0.26 to 0.53 ns), and a full-scale step settles to 0.5 LSB about 40 ns later. The latency from D to IOUTP is therefore half a sample period. The delays come from `signoff sim signoff/ampexcite.toml step` at the fast and slow corners (`ck_delay_ns`, `ckd_delay_ns`), and the flow's timing of the logic is in the design notes.
 
 ## Trim procedure
 
@@ -136,7 +136,7 @@ Each curve was drawn by `python3 benches/plots.py build/signoff/ampexcite/spec` 
 
 ## Odd inputs
 
-Each case below comes from one run at tt on the whole analog core, with the latches transparent and the code on the latch inputs, `signoff sim benches/records.toml odd_inputs --corner tt` at commit 6b21f9d (`benches/odd_inputs.py`).
+Each case below comes from one run at tt on the whole analog core, with the latches transparent and the code on the latch inputs, `signoff sim benches/records.toml odd_inputs --corner tt` on the circuits of commit e9f332c (`benches/odd_inputs.py`).
 
 | Input | IOUTP | Other figures |
 |---|---|---|
@@ -147,11 +147,11 @@ Each case below comes from one run at tt on the whole analog core, with the latc
 | IREF 12.8 µA (20% low), trims nominal | 819.8 µA at code 1023 | headroom 0.282 V, off switch 0.681 V |
 | IREF 19.2 µA (20% high), trims nominal | 1228.8 µA at code 1023 | headroom 0.357 V, off switch 0.548 V |
 | AVDD absent, DVDD 1.2 V, IREF off | 0 µA at codes 0 and 1023 | DVDD draws 0.02 µA |
-| DVDD absent, AVDD 3.3 V | 434.1 µA at codes 0 and 1023 | AVDD draws 1.43 mA |
+| DVDD absent, AVDD 3.3 V | 434.1 µA at codes 0 and 1023 | AVDD draws 1.45 mA |
 
 Full scale follows IREF in proportion, and the gain trim's ends give 942 and 1104 µA at full scale, about 8% either side of nominal. At the ends of the partition trim a unary source sits 1.34 LSB below and 1.02 LSB above sixteen binary LSBs. With DVDD absent the latches hold both switch gates of every pair low, so each source splits between IOUTP and IOUTN and IOUTP carries about 0.42 of full scale whatever the code. Keep DVDD up whenever AVDD is, or hold the load off until DVDD is present. With AVDD absent the output carries no current and DVDD draws only leakage.
 
-The output faults below come from the same bench at tt on the circuits of commit e9f332c, with the code held on the latch inputs, so that the protection cannot act (the figures at slow and fast are in the design notes). The column with the protection gives the parked state of `signoff sim signoff/ampexcite.toml open_output --corner tt` where the protection trips, and otherwise repeats the state without it, because the protection does not trip. The oxide figure is the largest gate-source or gate-drain voltage of any LV switch.
+The output faults below come from the same run, with the code held on the latch inputs, so that the protection cannot act (the figures at slow and fast are in the design notes). The column with the protection gives the parked state of `signoff sim signoff/ampexcite.toml open_output --corner tt` where the protection trips, and otherwise repeats the state without it, because the protection does not trip. The oxide figure is the largest gate-source or gate-drain voltage of any LV switch.
 
 | Output | Code | Without the protection: IOUTP, IOUTN, oxide | With the protection: IOUTP, IOUTN, oxide |
 |---|---|---|---|

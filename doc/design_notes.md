@@ -157,17 +157,17 @@ Every model die met DNL within 0.5 LSB and INL within 1 LSB, with and without th
 
 ### Constraint figures
 
-The clock latencies are measured from the CLK pin's rising edge at half DVDD, averaged over the 13 rising edges after reset. Over those edges they spread by less than 4 ps. Adding them left the step bench's other figures where they were (settling 39.93 ns at slow and 39.39 ns at fast, glitch 6.35 fC and 7.20 fC, no early moves).
+The clock latencies are measured from the CLK pin's rising edge at half DVDD, averaged over the 13 rising edges after reset. The values below come from step runs at commit b72fc0f, with the fault hold's NOR gate in the clock driver, which made CK about 15 to 35 ps later than before. Over those edges they spread by less than 4 ps. Adding them left the step bench's other figures where they were (settling 39.93 ns at slow and 39.39 ns at fast, glitch 6.35 fC and 7.20 fC, no early moves).
 
 | SDC value | Figure | Command that printed it |
 |---|---|---|
-| CK latency, early | 0.243 ns | `signoff sim signoff/ampexcite.toml step --corner fast --out build/step_fast` (`ck_delay_ns`) |
-| CK latency, late | 0.495 ns | `signoff sim signoff/ampexcite.toml step --corner slow --out build/step_slow` (`ck_delay_ns`) |
-| CKD latency, early | 1.589 ns | the fast step run (`ckd_delay_ns`) |
-| CKD latency, late | 2.707 ns | the slow_hot crossing of `make crossings` (ss, 125 C, DVDD 1.08 V; `ckd_delay_ns`); 2.071 ns at the locked slow corner |
+| CK latency, early | 0.258 ns | `signoff sim signoff/ampexcite.toml step --corner fast --out build/step_fast` (`ck_delay_ns`) |
+| CK latency, late | 0.530 ns | `signoff sim signoff/ampexcite.toml step --corner slow --out build/step_slow` (`ck_delay_ns`); 0.527 ns at slow_hot |
+| CKD latency, early | 1.604 ns | the fast step run (`ckd_delay_ns`) |
+| CKD latency, late | 2.739 ns | `signoff sim benches/records.toml step --corner slow_hot --samples 0` (ss, 125 C, DVDD 1.08 V; `ckd_delay_ns`); 2.107 ns at the locked slow corner |
 | Latch hold time after CK rises | -0.094 ns, taken as 0 | `benches/blocks/clock_check.sp` copied to `build/blocks_fast` with the fast model lines (ff, bcs, 125 C, 3.6 V and 1.32 V), `ngspice -b` |
 
-The same clock check at the fast corner gave 0.243 ns from CLK to CK, 1.613 ns from CLK to CKD (its CKD load is 20 flip-flop clocks, the step bench's is 50 fF) and the same hold time for D rising and falling, on its 50 ps scan. The decoder outputs must therefore hold until 0.795 ns after the CLK edge (CK's late latency plus 0.3 ns).
+The same clock check at the fast corner gave 0.243 ns from CLK to CK, 1.613 ns from CLK to CKD (its CKD load is 20 flip-flop clocks, the step bench's is 50 fF) and the same hold time for D rising and falling, on its 50 ps scan. The clock check was not run again with the fault hold, which does not change the latch. The decoder outputs must therefore hold until 0.830 ns after the CLK edge (CK's late latency plus 0.3 ns).
 
 D is constrained with an input delay of 0 ns minimum and half a period maximum against the CLK pin, so the input register's own clock tree counts against D's hold. The reset release is held between 10 ns and half a period after a CLK edge, which keeps recovery and removal timed on both registers.
 
@@ -272,7 +272,7 @@ Note that at fast the IOUTP switch gates overshoot DVDD by about 43 mV while the
 
 **FAULT_IN unconstrained without a clock.** With no clock on FAULT_IN, `check_setup` reported the flag's clock pin unclocked and FAULT unconstrained. The flow now fails on any `check_setup` report.
 
-`signoff sim signoff/ampexcite.toml flow` with the clock latencies of the step runs with the fault hold: no violation, setup slack 1.077 ns at slow and 1.388 ns at fast, hold slack 0.319 ns and 0.105 ns, power 8.64 µW and 13.1 µW, FAULT_IN to the FAULT pin 1.32 ns at slow, 21 endpoints timed from FAULT_IN. OpenSTA does not time through the registers' clear-to-output arcs, so the decoder outputs are not timed from FAULT_IN. The blanking counter's five flip-flops are clocked every cycle after arming too, about 1 µW of the logic's power.
+`signoff sim signoff/ampexcite.toml flow` with the clock latencies of the step runs with the fault hold: no violation, setup slack 1.077 ns at slow and 1.388 ns at fast, hold slack 0.319 ns and 0.105 ns, power 8.64 µW and 13.1 µW, FAULT_IN to the FAULT pin 1.32 ns at slow, 21 endpoints timed from FAULT_IN. OpenSTA does not time through the registers' clear-to-output arcs, so the decoder outputs are not timed from FAULT_IN. The blanking counter and the armed flip-flop are clocked every cycle after arming too, which costs about 1 µW of the logic's power.
 
 ## Operating points that need a route
 
