@@ -293,3 +293,6 @@ Note that at fast the IOUTP switch gates overshoot DVDD by about 43 mV while the
 | Model with the sequence's gradients | 1000 | 0.089, 0.015, 0.164 LSB | 0.189, 0.056, 0.431 LSB |
 
 Every die of both met DNL within 0.5 LSB and INL within 1 LSB. The model's INL agreed with the transistors' within 0.0033 LSB on all 64 dies, full scale of the plain run was 1021.745 µA, headroom 0.322 V and off switch 0.629 V. This record replaces the one at commit 9ee05ff, which came before the noise change.
+
+**Full sweep after the protection.** `make sweep` at commit d5049db: tt, mismatch sample 1, extracted csa, trims G=29 and U=17, 7 sessions, 30 minutes of wall time. Every code found its operating point: 4 after a retry with other tolerances, and codes 240, 476 and 524 by a route from the next code up. The largest difference between the simulated codes and the built transfer was 0.0004 LSB (`sweep_error_lsb`), and DNL and INL from the sweep were 0.0714 and 0.2426 LSB against 0.0714 and 0.2427 LSB built. This record replaces the one at commit 748d566.
+
