@@ -56,7 +56,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `make logic-bench` | runs the logic's self-checking bench and reset test in Icarus and prints their figures |
 | `make decks` | rewrites the transient decks from `benches/generate.py` |
 | `make blocks` | runs the block check decks in `benches/blocks` outside CI, the headroom check at ss and AVDD 2.9 V among them |
-| `make sweep` | simulates all 1024 codes of mismatch sample 1 at tt on 7 sessions and prints the largest difference from the built transfer (about 40 minutes on 8 cores) |
+| `make sweep` | simulates all 1024 codes of mismatch sample 1 at tt on 7 sessions and prints the largest difference from the built transfer (about 30 minutes on 8 cores) |
 | `make transfer-reltol` | the transfer at tt with the solver's tolerances ten times tighter |
 | `make crossings` | transfer, step and ripple once at the four crossing corners of `benches/records.toml` |
 | `make -j2 ripple-clock` | the ripple bench with the clock running at tt, one deck a supply (about 35 minutes on 2 cores) |
