@@ -127,7 +127,8 @@ pending:
 	@cat signoff/pending
 
 # run pytest and both sign-offs side by side after the build, each one's output kept together
-test: build
+test:
+	$(MAKE) --no-print-directory -j3 build
 	$(MAKE) --no-print-directory --output-sync=recurse -j3 pytest signoff-csa signoff-main
 	@$(MAKE) --no-print-directory pending
 

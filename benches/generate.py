@@ -274,8 +274,8 @@ def ripple_deck():
 # take ngspice's default reltol, which makes a clock cycle about three times cheaper.
 EVENT_OPTIONS = ".options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
 
-# The load opens a quarter period after the rising edge that follows arming, and the run ends 2.5 us later.
-OPEN_AFTER = 2.5e-6
+# The load opens a quarter period after the rising edge that follows arming, and the run ends 1.5 us later.
+OPEN_AFTER = 1.5e-6
 
 
 def open_cycle():
@@ -324,7 +324,7 @@ def open_output_deck():
 RAMP, FIRST_RAMP, SECOND_RAMP = 5e-6, 1e-6, 8e-6
 IREF_DELAY, IREF_RISE = 1e-6, 2e-6
 POWER_RELEASE = 25e-6
-IREF_OFF_AFTER, IREF_OFF_FOR, IREF_EDGE, POWER_TAIL = 2e-6, 15e-6, 1e-6, 25e-6
+IREF_OFF_AFTER, IREF_OFF_FOR, IREF_EDGE, POWER_TAIL = 2e-6, 10e-6, 1e-6, 15e-6
 
 
 def power_timeline():

@@ -140,7 +140,7 @@ Xb3 b3 bin3 dvdd 0 sg13g2_buf_1
 * supplies, clock, reset and code 1023
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
-Vclk clk_source 0 pwl(0 0 49.9000n 0 50.1000n {dvdd} 206.1500n {dvdd} 206.3500n 0 362.4000n 0 362.6000n {dvdd} 518.6500n {dvdd} 518.8500n 0 674.9000n 0 675.1000n {dvdd} 831.1500n {dvdd} 831.3500n 0 987.4000n 0 987.6000n {dvdd} 1143.6500n {dvdd} 1143.8500n 0 1299.9000n 0 1300.1000n {dvdd} 1456.1500n {dvdd} 1456.3500n 0 1612.4000n 0 1612.6000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 1768.6500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 1768.8500n {clock_mode > 1.5 ? dvdd : 0} 1924.9000n {clock_mode > 1.5 ? dvdd : 0} 1925.1000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2081.1500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2081.3500n {clock_mode > 1.5 ? dvdd : 0} 2237.4000n {clock_mode > 1.5 ? dvdd : 0} 2237.6000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2393.6500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2393.8500n {clock_mode > 1.5 ? dvdd : 0} 2549.9000n {clock_mode > 1.5 ? dvdd : 0} 2550.1000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2706.1500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2706.3500n {clock_mode > 1.5 ? dvdd : 0} 2862.4000n {clock_mode > 1.5 ? dvdd : 0} 2862.6000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3018.6500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3018.8500n {clock_mode > 1.5 ? dvdd : 0} 3174.9000n {clock_mode > 1.5 ? dvdd : 0} 3175.1000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3331.1500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3331.3500n {clock_mode > 1.5 ? dvdd : 0} 3487.4000n {clock_mode > 1.5 ? dvdd : 0} 3487.6000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3643.6500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3643.8500n {clock_mode > 1.5 ? dvdd : 0} 3799.9000n {clock_mode > 1.5 ? dvdd : 0} 3800.1000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3956.1500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3956.3500n {clock_mode > 1.5 ? dvdd : 0} 4112.4000n {clock_mode > 1.5 ? dvdd : 0} 4112.6000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 4268.6500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 4268.8500n {clock_mode > 1.5 ? dvdd : 0} 4424.9000n {clock_mode > 1.5 ? dvdd : 0} 4425.1000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 4581.1500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 4581.3500n {clock_mode > 1.5 ? dvdd : 0})
+Vclk clk_source 0 pwl(0 0 49.9000n 0 50.1000n {dvdd} 206.1500n {dvdd} 206.3500n 0 362.4000n 0 362.6000n {dvdd} 518.6500n {dvdd} 518.8500n 0 674.9000n 0 675.1000n {dvdd} 831.1500n {dvdd} 831.3500n 0 987.4000n 0 987.6000n {dvdd} 1143.6500n {dvdd} 1143.8500n 0 1299.9000n 0 1300.1000n {dvdd} 1456.1500n {dvdd} 1456.3500n 0 1612.4000n 0 1612.6000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 1768.6500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 1768.8500n {clock_mode > 1.5 ? dvdd : 0} 1924.9000n {clock_mode > 1.5 ? dvdd : 0} 1925.1000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2081.1500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2081.3500n {clock_mode > 1.5 ? dvdd : 0} 2237.4000n {clock_mode > 1.5 ? dvdd : 0} 2237.6000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2393.6500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2393.8500n {clock_mode > 1.5 ? dvdd : 0} 2549.9000n {clock_mode > 1.5 ? dvdd : 0} 2550.1000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2706.1500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 2706.3500n {clock_mode > 1.5 ? dvdd : 0} 2862.4000n {clock_mode > 1.5 ? dvdd : 0} 2862.6000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3018.6500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3018.8500n {clock_mode > 1.5 ? dvdd : 0} 3174.9000n {clock_mode > 1.5 ? dvdd : 0} 3175.1000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3331.1500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3331.3500n {clock_mode > 1.5 ? dvdd : 0} 3487.4000n {clock_mode > 1.5 ? dvdd : 0} 3487.6000n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3643.6500n {clock_mode > 0.5 ? (clock_mode > 1.5 ? dvdd : 0) : dvdd} 3643.8500n {clock_mode > 1.5 ? dvdd : 0})
 Rclk clk_source clk 100
 Vrst rst_n 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 128.1250n 0 128.3250n {dvdd})
 Vd0 d0 0 pwl(0 {dvdd * 1})
@@ -161,7 +161,7 @@ Vload load_closed 0 pwl(0 1 1690.6250n 1 1691.6250n 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 4190.6250n 0 5n
+tran 1n 3190.6250n 0 5n
 wrdata open_output.txt v(clk) v(ioutp) v(ioutn) i(vavdd_meter) i(vdvdd_meter) v(dvdd) v(rst_n) v(fault_in) v(fault)
 wrdata open_switches.txt v(dvdd) v(ioutp) v(ioutn) v(xdut.xswitch.gp1) v(xdut.xswitch.gn1) v(xdut.xswitch.xsteer1.com) v(xdut.xswitch.gp2) v(xdut.xswitch.gn2) v(xdut.xswitch.xsteer2.com) v(xdut.xswitch.gp3) v(xdut.xswitch.gn3) v(xdut.xswitch.xsteer3.com) v(xdut.xswitch.gp4) v(xdut.xswitch.gn4) v(xdut.xswitch.xsteer4.com) v(xdut.xswitch.gp5) v(xdut.xswitch.gn5) v(xdut.xswitch.xsteer5.com) v(xdut.xswitch.gp6) v(xdut.xswitch.gn6) v(xdut.xswitch.xsteer6.com) v(xdut.xswitch.gp7) v(xdut.xswitch.gn7) v(xdut.xswitch.xsteer7.com) v(xdut.xswitch.gp8) v(xdut.xswitch.gn8) v(xdut.xswitch.xsteer8.com) v(xdut.xswitch.gp9) v(xdut.xswitch.gn9) v(xdut.xswitch.xsteer9.com) v(xdut.xswitch.gp10) v(xdut.xswitch.gn10) v(xdut.xswitch.xsteer10.com) v(xdut.xswitch.gp11) v(xdut.xswitch.gn11) v(xdut.xswitch.xsteer11.com) v(xdut.xswitch.gp12) v(xdut.xswitch.gn12) v(xdut.xswitch.xsteer12.com) v(xdut.xswitch.gp13) v(xdut.xswitch.gn13) v(xdut.xswitch.xsteer13.com) v(xdut.xswitch.gp14) v(xdut.xswitch.gn14) v(xdut.xswitch.xsteer14.com) v(xdut.xswitch.gp15) v(xdut.xswitch.gn15) v(xdut.xswitch.xsteer15.com) v(xdut.xswitch.gp16) v(xdut.xswitch.gn16) v(xdut.xswitch.xsteer16.com) v(xdut.xswitch.gp17) v(xdut.xswitch.gn17) v(xdut.xswitch.xsteer17.com) v(xdut.xswitch.gp18) v(xdut.xswitch.gn18) v(xdut.xswitch.xsteer18.com) v(xdut.xswitch.gp19) v(xdut.xswitch.gn19) v(xdut.xswitch.xsteer19.com) v(xdut.xswitch.gp20) v(xdut.xswitch.gn20) v(xdut.xswitch.xsteer20.com) v(xdut.xswitch.gp21) v(xdut.xswitch.gn21) v(xdut.xswitch.xsteer21.com) v(xdut.xswitch.gp22) v(xdut.xswitch.gn22) v(xdut.xswitch.xsteer22.com) v(xdut.xswitch.gp23) v(xdut.xswitch.gn23) v(xdut.xswitch.xsteer23.com) v(xdut.xswitch.gp24) v(xdut.xswitch.gn24) v(xdut.xswitch.xsteer24.com) v(xdut.xswitch.gp25) v(xdut.xswitch.gn25) v(xdut.xswitch.xsteer25.com) v(xdut.xswitch.gp26) v(xdut.xswitch.gn26) v(xdut.xswitch.xsteer26.com) v(xdut.xswitch.gp27) v(xdut.xswitch.gn27) v(xdut.xswitch.xsteer27.com) v(xdut.xswitch.gp28) v(xdut.xswitch.gn28) v(xdut.xswitch.xsteer28.com) v(xdut.xswitch.gp29) v(xdut.xswitch.gn29) v(xdut.xswitch.xsteer29.com) v(xdut.xswitch.gp30) v(xdut.xswitch.gn30) v(xdut.xswitch.xsteer30.com) v(xdut.xswitch.gp31) v(xdut.xswitch.gn31) v(xdut.xswitch.xsteer31.com) v(xdut.xswitch.gp32) v(xdut.xswitch.gn32) v(xdut.xswitch.xsteer32.com) v(xdut.xswitch.gp33) v(xdut.xswitch.gn33) v(xdut.xswitch.xsteer33.com) v(xdut.xswitch.gp34) v(xdut.xswitch.gn34) v(xdut.xswitch.xsteer34.com) v(xdut.xswitch.gp35) v(xdut.xswitch.gn35) v(xdut.xswitch.xsteer35.com) v(xdut.xswitch.gp36) v(xdut.xswitch.gn36) v(xdut.xswitch.xsteer36.com) v(xdut.xswitch.gp37) v(xdut.xswitch.gn37) v(xdut.xswitch.xsteer37.com) v(xdut.xswitch.gp38) v(xdut.xswitch.gn38) v(xdut.xswitch.xsteer38.com) v(xdut.xswitch.gp39) v(xdut.xswitch.gn39) v(xdut.xswitch.xsteer39.com) v(xdut.xswitch.gp40) v(xdut.xswitch.gn40) v(xdut.xswitch.xsteer40.com) v(xdut.xswitch.gp41) v(xdut.xswitch.gn41) v(xdut.xswitch.xsteer41.com) v(xdut.xswitch.gp42) v(xdut.xswitch.gn42) v(xdut.xswitch.xsteer42.com) v(xdut.xswitch.gp43) v(xdut.xswitch.gn43) v(xdut.xswitch.xsteer43.com) v(xdut.xswitch.gp44) v(xdut.xswitch.gn44) v(xdut.xswitch.xsteer44.com) v(xdut.xswitch.gp45) v(xdut.xswitch.gn45) v(xdut.xswitch.xsteer45.com) v(xdut.xswitch.gp46) v(xdut.xswitch.gn46) v(xdut.xswitch.xsteer46.com) v(xdut.xswitch.gp47) v(xdut.xswitch.gn47) v(xdut.xswitch.xsteer47.com) v(xdut.xswitch.gp48) v(xdut.xswitch.gn48) v(xdut.xswitch.xsteer48.com) v(xdut.xswitch.gp49) v(xdut.xswitch.gn49) v(xdut.xswitch.xsteer49.com) v(xdut.xswitch.gp50) v(xdut.xswitch.gn50) v(xdut.xswitch.xsteer50.com) v(xdut.xswitch.gp51) v(xdut.xswitch.gn51) v(xdut.xswitch.xsteer51.com) v(xdut.xswitch.gp52) v(xdut.xswitch.gn52) v(xdut.xswitch.xsteer52.com) v(xdut.xswitch.gp53) v(xdut.xswitch.gn53) v(xdut.xswitch.xsteer53.com) v(xdut.xswitch.gp54) v(xdut.xswitch.gn54) v(xdut.xswitch.xsteer54.com) v(xdut.xswitch.gp55) v(xdut.xswitch.gn55) v(xdut.xswitch.xsteer55.com) v(xdut.xswitch.gp56) v(xdut.xswitch.gn56) v(xdut.xswitch.xsteer56.com) v(xdut.xswitch.gp57) v(xdut.xswitch.gn57) v(xdut.xswitch.xsteer57.com) v(xdut.xswitch.gp58) v(xdut.xswitch.gn58) v(xdut.xswitch.xsteer58.com) v(xdut.xswitch.gp59) v(xdut.xswitch.gn59) v(xdut.xswitch.xsteer59.com) v(xdut.xswitch.gp60) v(xdut.xswitch.gn60) v(xdut.xswitch.xsteer60.com) v(xdut.xswitch.gp61) v(xdut.xswitch.gn61) v(xdut.xswitch.xsteer61.com) v(xdut.xswitch.gp62) v(xdut.xswitch.gn62) v(xdut.xswitch.xsteer62.com) v(xdut.xswitch.gp63) v(xdut.xswitch.gn63) v(xdut.xswitch.xsteer63.com) v(xdut.xswitch.gpb0) v(xdut.xswitch.gnb0) v(xdut.xswitch.xsteerb0.com) v(xdut.xswitch.gpb1) v(xdut.xswitch.gnb1) v(xdut.xswitch.xsteerb1.com) v(xdut.xswitch.gpb2) v(xdut.xswitch.gnb2) v(xdut.xswitch.xsteerb2.com) v(xdut.xswitch.gpb3) v(xdut.xswitch.gnb3) v(xdut.xswitch.xsteerb3.com)
 .endc

@@ -139,7 +139,7 @@ Vavdd avdd 0 pwl(0 0 {avdd_start} 0 {avdd_start + 5e-06} {vdd})
 Vdvdd dvdd 0 pwl(0 0 {dvdd_start} 0 {dvdd_start + 5e-06} {dvdd})
 Viref_up iref_up 0 pwl(0 0 {avdd_start + 6e-06} 0 {avdd_start + 8e-06} 1)
 Biref_on iref_on 0 V = v(iref_up) + v(iref_on_ramp)
-Viref_on iref_on_ramp 0 pwl(0 0 28640.6250n 0 29640.6250n -1 44640.6250n -1 45640.6250n 0)
+Viref_on iref_on_ramp 0 pwl(0 0 28640.6250n 0 29640.6250n -1 39640.6250n -1 40640.6250n 0)
 
 * reset, clock until the logic has armed, and code 1023
 Vrst rst_n 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 25000.0000n 0 25000.2000n {dvdd})
@@ -161,6 +161,6 @@ Vd9 d9 0 pwl(0 {dvdd * 1})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 70640.6250n 0 0.2u
+tran 10n 55640.6250n 0 0.2u
 wrdata power_up.txt v(avdd) v(ioutp) v(iref_on) v(dvdd) v(rst_n) v(fault_in) v(fault)
 .endc

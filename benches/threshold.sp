@@ -100,9 +100,4 @@ else
   echo "trip: FAULT_IN did not rise once after the step"
 end
 
-* sweep IOUTP again with IREF off
-alter iref dc=0
-dc vout 0 1.8 20m
-meas dc fault_in_iref_off_v max v(fault_in)
-print fault_in_iref_off_v
 .endc

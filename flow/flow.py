@@ -175,6 +175,10 @@ def make(work, *targets, **variables):
         raise FlowError("FLOW_HOME does not point to OpenROAD-flow-scripts")
     # Keep the tools' settings and scratch files in the work folder.
     environment = dict(os.environ, HOME=str(work / "home"), XDG_RUNTIME_DIR=str(work / "runtime"))
+
+    # Drop a calling make's job server and flags, under which the flow's own make ran steps out of order.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        environment.pop(name, None)
     for name in ("home", "runtime"):
         (work / name).mkdir(mode=0o700, exist_ok=True)
 
