@@ -42,9 +42,12 @@ Edrain drain 0 ru 0 1
 
 * logic input and IOUTP
 Cfault_in fault_in 0 10f
-Vout ioutp 0 dc 0.5 ac 1 pwl(0 0.5 200n 0.5 201n 1.7)
+Vout ioutp 0 dc 0.5 ac 1 pwl(0 0.5 50n 0.5 51n 1.7)
 
-.options reltol=1e-6 abstol=1e-14 vntol=1e-7
+* rshunt ties every node to ground through 1 TOhm. Without it the operating point of some ss samples
+* at -40 C needed ngspice's transient fallback, which left IOUTP's capacitance charging and read
+* 250 nA of "leakage". It adds about 1.2 pA to the leakage figure at 0.6 V.
+.options reltol=1e-4 abstol=1e-14 vntol=1e-7 rshunt=1e12
 
 .control
 * sweep IOUTP through the threshold
@@ -72,10 +75,9 @@ print threshold_v
 let offset_mv = (threshold_v - reference_v) * 1e3
 print offset_mv
 
-* measure leakage over the normal output range
-dc vout 0 0.6 20m
+* leakage over the normal output range, from the same sweep
 let leakage = abs(i(vout))
-meas dc leakage_max max leakage
+meas dc leakage_max max leakage from=0 to=0.6
 let input_leakage_na = leakage_max * 1e9
 print input_leakage_na
 
@@ -85,10 +87,10 @@ let input_capacitance_pf = imag(-i(vout)) / (2 * pi * 1e6) * 1e12
 print input_capacitance_pf
 
 * step IOUTP to the level of an open output
-tran 0.5n 400n
+tran 0.5n 150n
 let half = v(dvdd)[0] / 2
 let before_step_v = -1
-meas tran before_step_v find v(fault_in) at=190n
+meas tran before_step_v find v(fault_in) at=45n
 let step_t = -1
 meas tran step_t when v(ioutp)=1.1 rise=1
 let trip_t = -1
