@@ -137,7 +137,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - Once every source is parked on IOUTN, an open IOUTP discharges through the IOUTP switches' drain junctions and falls back through the comparator's threshold. A FAULT pin taken from the comparator would then drop while the primary is still broken, release the code, and let IOUTP rise to 1.67 V again, over and over.
      - high
      - One fault flag in the logic, set by the comparator's rising edge and cleared only by RST_N, drives the FAULT pin, the code registers' clear and the clock driver's hold.
-     - Rows ``fault_held`` (FAULT still high 2.5 µs after the load opened; at fast the comparator had cleared by then) at every corner and clock mode, and the logic bench's cases of a comparator pulse that drops.
+     - Rows ``fault_held`` (FAULT still high 1.5 µs after the load opened; at fast the comparator had cleared by then) at every corner and clock mode, and the logic bench's cases of a comparator pulse that drops.
    * - W2
      - With CLK stopped low (the trim procedure's state) or high, a flag that reaches the latches only through the clocked registers never parks the sources, so an open output at code 1023 keeps 1.67 V on every on switch.
      - high

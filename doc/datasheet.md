@@ -75,7 +75,7 @@ A broken primary or cable leaves IOUTP open. The full-scale current then lifts I
 - holds both code registers at zero, as RST_N does, and
 - holds CK low and CKB high in the clock driver, so the latches pass code 0 whether CLK runs or is stopped low or high.
 
-Every source is then parked on IOUTN within 12 to 16 ns of the load opening, and the largest voltage across any LV gate oxide falls back to at most 1.15 V. The overstress lasts until then, 11 to 15 ns at up to 1.70 V. The flag holds until RST_N is asserted, also when the open IOUTP has discharged below the threshold and the comparator has cleared. To restart after the load is mended, pulse RST_N low.
+Every source is then parked on IOUTN within 12 to 16 ns of the load opening, and the largest voltage across any LV gate oxide falls back to at most 1.15 V. The overstress lasts until then, 11 to 15 ns at up to 1.71 V. The flag holds until RST_N is asserted, also when the open IOUTP has discharged below the threshold and the comparator has cleared. To restart after the load is mended, pulse RST_N low.
 
 The logic ignores the comparator for 4 rising CLK edges after RST_N rises, so the protection arms only once CLK has run those cycles. Before that an open output is not detected, and with CLK stopped after reset it is never armed. Keep RST_N low until AVDD, DVDD and IREF are up.
 
@@ -84,41 +84,58 @@ The logic ignores the comparator for 4 rising CLK edges after RST_N rises, so th
 | On | the code's current into the load | the complement into the termination | 1.63 mA at tt whatever the code (sources, bias, comparator, IREF) | the latches and clock driver while CLK runs |
 | Fault parked, IOUTP open | no current; floats near 1.0 V and falls slowly through the switches' drain junctions | the whole 1.023 mA, 0.51 V at tt | 1.63 mA at tt | 1.1 to 3 µA, mostly the comparator's pull-up |
 
-The comparator adds 0.02 pF and no measurable leakage to IOUTP. Its figures at each corner, with the runs that made them, are in the table below and in the design notes.
+The comparator adds 0.02 pF to IOUTP and no leakage that the threshold bench resolves: it reads 1.2 pA, the current of the bench's own 1 TΩ node shunts. Its figures at each corner, with the runs that made them, are in the table below and in the design notes.
 
 ## Performance
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 8587456 (20.8 minutes on 8 cores), whose `signoff run signoff/ampexcite.toml` ended SIGNOFF PASS. The table was written from that run's folders by `python3 benches/datasheet_table.py build/signoff/ampexcite/spec`. The corners are tt (27 C, AVDD 3.3 V, DVDD 1.2 V), slow (ss, -40 C, 3.0 V and 1.08 V, wcs passives) and fast (ff, 125 C, 3.6 V and 1.32 V, bcs passives). Rows with mismatch take 8 fixed-seed samples at each corner, and their corner figure is the worst sample; the other rows come from one run without mismatch. "Schematic, extracted array" means that the unit array is simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The model's noise is an estimate from `.noise` at the operating point of full scale, because ngspice has no periodic noise analysis. The logic and flow rows are single runs at no analog corner, and the flow times its own slow and fast Liberty corners.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit a934925 (28.4 minutes on 8 cores), whose `signoff run signoff/ampexcite.toml` ended SIGNOFF PASS. The table was written from that run's folders by `python3 benches/datasheet_table.py build/signoff/ampexcite/spec`. The corners are tt (27 C, AVDD 3.3 V, DVDD 1.2 V), slow (ss, -40 C, 3.0 V and 1.08 V, wcs passives) and fast (ff, 125 C, 3.6 V and 1.32 V, bcs passives). Rows with mismatch take 8 fixed-seed samples at each corner, and their corner figure is the worst sample; the other rows come from one run without mismatch. "Schematic, extracted array" means that the unit array is simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The model's noise is an estimate from `.noise` at the operating point of full scale, because ngspice has no periodic noise analysis. The logic and flow rows are single runs at no analog corner, and the flow times its own slow and fast Liberty corners.
 
 | Row | Limit | Unit | tt | slow | fast | Mismatch range | From |
 |---|---|---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.0979 | 0.1008 | 0.1082 | 0.0482 to 0.1082 | schematic, extracted array |
-| inl | at most 1 | LSB | 0.2636 | 0.2801 | 0.2477 | 0.124 to 0.2801 | schematic, extracted array |
+| dnl | at most 0.5 | LSB | 0.0982 | 0.1006 | 0.1084 | 0.0483 to 0.1084 | schematic, extracted array |
+| inl | at most 1 | LSB | 0.2632 | 0.2798 | 0.2472 | 0.1237 to 0.2798 | schematic, extracted array |
 | full_scale | at least 1012.77 and at most 1033.23 | uA | 1022 | 1024 | 1022 |  | schematic, extracted array |
 | partition_step | printed only | LSB | -0.0328 | -0.0305 | -0.0354 |  | schematic, extracted array |
-| settling | at most 150 | ns | 39.6 | 39.93 | 39.39 |  | schematic, extracted array |
-| ripple_avdd | at most 0.5 | LSB | 0.1241 | 0.1178 | 0.1269 |  | schematic, extracted array |
-| ripple_dvdd | at most 0.5 | LSB | 0.001117 | 0.001002 | 0.001532 |  | schematic, extracted array |
-| function_typical | at most 0.5 | LSB | 0.01298 |  |  |  | schematic, extracted array |
-| function | at most 0.5 | LSB | 0.01298 | 0.01251 | 0.01663 |  | schematic, extracted array |
-| power | at most 8 | mW | 5.332 |  |  |  | schematic, extracted array |
+| settling | at most 150 | ns | 39.7 | 40.04 | 39.49 |  | schematic, extracted array |
+| ripple_avdd | at most 0.5 | LSB | 0.1241 | 0.1179 | 0.127 |  | schematic, extracted array |
+| ripple_dvdd | at most 0.5 | LSB | 0.001118 | 0.001001 | 0.001531 |  | schematic, extracted array |
+| function_typical | at most 0.5 | LSB | 0.01299 |  |  |  | schematic, extracted array |
+| function | at most 0.5 | LSB | 0.01299 | 0.01251 | 0.01665 |  | schematic, extracted array |
+| power | at most 8 | mW | 5.398 |  |  |  | schematic, extracted array |
 | snr | at least 76 | dB | 79.64 | 79.7 | 79.58 | 79.58 to 79.74 | model |
 | sfdr | at least 70 (stretch) | dBc | 76.07 | 75.65 | 76.61 | 75.65 to 83.44 | model |
-| model_agreement | at most 0.2 | LSB | 0.0025 | 0.0026 | 0.007 | 0.0011 to 0.007 | model against the schematic, extracted array |
+| model_agreement | at most 0.2 | LSB | 0.0015 | 0.0016 | 0.0061 | 0.0008 to 0.0061 | model against the schematic, extracted array |
 | logic_bench | at most 0 |  | 0 |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 |  | 0 |  |  |  | OpenROAD flow |
-| flow_setup | at least 0 | ns | 1.082 |  |  |  | OpenROAD flow |
-| flow_hold | at least 0 | ns | 0.1118 |  |  |  | OpenROAD flow |
+| flow_setup | at least 0 | ns | 1.086 |  |  |  | OpenROAD flow |
+| flow_hold | at least 0 | ns | 0.1094 |  |  |  | OpenROAD flow |
+| false_trips_power_up at avdd_first 0 | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
+| false_trips_power_up at avdd_first 1 | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
+| open_output_time at clock_mode 0 | at most 2000 | ns | 14.52 | 15.96 | 12.65 |  | schematic, extracted array |
+| open_output_time at clock_mode 1 | at most 2000 | ns | 13.87 | 14.91 | 12.1 |  | schematic, extracted array |
+| open_output_time at clock_mode 2 | at most 2000 | ns | 14.52 | 15.96 | 12.65 |  | schematic, extracted array |
+| fault_held at clock_mode 0 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array |
+| fault_held at clock_mode 1 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array |
+| fault_held at clock_mode 2 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array |
+| parked_oxide at clock_mode 0 | at most 1.32 | V | 1.149 | 1.125 | 1.138 |  | schematic, extracted array |
+| parked_oxide at clock_mode 1 | at most 1.32 | V | 1.141 | 1.113 | 1.13 |  | schematic, extracted array |
+| parked_oxide at clock_mode 2 | at most 1.32 | V | 1.149 | 1.125 | 1.138 |  | schematic, extracted array |
 | heldout | at most 0.05 | LSB | 0.0002 | 0 | 0.0162 |  | schematic, extracted array |
 | headroom | at least 0.1 | V | 0.3219 | 0.2972 | 0.1999 |  | schematic, extracted array |
 | off_switch | at least 0.2 | V | 0.6294 | 0.4318 | 0.7808 |  | schematic, extracted array |
 | noise | at most 16 | nA | 13.27 |  |  |  | model |
-| glitch | at most 20 | fC | 6.629 | 6.213 | 6.445 |  | schematic, extracted array |
+| glitch | at most 20 | fC | 6.62 | 6.203 | 6.434 |  | schematic, extracted array |
 | ripple_avdd_hot at temp 125 | at most 0.5 | LSB |  | 0.1418 |  |  | schematic, extracted array |
 | early_moves | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
+| threshold | at least 0.65 and at most 1.2 | V | 0.9325 | 1.012 | 0.8575 | 0.8475 to 1.012 | schematic, extracted array |
+| comparator_leakage | at most 1 | nA | 0.00119 | 0.00119 | 0.00119 |  | schematic, extracted array |
+| comparator_capacitance | at most 0.2 | pF | 0.01864 | 0.0181 | 0.01918 |  | schematic, extracted array |
+| false_trips_step | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
+| false_trips_sine | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
+| threshold_typical | at least 0.65 and at most 1.2 | V | 0.9225 |  |  |  | schematic, extracted array |
 
-The rows dnl to power, snr, sfdr and model_agreement are the specification's (sfdr is a stretch row); the logic and flow rows are its logic rows. The others are the design's own. The power counts AVDD and DVDD while the sine plays, IREF included, with the logic in d_cosim drawing no current; the flow's power report adds 11.8 µW for the logic at its fast corner (7.8 µW at slow).
+The rows dnl to power, snr, sfdr and model_agreement are the specification's (sfdr is a stretch row); the logic and flow rows are its logic rows. The others are the design's own. The power counts AVDD and DVDD while the sine plays, IREF included, with the logic in d_cosim drawing no current; the flow's power report adds 12.4 µW for the logic at its fast corner (8.21 µW at slow).
 
 Over the specification's ranges beyond the three corners (fast and hot at the low supplies, and passives of one extreme against transistors of the other) every row of the transfer, step and ripple benches was met as well; the figures are in the design notes. The 64-die yield record at tt gave no die outside the DNL and INL limits, and neither did 1000 dies of the model drawn from its spread.
 

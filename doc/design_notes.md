@@ -217,32 +217,32 @@ An open IOUTP at full scale rises until the off switches carry the current to IO
 
 `circuits/fault_comp.sp` compares IOUTP with a threshold made by two array quarter units on VBPU through an rppd resistor of about 116 kΩ (0.92 V at tt). Its tail is two more quarter units on VBPU, its input pair HV PMOS with the body on the tail, its load an HV NMOS mirror, and a second stage with a quarter-unit load drives an HV NMOS open drain into a DVDD node with a weak LV pull-up and an LV inverter, which gives FAULT_IN at DVDD level. Because the threshold current and the output current come from the same gate line, their ratio holds through every change of IREF or AVDD, which the power-up bench shows: IREF switched off and on while armed gave no comparator edge at any corner. A long HV NMOS with its gate at AVDD (XNP) holds the second stage low when the bias is absent, so the comparator says no fault without IREF.
 
-Threshold over 8 mismatch samples (`signoff sim signoff/ampexcite.toml threshold --corner C --samples 8 -j 2`, and `benches/records.toml` for the crossings):
+Threshold over 8 mismatch samples: tt, slow and fast from the threshold runs of `.ci/run` on a clean clone of commit a934925, the crossings from `signoff sim benches/records.toml threshold --corner C --samples 8` and the other seeds from `signoff sim signoff/ampexcite.toml threshold --corner C --samples 8 --seed N`, both on the same commit. The sweep steps IOUTP by 5 mV, so each figure sits on that grid.
 
 | Corner | Threshold | Offset against the threshold node |
 |---|---|---|
 | tt | 0.9225 to 0.9325 V | -3.4 to 4.1 mV |
-| slow | 1.0035 to 1.0145 V | ±3.6 mV |
-| fast | 0.8465 to 0.8575 V | -4.2 to 4.4 mV |
-| fast_hot_low | 0.8455 to 0.8555 V | |
-| fast_slow_passives | 1.0355 to 1.0465 V | |
-| slow_fast_passives | 0.8215 to 0.8315 V | |
-| slow_hot | 1.0335 to 1.0445 V | |
-| seeds 101 and 202 (`--seed N`), tt, slow, fast | 0.8405 to 1.0165 V | up to 8.8 mV |
+| slow | 1.0025 to 1.0125 V | -5.6 to 3.0 mV |
+| fast | 0.8475 to 0.8575 V | -3.2 to 4.4 mV |
+| fast_hot_low | 0.8475 to 0.8575 V | -2.1 to 5.5 mV |
+| fast_slow_passives | 1.0375 to 1.0475 V | -1.7 to 5.3 mV |
+| slow_fast_passives | 0.8225 to 0.8325 V | -2.8 to 5.0 mV |
+| slow_hot | 1.0325 to 1.0425 V | -5.1 to 3.3 mV |
+| seeds 101 and 202, tt, slow, fast | 0.8425 to 1.0175 V | -7.5 to 9.8 mV |
 
-The input adds 0.018 to 0.020 pF to IOUTP and no leakage that the solver resolves (below 1e-17 A). An IOUTP step from 0.5 V to 1.7 V trips FAULT_IN in 9.8 to 13.4 ns. The comparator draws 20 µA from AVDD, and its pull-up draws 1.1 to 1.6 µA from DVDD only during a fault.
+The input adds 0.018 to 0.019 pF to IOUTP. The leakage row reads 1.19 pA at 0.6 V, which is the deck's own 1 TΩ shunts; without them the solver resolved no leakage (below 1e-17 A). An IOUTP step from 0.5 V to 1.7 V trips FAULT_IN in 9.8 to 13.4 ns over all of these runs. The comparator draws 20 µA from AVDD, and its pull-up draws 1.1 to 1.6 µA from DVDD only during a fault.
 
 ### Parking
 
-`signoff sim signoff/ampexcite.toml open_output --corner C --at clock_mode=0,1,2 -j 1` at commit e9f332c. The load opens a quarter period after the rising edge that follows arming, at code 1023.
+The open-output runs of `.ci/run` on a clean clone of commit a934925 (the `open_output` bench at each corner with `clock_mode` 0, 1 and 2). The load opens a quarter period after the rising edge that follows arming, at code 1023, and the run ends 1.5 µs later.
 
 | Corner | Time to park, CLK running, low, high | Oxide once parked | Peak oxide, time above 1.32 V | IOUTP, IOUTN at the end | Comparator at the end | FAULT at the end |
 |---|---|---|---|---|---|---|
-| tt | 14.5, 13.9, 14.5 ns | 1.149 V | 1.699 V, 13.1 ns | 1.028, 0.512 V | high | high |
-| slow | 16.0, 14.9, 16.0 ns | 1.126 V | 1.705 V, 14.5 ns | 1.161, 0.558 V | high | high |
-| fast | 12.6, 12.1, 12.6 ns | 1.138 V | 1.664 V, 11.2 ns | 0.603, 0.471 V | low | high |
+| tt | 14.5, 13.9, 14.5 ns | 1.149 V | 1.699 V, 13.1 ns | 1.046, 0.512 V | high | high |
+| slow | 16.0, 14.9, 16.0 ns | 1.125 V | 1.705 V, 14.5 ns | 1.166, 0.558 V | high | high |
+| fast | 12.6, 12.1, 12.6 ns | 1.138 V | 1.663 V, 11.2 ns | 0.635, 0.471 V | low | high |
 
-With CLK stopped high the latches are closed, and only the hold of CK low in the clock driver lets them pass code 0. Once parked, the open IOUTP discharges through the IOUTP switches' drain junctions. At fast it fell below the 0.85 V threshold within the 2.5 µs of the run and the comparator cleared, while the flag held FAULT high and the macro parked, which is the case that a flag taken from the comparator would have lost. AVDD draws 1.63 mA in the parked state, as at code 0 with the comparator's 20 µA, and DVDD 1.1 to 3.0 µA.
+With CLK stopped high the latches are closed, and only the hold of CK low in the clock driver lets them pass code 0. Once parked, the open IOUTP discharges through the IOUTP switches' drain junctions. At fast it fell below the 0.85 V threshold within the 1.5 µs of the run and the comparator cleared, while the flag held FAULT high and the macro parked, which is the case that a flag taken from the comparator would have lost. AVDD draws 1.63 mA in the parked state, as at code 0 with the comparator's 20 µA, and DVDD 1.1 to 3.0 µA (the same runs).
 
 Note that at fast the IOUTP switch gates overshoot DVDD by about 43 mV while the latches move, so an off switch sees 1.36 V from gate to drain for a few nanoseconds in normal operation (`running_oxide_v` of the same runs). The steady value is DVDD, 1.32 V. No row holds it.
 
@@ -253,6 +253,8 @@ Note that at fast the IOUTP switch gates overshoot DVDD by about 43 mV while the
 **Threshold off centre.** The first cut tripped at 0.904 V at tt, 0.831 V at fast and 0.985 V at slow. XRT went from 27 µm to 27.6 µm a segment, which puts tt at 0.9235 V.
 
 **A planted fault that left no figure.** The first threshold deck measured the rising edge of FAULT_IN, which a comparator with swapped inputs never makes, so the run was voided and the row had no value to miss. The deck now takes the threshold as the lowest IOUTP at which FAULT_IN is high: 0 V when it is high from the start, the sweep's 2 V when it never rises. The swapped inputs read 0 V.
+
+**Leakage read from an unsettled operating point.** At ss and -40 C, samples 4 and 8 found no operating point by gmin or source stepping, and ngspice fell back to its transient operating point: with the deck's reltol at 1e-6 at the AC analysis (`.ci/run` on a clean clone of commit 455e944), and with reltol 1e-4 at the start of the threshold sweep. The second left IOUTP's capacitance still charging, and sample 4 read 250 nA of comparator "leakage" where its neighbours read below 1e-17 A. The threshold deck now ties every node to ground through `rshunt=1e12`, and no run of tt, slow or fast with their 8 samples needs the fallback (`signoff sim signoff/ampexcite.toml threshold --corner C`, one run a corner). The shunts add 1.19 pA to the leakage figure at 0.6 V. The threshold moved by up to 2 mV, a step of the sweep's interpolation, and at tt the trip delay by 0.005 ns. The deck also takes the leakage from the threshold sweep instead of a sweep of its own, runs at reltol 1e-4, and steps IOUTP 50 ns into a 150 ns run, so a run takes about 15 s instead of 25 s.
 
 **Reference level before the first analysis.** `let half = v(dvdd)[0] / 2` written before the first analysis failed, because no vector exists yet. The threshold deck computes it after each analysis.
 
@@ -272,7 +274,7 @@ Note that at fast the IOUTP switch gates overshoot DVDD by about 43 mV while the
 
 **FAULT_IN unconstrained without a clock.** With no clock on FAULT_IN, `check_setup` reported the flag's clock pin unclocked and FAULT unconstrained. The flow now fails on any `check_setup` report.
 
-`signoff sim signoff/ampexcite.toml flow` with the clock latencies of the step runs with the fault hold: no violation, setup slack 1.077 ns at slow and 1.388 ns at fast, hold slack 0.319 ns and 0.105 ns, power 8.64 µW and 13.1 µW, FAULT_IN to the FAULT pin 1.32 ns at slow, 21 endpoints timed from FAULT_IN. OpenSTA does not time through the registers' clear-to-output arcs, so the decoder outputs are not timed from FAULT_IN. The blanking counter and the armed flip-flop are clocked every cycle after arming too, which costs about 1 µW of the logic's power.
+The flow run of `.ci/run` on a clean clone of commit a934925, with the clock latencies of the step runs with the fault hold: no violation, setup slack 1.086 ns at slow and 1.392 ns at fast, hold slack 0.328 ns and 0.109 ns, power 8.21 µW and 12.4 µW, the longest path from FAULT_IN 1.66 ns with 8.70 ns of slack, 21 endpoints timed from FAULT_IN. OpenSTA does not time through the registers' clear-to-output arcs, so the decoder outputs are not timed from FAULT_IN. The blanking counter and the armed flip-flop are clocked every cycle after arming too, which costs about 1 µW of the logic's power.
 
 ## Operating points that need a route
 
