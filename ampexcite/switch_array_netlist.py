@@ -18,7 +18,7 @@ def ports():
     names += [f"B{i}" for i in range(BINARY_BITS)]
     names += [f"U{k}" for k in range(1, UNARY_COUNT + 1)]
     names += [f"BN{i}" for i in range(BINARY_BITS)]
-    names += ["VBC", "CLK", "FAULT", "CKD", "IOUTP", "IOUTN", "AVDD", "DVDD", "DVSS"]
+    names += ["VBC", "CLK", "FAULT", "PD", "CKD", "IOUTP", "IOUTN", "AVDD", "DVDD", "DVSS"]
     return names
 
 
@@ -46,7 +46,7 @@ def netlist():
     out += wrap([".subckt", "switch_array"] + ports())
     out.append("")
     out.append("* clock driver")
-    out.append("XCLOCK CLK FAULT CK CKB CKD DVDD DVSS clock")
+    out.append("XCLOCK CLK FAULT PD CK CKB CKD DVDD DVSS clock")
     out.append("")
     out.append("* latch and steering cell per channel")
     for name, data, source in channels():

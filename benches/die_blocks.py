@@ -11,6 +11,9 @@ SOURCES = [f"u{source}" for source in range(1, elements.UNARY_SOURCES + 1)] + [f
 LOADS = (model.LOAD_OHMS, model.LOAD_OHMS / 2)
 NOISE_POINTS = 10
 
+# Inner nodes of bias that its power-down switches reach
+BIAS_INNER = ["nx0", "na1", "vpa", "vpc", "vpm", "vnc", "vnk", "vnl", "vnu"]
+
 
 def block_deck(path, header, netlist):
     """bias and csa first, as in the whole circuit, so that the seed draws the same die; every channel on IOUTP.
@@ -25,13 +28,14 @@ def block_deck(path, header, netlist):
             f".options noopiter {tolerances}",
             "Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {dvdd}",
             "Iref avdd iref 16u ac 1", "Rref avdd iref 100meg", "Cref avdd iref 0.2p",
-            f"Xbias avdd 0 dvdd 0 iref {gain} {partition} ru vbpu vbpb vbc bias",
+            f"Xbias avdd 0 dvdd 0 iref {gain} {partition} ru vbpu vbpb vbc {' '.join(BIAS_INNER)} bias",
             f"Xcsa avdd vbpu vbpb ru vbpb {array} csa"]
 
     # meter each source into its own steering cell, switched to IOUTP
     for net in SOURCES:
         body += [f"Vport_{net} {net} s_{net} 0", f"Xsteer_{net} s_{net} vbc 0 dvdd ioutp ioutn avdd steer"]
     body += ["XRterm ioutn 0 0 rppd w=4u l=7.45u b=0", "Rload ioutp 0 500", "Cload ioutp 0 10p", *trim_pins(),
+             f"Xpd 0 avdd 0 dvdd 0 iref {' '.join(BIAS_INNER)} vbpu vbpb vbc power_down",
              ".nodeset v(ioutp)=0.5", ".end"]
     path.write_text("\n".join(body) + "\n")
     return path

@@ -15,6 +15,7 @@ STEP_CODES = [0, 0, 0, 1023, 1023, 0, 0, 511, 511, 512, 512, 512]
 SINE_SAMPLES = 8
 BANNER = "* Written by benches/generate.py; edit that and run it again."
 FAULT_VECTORS = "v(dvdd) v(rst_n) v(fault_in) v(fault)"
+PD_EDGE = 1e-9
 
 
 def blank_cycles(text=None):
@@ -43,11 +44,12 @@ def seconds(value):
     return f"{value * 1e9:.4f}n"
 
 
-def harness(held=None, opened=False, ramped=False):
+def harness(held=None, opened=False, ramped=False, power_down=None):
     """The circuit, its load and bench sources. With a code in held, DC sources hold the decoder outputs at that code in place of the logic.
 
     With opened, the load hangs on a bench switch that the node load_closed drives. With ramped, IREF is
-    16 uA times the node iref_on, and the trim pins follow DVDD as it ramps."""
+    16 uA times the node iref_on, and the trim pins follow DVDD as it ramps. power_down gives the times
+    at which PD rises and falls, and PD is low throughout without it."""
     therm_out = " ".join(f"lt{line}" for line in range(UNARY_LINES, 0, -1))
     bin_out = " ".join(f"lb{bit}" for bit in range(BINARY_LINES - 1, -1, -1))
     data_in = " ".join(f"d{bit}" for bit in range(9, -1, -1))
@@ -61,12 +63,12 @@ def harness(held=None, opened=False, ramped=False):
         BANNER,
         "",
         "* circuits",
-        *(f".include ../circuits/{name}.sp" for name in ("bias", "csa", "steer", "latch", "clock", "fault_comp", "switch_array", "ampexcite")),
+        *(f".include ../circuits/{name}.sp" for name in ("bias", "csa", "steer", "latch", "clock", "fault_comp", "power_down", "switch_array", "ampexcite")),
         "",
         "* device under test, supply currents metered",
         "Vavdd_meter avdd avdd_dut 0",
         "Vdvdd_meter dvdd dvdd_dut 0",
-        f"Xdut avdd_dut 0 dvdd_dut 0 iref clk ckd fault fault_in {' '.join(pins)} {trims} ioutp ioutn ampexcite",
+        f"Xdut avdd_dut 0 dvdd_dut 0 iref clk ckd fault fault_in pd {' '.join(pins)} {trims} ioutp ioutn ampexcite",
         "",
         "* reference current from a cascoded PMOS source",
         "Biref avdd_dut iref I = 16u * v(iref_on)" if ramped else "Iref avdd_dut iref 16u",
@@ -80,6 +82,10 @@ def harness(held=None, opened=False, ramped=False):
         "Cckd ckd 0 50f",
         "Cfault_in fault_in 0 10f",
         "Xfault fault fault_drive dvdd 0 sg13g2_buf_1",
+        "",
+        "* power-down pin through a kit buffer",
+        "Xpd pd pd_drive dvdd 0 sg13g2_buf_1",
+        *power_down_source(power_down),
         "",
         "* trim pins through kit buffers",
         ".param tg=32 tu=16",
@@ -103,9 +109,9 @@ def harness(held=None, opened=False, ramped=False):
             "",
             "* register and decoder in Icarus, output delay at the kit flip-flop's fastest clock to Q",
             ".model logic_in adc_bridge(in_low={0.45 * dvdd} in_high={0.55 * dvdd} rise_delay=10p fall_delay=10p)",
-            f"Alogic_in [clk ckd rst_n fault_in {data_in}] [lclk lclk_late lrst lfault_in {data_digital}] logic_in",
+            f"Alogic_in [clk ckd rst_n fault_in pd {data_in}] [lclk lclk_late lrst lfault_in lpd {data_digital}] logic_in",
             '.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic_cosim.vvp"] delay=0.15n',
-            f"Alogic [lclk lclk_late lrst lfault_in {data_digital}] [{therm_out} {bin_out} lfault] logic_model",
+            f"Alogic [lclk lclk_late lrst lfault_in lpd {data_digital}] [{therm_out} {bin_out} lfault] logic_model",
             ".model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=0.1n t_fall=0.1n)",
             f"Alogic_out [{' '.join(logic_lines)} lfault] [{' '.join(buffer_inputs)} fault_drive] logic_out"]
     lines += [
@@ -114,6 +120,17 @@ def harness(held=None, opened=False, ramped=False):
         *(f"X{pin} {pin} {source} dvdd 0 sg13g2_buf_1" for pin, source in zip(pins, buffer_inputs)),
     ]
     return lines
+
+
+def power_down_source(times=None):
+    """PD held low, held high, or a pulse that rises and falls at the two times given."""
+    if times is None:
+        return ["Vpd_drive pd_drive 0 0"]
+    if times == "held":
+        return ["Vpd_drive pd_drive 0 {dvdd}"]
+    rise, fall = times
+    corners = [(0, 0), (rise, 0), (rise + PD_EDGE, 1), (fall, 1), (fall + PD_EDGE, 0)]
+    return ["Vpd_drive pd_drive 0 pwl(" + " ".join(f"{seconds(moment)} {{{level} * dvdd}}" for moment, level in corners) + ")"]
 
 
 def load_lines(opened=False):
@@ -368,6 +385,87 @@ def power_up_deck():
             ".endc"]
 
 
+# Power-down and wake-up: code 1023 on the latch inputs from DC sources, CLK held low so the latches
+# stay transparent, and PD high for PD_FOR.
+PD_RISE, PD_FOR, WAKE_TAIL = 2e-6, 8e-6, 25e-6
+BIAS_NODES = ["iref", "xdut.vbpu", "xdut.vbpb", "xdut.vbc", "xdut.ru", "xdut.vpm", "xdut.vpc", "xdut.vnu", "xdut.vnc",
+              "xdut.vnk", "xdut.vnl", "xdut.vpa"]
+
+
+def wake_timeline():
+    fall = PD_RISE + PD_FOR
+    return {"rise": PD_RISE, "fall": fall, "stop": fall + WAKE_TAIL}
+
+
+def held_low_clock():
+    return ["Vclk clk_source 0 0", "Rclk clk_source clk 100"]
+
+
+def wake_deck():
+    times = wake_timeline()
+    nodes = " ".join(f"v({node})" for node in BIAS_NODES)
+    return ["* ampexcite power-down and wake-up bench", BANNER, "",
+            *harness(held=1023, power_down=(times["rise"], times["fall"]))[3:], "",
+            "* supplies, and CLK held low so that the latches pass code 1023", *supplies(), *held_low_clock(), "",
+            ".options klu method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 10n {seconds(times['stop'])} 0 0.2u",
+            f"wrdata wake.txt v(ioutp) v(pd) v(dvdd) v(fault_in) i(vavdd_meter) i(vdvdd_meter) {nodes}",
+            ".endc"]
+
+
+# Standby: PD high from the start, CLK running and D moving for STANDBY_CYCLES, currents averaged from the
+# second rising edge on.
+STANDBY_CYCLES = 8
+STANDBY_CODES = [0, 1023, 341, 682, 1023, 0, 682, 341]
+
+
+def standby_deck():
+    start, stop = rising(2), rising(STANDBY_CYCLES)
+    window = f"from={seconds(start)} to={seconds(stop)}"
+    return ["* ampexcite standby bench", BANNER, "", *harness(power_down="held")[3:], "",
+            "* supplies, running clock, reset and moving data", *supplies(), *clock_source(), *reset_source(),
+            *data_sources(STANDBY_CODES), "",
+            "* rshunt ties every node to ground through 1 Tohm. Without it the operating point in power-down",
+            "* ended in NaN at tt, with every source off and the common nodes floating.",
+            ".options klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e12",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 1n {seconds(stop)} 0 5n",
+            f"meas tran avdd_current avg i(vavdd_meter) {window}",
+            f"meas tran dvdd_current avg i(vdvdd_meter) {window}",
+            f"meas tran iref_volts avg v(iref) {window}",
+            f"meas tran ioutp_volts avg v(ioutp) {window}",
+            "* IREF's source and its 100 Mohm hang on the metered AVDD, so their current is taken off",
+            "let avdd_ua = (avdd_current - 16u - (v(avdd)[0] - iref_volts) / 100meg) * 1e6",
+            "let dvdd_ua = dvdd_current * 1e6",
+            "let standby_ua = avdd_ua + dvdd_ua",
+            f"let ioutp_na = ioutp_volts / {LOAD_OHMS:g} * 1e9",
+            "print avdd_ua dvdd_ua standby_ua ioutp_na",
+            f"wrdata standby.txt v(clk) v(ckd) v(xdut.xswitch.ck) v(pd) {FAULT_VECTORS}",
+            ".endc"]
+
+
+# DVDD absent: AVDD and IREF up, DVDD and every digital input at 0 V, for a short transient
+ABSENT_STOP = 2e-6
+
+
+def dvdd_absent_deck():
+    window = f"from={seconds(ABSENT_STOP / 2)} to={seconds(ABSENT_STOP)}"
+    return ["* ampexcite bench with DVDD absent", BANNER, "", *harness(held=0)[3:], "",
+            "* AVDD up and DVDD at 0 V, CLK low", "Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 0", *held_low_clock(), "",
+            ".options klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 10n {seconds(ABSENT_STOP)} 0 0.1u",
+            f"meas tran ioutp_volts avg v(ioutp) {window}",
+            f"meas tran avdd_current avg i(vavdd_meter) {window}",
+            f"meas tran pd_level avg v(xdut.xpd.pda) {window}",
+            f"let ioutp_na = ioutp_volts / {LOAD_OHMS:g} * 1e9",
+            "let avdd_ua = (avdd_current - 16u) * 1e6",
+            "let pd_at_avdd = pd_level / v(avdd)[0]",
+            "print ioutp_na avdd_ua pd_at_avdd",
+            ".endc"]
+
+
 def typical_corner():
     """Models and conditions of the typical corner, for a deck run outside sign-off."""
     libraries = [("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"), ("cornerCAP", "cap_typ"),
@@ -400,7 +498,8 @@ def ripple_clock_deck(supply):
 def main():
     decks = {"harness": harness(), "step": step_deck(), "sine": sine_deck(), "ripple": ripple_deck(),
              "ripple_clock_avdd": ripple_clock_deck("avdd"), "ripple_clock_dvdd": ripple_clock_deck("dvdd"),
-             "open_output": open_output_deck(), "power_up": power_up_deck()}
+             "open_output": open_output_deck(), "power_up": power_up_deck(), "wake": wake_deck(),
+             "standby": standby_deck(), "dvdd_absent": dvdd_absent_deck()}
     for name, lines in decks.items():
         path = HERE / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")

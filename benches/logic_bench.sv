@@ -13,12 +13,18 @@ module logic_bench;
   logic        clk_late = 1'b0;
   logic        rst_n = 1'b1;
   logic        fault_in = 1'b0;
+  logic        pd = 1'b0;
   logic [9:0]  d = '0;
   logic [62:0] therm;
   logic [3:0]  bin;
   logic        fault;
 
-  ampexcite_logic dut (.clk, .clk_late, .rst_n, .fault_in, .d, .therm, .bin, .fault);
+  ampexcite_logic dut (.clk, .clk_late, .rst_n, .fault_in, .pd, .d, .therm, .bin, .fault);
+
+  // Latch the clock driver's enable while CLK is low, as its glitch-free gate does, so that PD stops the
+  // late clock low and never cuts a pulse short.
+  logic clock_enable;
+  always_latch if (!clk) clock_enable = !pd;
 
   // model state
   int sampled_queue[$];
@@ -77,7 +83,7 @@ module logic_bench;
 
   // Set the model's flag once the comparator is high after the blanking count, and clear its registers.
   task automatic update_flag();
-    if (rst_n === 1'b1 && fault_in === 1'b1 && edges >= blank_cycles && !flag) begin
+    if (rst_n === 1'b1 && pd === 1'b0 && fault_in === 1'b1 && edges >= blank_cycles && !flag) begin
       flag = 1'b1;
       sampled_queue.delete();
       sampled_last = 0;
@@ -103,11 +109,21 @@ module logic_bench;
     rst_n = 1'b1;
   endtask
 
-  // Raise CLK, counting the edge and sampling D unless held.
+  // Clear the blanking count on entry, but neither the flag nor the code registers.
+  task automatic enter_power_down();
+    pd = 1'b1;
+    edges = 0;
+  endtask
+
+  task automatic leave_power_down();
+    pd = 1'b0;
+  endtask
+
+  // Raise CLK, counting the edge outside power-down and sampling D unless held.
   task automatic rise_clk();
     clk = 1'b1;
     if (rst_n) begin
-      edges++;
+      if (!pd) edges++;
       if (!flag) begin
         sampled_queue.push_back(int'(d));
         sampled_last = int'(d);
@@ -116,9 +132,13 @@ module logic_bench;
     end
   endtask
 
+  // Drop the input register's code of a CLK edge that the clock driver gated, since no late edge reads it.
   task automatic rise_late();
+    int taken;
+    taken = sampled_queue.size() > 0 ? sampled_queue.pop_front() : sampled_last;
+    if (!clock_enable) return;
     clk_late = 1'b1;
-    if (rst_n && !flag) expected = sampled_queue.size() > 0 ? sampled_queue.pop_front() : sampled_last;
+    if (rst_n && !flag) expected = taken;
   endtask
 
   // One period: CLK rises, the late tap rises 1.4 ns later, D moves 100 ns after the edge.
@@ -278,8 +298,38 @@ module logic_bench;
     #(PERIOD / 2 - LATE);
   endtask
 
-  // Pulse the comparator in reset, before the first edge, and early and late between every edge of the
-  // count, which must all be ignored, then once just after the last edge of the count, which sets the flag.
+  // Play one period with a short comparator pulse early after its edge and another just before the next
+  // edge, and check that the flag ignores both.
+  task automatic pulsed_cycle(input int next_code, input string early, input string late);
+    fork
+      cycle(next_code);
+      begin
+        #50 set_comparator(1'b1);
+        #2 set_comparator(1'b0);
+        #1;
+        expect_flag(1'b0, early);
+        #(PERIOD - 56) set_comparator(1'b1);
+        #2 set_comparator(1'b0);
+        #1;
+        expect_flag(1'b0, late);
+      end
+    join
+  endtask
+
+  // Pulse the comparator early and late between every edge of the count, which must all be ignored,
+  // then once just after the last edge of the count, which sets the flag.
+  task automatic pulses_through_count(input string what);
+    for (int edge_count = 1; edge_count < blank_cycles; edge_count++)
+      pulsed_cycle($unsigned($random(seed)) % 1024,
+                   $sformatf("%s, pulse early after edge %0d", what, edge_count),
+                   $sformatf("%s, pulse just before edge %0d", what, edge_count + 1));
+
+    // arm on this edge and pulse just after it
+    comparator_pulse(0, 3.0, 2.0, {what, ", first pulse after arming"});
+    expect_flag(1'b1, {what, ", first pulse after arming"});
+  endtask
+
+  // Pulse the comparator in reset and before the first edge, which must be ignored, then through the count.
   task automatic blanking();
     #(PERIOD / 4);
     enter_reset();
@@ -294,26 +344,7 @@ module logic_bench;
     #1;
     expect_flag(1'b0, "blanking, pulse before the first edge");
     #(PERIOD / 2 - PERIOD / 8 - 3);
-
-    for (int edge_count = 1; edge_count < blank_cycles; edge_count++) begin
-      fork
-        cycle($unsigned($random(seed)) % 1024);
-        begin
-          #50 set_comparator(1'b1);
-          #2 set_comparator(1'b0);
-          #1;
-          expect_flag(1'b0, $sformatf("blanking, pulse early after edge %0d", edge_count));
-          #(PERIOD - 56) set_comparator(1'b1);
-          #2 set_comparator(1'b0);
-          #1;
-          expect_flag(1'b0, $sformatf("blanking, pulse just before edge %0d", edge_count + 1));
-        end
-      join
-    end
-
-    // arm on this edge and pulse just after it
-    comparator_pulse(0, 3.0, 2.0, "first pulse after arming");
-    expect_flag(1'b1, "first pulse after arming");
+    pulses_through_count("blanking");
   endtask
 
   // Hold the comparator high through reset and the count, and check that the flag sets on the last edge.
@@ -330,6 +361,96 @@ module logic_bench;
     set_comparator(1'b0);
     play_random(4, "comparator high when the count ends, then dropped");
     expect_flag(1'b1, "comparator high when the count ends, then dropped");
+  endtask
+
+  // Raise or drop PD partway into a period, check both registers at once, and optionally pulse the
+  // comparator before the next edge.
+  task automatic switch_power_down(input bit value, input int next_code, input real at, input bit pulse,
+                                   input string what);
+    fork
+      cycle(next_code);
+      begin
+        #at;
+        if (value) enter_power_down();
+        else leave_power_down();
+        #0.2;
+        compare_registers(what);
+        if (pulse) begin
+          #1 set_comparator(1'b1);
+          #2 set_comparator(1'b0);
+          #0.2;
+          compare(expected, {what, ", comparator pulse"});
+        end
+      end
+    join
+  endtask
+
+  // Hold a code through power-down, entered and left at the given points of a period. The comparator
+  // is pulsed in power-down, which must be ignored, and through the count after it.
+  task automatic power_down_blanking(input int code, input real enter_at, input real leave_at, input string what);
+    play_random(blank_cycles, {what, ", armed before power-down"});
+    play(code); play(code);
+    switch_power_down(1'b1, code ^ 10'h155, enter_at, 1'b1, {what, ", entered"});
+    expect_flag(1'b0, {what, ", pulse on entry"});
+
+    // play three periods in power-down
+    for (int period = 1; period <= 3; period++) begin
+      pulsed_cycle($unsigned($random(seed)) % 1024,
+                   $sformatf("%s, pulse early in period %0d", what, period),
+                   $sformatf("%s, pulse late in period %0d", what, period));
+      compare(code, {what, ", outputs held"});
+      compare_registers({what, ", outputs held"});
+    end
+
+    switch_power_down(1'b0, $unsigned($random(seed)) % 1024, leave_at, 1'b1, {what, ", left"});
+    expect_flag(1'b0, {what, ", pulse before the first edge"});
+    pulses_through_count(what);
+    play_random(2, {what, ", flag set"});
+    reset_between_edges({what, ", reset"});
+    play_random(blank_cycles + 2, {what, ", after the reset"});
+  endtask
+
+  // Enter power-down with the flag set, which must hold it and FAULT, then clear the flag by reset in
+  // power-down, and check the count once power-down is left.
+  task automatic power_down_with_flag();
+    play(1023); play(1023);
+    comparator_pulse(512, PERIOD * 0.3, 20.0, "flag set before power-down");
+    expect_flag(1'b1, "flag set before power-down");
+    switch_power_down(1'b1, 1023, PERIOD * 0.6, 1'b1, "power-down with the flag set");
+    expect_flag(1'b1, "power-down with the flag set");
+    play_random(3, "power-down with the flag set");
+    expect_flag(1'b1, "power-down with the flag set, clocked");
+
+    reset_between_edges("reset in power-down");
+    pulsed_cycle($unsigned($random(seed)) % 1024, "reset in power-down, pulse early", "reset in power-down, pulse late");
+    compare(0, "reset in power-down, outputs held");
+    compare_registers("reset in power-down, outputs held");
+
+    switch_power_down(1'b0, $unsigned($random(seed)) % 1024, PERIOD * 0.4, 1'b1, "reset in power-down, left");
+    pulses_through_count("reset in power-down");
+    reset_between_edges("reset after power-down with the flag");
+    play_random(blank_cycles + 2, "after power-down with the flag");
+  endtask
+
+  // Raise the comparator in power-down and hold it high after, so that the flag sets on the last edge of
+  // the count.
+  task automatic high_through_power_down();
+    play_random(blank_cycles, "armed before power-down, comparator high");
+    switch_power_down(1'b1, $unsigned($random(seed)) % 1024, PERIOD * 0.8, 1'b0, "power-down, comparator high");
+    set_comparator(1'b1);
+    play_random(2, "power-down, comparator high");
+    expect_flag(1'b0, "power-down, comparator high");
+    switch_power_down(1'b0, $unsigned($random(seed)) % 1024, PERIOD * 0.7, 1'b0, "power-down left, comparator high");
+    for (int edge_count = 1; edge_count < blank_cycles; edge_count++) begin
+      play($unsigned($random(seed)) % 1024);
+      expect_flag(1'b0, $sformatf("comparator high, edge %0d of the count after power-down", edge_count));
+    end
+    play(1023);
+    expect_flag(1'b1, "comparator high when the count after power-down ends");
+    set_comparator(1'b0);
+    play_random(2, "comparator high after power-down, then dropped");
+    reset_between_edges("reset after the comparator high through power-down");
+    play_random(blank_cycles + 2, "after the comparator high through power-down");
   endtask
 
   initial begin
@@ -429,6 +550,19 @@ module logic_bench;
     play_random(blank_cycles + 2, "after the stop low");
     stopped_high(1023);
     play_random(blank_cycles + 2, "after the stop high");
+
+    // Enter power-down with CLK high, between the two clock edges and with CLK low, and leave it with CLK
+    // low or high.
+    $display("logic bench: power-down");
+    power_down_blanking(677, PERIOD * 0.3, PERIOD * 0.8, "power-down with CLK high");
+    power_down_blanking(341, LATE / 4, PERIOD * 0.2, "power-down between the clock edges");
+    power_down_blanking(1023, PERIOD * 0.75, PERIOD * 0.6, "power-down with CLK low");
+
+    $display("logic bench: power-down with the flag set");
+    power_down_with_flag();
+
+    $display("logic bench: comparator high through power-down");
+    high_through_power_down();
     expect_flag(1'b0, "end");
     play(0); play(0);
 

@@ -7,6 +7,7 @@ module logic_cosim (
     input  logic        clk_late,
     input  logic        rst_n,
     input  logic        fault_in,
+    input  logic        pd,
     input  logic [9:0]  d,
     output logic [30:0] therm_high,
     output logic [31:0] therm_low,
@@ -16,7 +17,7 @@ module logic_cosim (
 
   logic [62:0] therm;
 
-  ampexcite_logic logic_core (.clk, .clk_late, .rst_n, .fault_in, .d, .therm, .bin, .fault);
+  ampexcite_logic logic_core (.clk, .clk_late, .rst_n, .fault_in, .pd, .d, .therm, .bin, .fault);
 
   assign therm_high = therm[62:32];
   assign therm_low  = therm[31:0];

@@ -7,13 +7,14 @@ module logic_reset;
   localparam real LATE = 1.4;
 
   // D stays undriven and both clocks unknown until the reset has been checked.
-  // FAULT_IN is undriven at first and then driven unknown.
+  // FAULT_IN is undriven at first and then driven unknown. PD is driven low until the last case.
   wire  [9:0]  d;
   wire         fault_in;
   logic        fault_level = 1'bz;
   logic        clk;
   logic        clk_late;
   logic        rst_n;
+  logic        pd = 1'b0;
   logic [62:0] therm;
   logic [3:0]  bin;
   logic        fault;
@@ -21,7 +22,7 @@ module logic_reset;
 
   assign fault_in = fault_level;
 
-  ampexcite_logic dut (.clk, .clk_late, .rst_n, .fault_in, .d, .therm, .bin, .fault);
+  ampexcite_logic dut (.clk, .clk_late, .rst_n, .fault_in, .pd, .d, .therm, .bin, .fault);
 
   function automatic int count_unknown(input logic [67:0] bits);
     int count = 0;
@@ -67,6 +68,22 @@ module logic_reset;
     #(PERIOD / 4) clk_late = 1'b1;
     #(PERIOD / 4) clk_late = 1'b0;
     look("after release, late tap alone", 1'b1);
+
+    // Reset again in power-down, release it with PD still high, and run CLK alone for longer than the
+    // blanking count, as the clock driver does in power-down. The input register takes the undriven D,
+    // which must not reach the outputs while the late clock is stopped.
+    pd = 1'b1;
+    rst_n = 1'b0;
+    #(PERIOD / 4);
+    look("in reset and power-down", 1'b1);
+    rst_n = 1'b1;
+    #(PERIOD / 4);
+    repeat (dut.BLANK_CYCLES + 1) begin
+      clk = 1'b1;
+      #(PERIOD / 2) clk = 1'b0;
+      #(PERIOD / 2);
+    end
+    look("in power-down after release, CLK alone", 1'b1);
 
     $display("unknown_outputs = %0d", $countones(unknown));
     $display("reset test complete");

@@ -17,6 +17,7 @@ LSB = 1e-6
 SETTLE_BAND = 0.5 * LSB
 SAMPLE_WINDOW = (25e-9, 5e-9)
 STEPS = {"rise": 3, "fall": 5, "carry": 9}
+OFF_CURRENT = 1e-6
 
 
 class PostError(RuntimeError):
@@ -261,8 +262,44 @@ def power_up(folder):
     return figures
 
 
+def wake(folder):
+    """PD rising to IOUTP under 1 uA, IOUTP in power-down, PD falling to full scale within 0.5 LSB, bias shifts and trips."""
+    timeline = generate.wake_timeline()
+    path = folder / "wake.txt"
+    waves = read_waveforms(path)
+    time = column(waves, "time", path)
+    current = column(waves, "v(ioutp)", path) / LOAD
+    rise, fall = timeline["rise"], timeline["fall"]
+    full_scale = measure.window_mean(time, current, rise - 1e-6, rise)
+    figures = {"full_scale_ua": full_scale * 1e6}
+
+    # IOUTP off while PD is high
+    inside = time <= fall
+    figures["off_time_ns"] = (measure.last_entry(time[inside], current[inside], OFF_CURRENT, rise, above=False) - rise) * 1e9
+    figures["pd_ioutp_na"] = measure.window_mean(time, current, fall - 1e-6, fall) * 1e9
+
+    # back within 0.5 LSB of the full scale measured before power-down
+    figures["wake_time_us"] = measure.settling_time(time, current, fall, full_scale, 0.5 * full_scale / 1023) * 1e6
+    figures["wake_peak_ua"] = float(np.max(current[time >= fall])) * 1e6
+
+    # every bias node back where it was
+    shifts = {}
+    for node in generate.BIAS_NODES:
+        voltage = column(waves, f"v({node})", path)
+        before = measure.window_mean(time, voltage, rise - 1e-6, rise)
+        after = measure.window_mean(time, voltage, time[-1] - 1e-6, time[-1])
+        shifts[node] = abs(after - before) * 1e3
+        figures[f"shift_{node.replace('xdut.', '')}_mv"] = shifts[node]
+    figures["bias_shift_mv"] = max(shifts.values())
+
+    # comparator trips anywhere in the run, armed or not
+    level = 0.5 * float(np.max(column(waves, "v(dvdd)", path)))
+    figures["false_trips"] = measure.rises(time, column(waves, "v(fault_in)", path), level, time[0])
+    return figures
+
+
 BENCHES = {"step": step, "ripple": ripple, "ripple_clock": ripple_clock, "sine": sine, "open_output": open_output,
-           "power_up": power_up}
+           "power_up": power_up, "wake": wake}
 
 
 def main(bench):

@@ -19,13 +19,14 @@
 .include ../circuits/latch.sp
 .include ../circuits/clock.sp
 .include ../circuits/fault_comp.sp
+.include ../circuits/power_down.sp
 .include ../circuits/switch_array.sp
 .include ../circuits/ampexcite.sp
 
 * device under test, supply currents metered
 Vavdd_meter avdd avdd_dut 0
 Vdvdd_meter dvdd dvdd_dut 0
-Xdut avdd_dut 0 dvdd_dut 0 iref clk ckd fault fault_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 b0 b1 b2 b3 tg0 tg1 tg2 tg3 tg4 tg5 tu0 tu1 tu2 tu3 tu4 ioutp ioutn ampexcite
+Xdut avdd_dut 0 dvdd_dut 0 iref clk ckd fault fault_in pd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 b0 b1 b2 b3 tg0 tg1 tg2 tg3 tg4 tg5 tu0 tu1 tu2 tu3 tu4 ioutp ioutn ampexcite
 
 * reference current from a cascoded PMOS source
 Iref avdd_dut iref 16u
@@ -40,6 +41,10 @@ Cload ioutp 0 10p
 Cckd ckd 0 50f
 Cfault_in fault_in 0 10f
 Xfault fault fault_drive dvdd 0 sg13g2_buf_1
+
+* power-down pin through a kit buffer
+Xpd pd pd_drive dvdd 0 sg13g2_buf_1
+Vpd_drive pd_drive 0 0
 
 * trim pins through kit buffers
 .param tg=32 tu=16

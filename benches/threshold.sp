@@ -3,6 +3,7 @@
 .include ../circuits/bias.sp
 .include ../circuits/csa.sp
 .include ../circuits/fault_comp.sp
+.include ../circuits/power_down.sp
 
 * supplies
 Vavdd avdd 0 {vdd}
@@ -27,7 +28,8 @@ Vtu3 tu3 0 0
 Vtu4 tu4 0 {dvdd}
 
 * blocks in the top level's order, so the comparator draws its mismatch after bias and csa
-Xbias avdd 0 dvdd 0 iref tg0 tg1 tg2 tg3 tg4 tg5 tu0 tu1 tu2 tu3 tu4 ru vbpu vbpb vbc bias
+Xbias avdd 0 dvdd 0 iref tg0 tg1 tg2 tg3 tg4 tg5 tu0 tu1 tu2 tu3 tu4 ru vbpu vbpb vbc
++ nx0 na1 vpa vpc vpm vnc vnk vnl vnu bias
 Xcsa avdd vbpu vbpb ru vbpb
 + drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
 + drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
@@ -35,6 +37,7 @@ Xcsa avdd vbpu vbpb ru vbpb
 + drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
 + drain drain drain drain csa
 Xcomp ioutp vbpu avdd 0 dvdd 0 fault_in fault_comp
+Xpd 0 avdd 0 dvdd 0 iref nx0 na1 vpa vpc vpm vnc vnk vnl vnu vbpu vbpb vbc power_down
 
 * Hold every unit drain at RU, the unary reference drain. Its cascode replicates the steering cascode
 * at the same current density, so the unary drains sit there in the macro (the binary ones up to 0.25 V lower).

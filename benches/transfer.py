@@ -79,7 +79,8 @@ def harness():
     return ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {dvdd}",
             "Iref avdd iref 16u", "Rref avdd iref 100meg", "Cref avdd iref 0.2p",
             "Vclk clk_source 0 0", "Rclk clk_source clk 100", "Cckd ckd 0 50f", "Vfault fault 0 0", "Cfault_in fault_in 0 10f",
-            f"Xdut avdd 0 dvdd 0 iref clk ckd fault fault_in {unary} {binary} {gain} {partition} ioutp ioutn ampexcite",
+            "Vpd pd 0 0",
+            f"Xdut avdd 0 dvdd 0 iref clk ckd fault fault_in pd {unary} {binary} {gain} {partition} ioutp ioutn ampexcite",
             "Vmeter ioutp load 0", "Rload load 0 500", "Cload load 0 10p"]
 
 
@@ -111,7 +112,7 @@ def margin_vectors():
 
 
 # Nodes of the bias, which no code moves
-BIAS_NODES = re.compile(r"(?i)^(xdut\.xbias\..*|xdut\.vb\w+|xdut\.ru|iref)$")
+BIAS_NODES = re.compile(r"(?i)^(xdut\.xbias\..*|xdut\.(vb\w+|ru|nx0|na1|vpa|vpc|vpm|vnc|vnk|vnl|vnu)|iref)$")
 
 
 def driven_nodes(lines):

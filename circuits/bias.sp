@@ -1,13 +1,15 @@
 * bias: reference, trims and cascode bias
 
 .subckt bias AVDD AVSS DVDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU VBPU VBPB VBC
++ NX0 NA1 VPA VPC VPM VNC VNK VNL VNU
 
 * reference input
 XN0 NX0 IREF AVSS AVSS sg13_hv_nmos w=40u l=80u ng=50 as=7.84p ad=7.6p ps=61.2u pd=59u  $ 50 fingers of 0.8u by 80u, 4 times the gate area at the same VDSAT, for low flicker noise
 XNC0 IREF VNC NX0 AVSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 1u per uA on the NMOS cascodes, 0.4u at least, VDSAT 0.2 V at ss and 125 C
 
 * auxiliary currents, 4 uA each
-XNA1 VPA IREF AVSS AVSS sg13_hv_nmos w=5u l=40u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ quarter of N0, sets the cascode gate levels
+* XNA1 has no cascode to cut, so its drain NA1 reaches VPA through the power-down block's series switch.
+XNA1 NA1 IREF AVSS AVSS sg13_hv_nmos w=5u l=40u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ quarter of N0, sets the cascode gate levels
 XPA1 VPA VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPA2 VNC VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPA3 VNL VPA AVDD AVDD sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -146,8 +146,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - W4
      - While AVDD or IREF ramps, the threshold and IOUTP are both near 0 V and the comparator's offset decides its output, so a healthy die could latch a fault at power-up.
      - medium
-     - The threshold is made from array quarter units on VBPU, so it follows the output current through any change of IREF or AVDD, a pull-down holds the comparator at no fault without bias, and the logic ignores the comparator for 4 CLK edges after RST_N rises. The datasheet says that RST_N stays low until AVDD, DVDD and IREF are up and that the protection arms only after those edges.
-     - Row ``false_trips_power_up`` at every corner in both supply orders, with IREF switched off and on while armed; rows ``false_trips_step`` and ``false_trips_sine``; the logic bench's blanking cases.
+     - The threshold is made from array quarter units on VBPU, so it follows the output current through any change of IREF or AVDD, a pull-down holds the comparator at no fault without bias, and the logic ignores the comparator for 4 CLK edges after RST_N rises and after PD falls. The datasheet says that RST_N stays low until AVDD, DVDD and IREF are up and that the protection arms only after those edges.
+     - Row ``false_trips_power_up`` at every corner in both supply orders, with IREF switched off and on while armed; rows ``false_trips_step``, ``false_trips_sine`` and ``false_trips_power_down``; the logic bench's blanking cases after reset and after power-down.
    * - D1
      - At tt on 8 mismatch samples of a seed that CI does not use, one die found no operating point at code 1023 after trim, and both detours failed: one swept from code 0 to 1023 in a single step, the other started from code 1022, which had never been solved. Once the comparator was in the netlist the plain run at tt failed the same way at code 15.
      - high
@@ -158,3 +158,13 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - medium
      - The odd-input bench adds IOUTP open at codes 0 and 1023 and shorted to AVSS and to AVDD, each with IOUTP, IOUTN and the largest LV gate-oxide voltage, at tt, slow and fast. The datasheet gives them before and after the protection, forbids a connection to AVDD, and states the reset and arming rules.
      - ``signoff sim benches/records.toml odd_inputs --corner tt,slow,fast``, recorded in the design notes and the datasheet.
+   * - W3
+     - Cutting only the master and reference branches in power-down leaves six 4 µA auxiliary branches on IREF (XPA1 to XPA4, XNA2, XNA3), 24 µA from AVDD against a 5 µA budget, and a running CLK still charges about 1 pF of CK and CKB at 3.2 MHz, 3.8 µA from DVDD.
+     - high
+     - ``power_down`` cuts every branch of the bias but the IREF diode: XNA1 through a series switch, the NMOS cascodes through VNC, VNK and VNL at AVSS, the master mirrors through VPM and VPC at AVDD, and VBPU, VBPB and VBC at AVDD. A bypass keeps the IREF pin a diode while its cascode is cut. The clock driver latches PD while CLK is low and gates CLK with it, so CK and CKD stop low and CKB high without a runt pulse.
+     - Rows ``standby_current`` (5 µA, CLK running and D moving) and ``pd_ioutp`` on the ``standby`` bench, ``wake_time``, ``pd_off_time``, ``false_trips_power_down`` and ``bias_shift`` on the ``wake`` bench, at every corner; the planted fault ``aux_branch_not_cut``, which leaves XNA1 out of the cut and fails ``standby_current``; the logic bench's power-down cases.
+   * - P1
+     - With DVDD absent and AVDD up, every latch holds both switch gates low, so each source splits between IOUTP and IOUTN and IOUTP carries 434 µA at tt whatever the code, a DC current into the primary that nothing can turn off.
+     - high
+     - The PD level shifter has a weak pull toward power-down on each of its AVDD-side nodes, which a present DVDD overrides. With DVDD absent it rests in power-down and every source is off.
+     - Row ``dvdd_absent_ioutp`` (10 nA) on the ``dvdd_absent`` bench at every corner, and the odd-input case with DVDD absent.

@@ -16,12 +16,12 @@ create_clock -name fault_in -period 1e6 [get_ports fault_in]
 
 # Latencies after the CLK pin's rising edge, early from the fast corner and late from the slow one.
 # ck_delay_ns and ckd_delay_ns of signoff sim signoff/ampexcite.toml step --corner fast and --corner slow,
-# with the fault hold in the clock driver.
+# with the fault hold and the power-down gate in the clock driver.
 # CKD is latest at ss, 125 C and DVDD 1.08 V (slow_hot of make crossings), where the Liberty slow corner lies.
-set ck_early 0.258
-set ck_late 0.530
-set ckd_early 1.604
-set ckd_late 2.739
+set ck_early 0.260
+set ck_late 0.535
+set ckd_early 1.606
+set ckd_late 2.743
 set_clock_latency -source -early $ck_early [get_clocks ck]
 set_clock_latency -source -late $ck_late [get_clocks ck]
 set_clock_latency -source -early $ckd_early [get_clocks clk_late]
@@ -32,7 +32,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # drive and load
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {d[*] rst_n}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {d[*] rst_n pd}]
 # sg13g2_inv_1 is the cell nearest to the comparator's output inverter, which drives FAULT_IN.
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports fault_in]
 set_input_transition 0.15 [get_ports {clk clk_late}]
@@ -46,6 +46,12 @@ set_input_delay -clock clk -max [expr {$clk_period / 2}] $data_ports
 # The reset is released between 10 ns and half a period after a rising CLK edge.
 set_input_delay -clock clk -min 10 [get_ports rst_n]
 set_input_delay -clock clk -max [expr {$clk_period / 2}] [get_ports rst_n]
+
+# PD comes from the pin, asynchronous to CLK, and only clears the blanking count and armed. A release
+# near a CLK edge costs at most one cycle of blanking, so its recovery and removal are not timed. The
+# input delay is there only because check_setup reports an input without one; the false path cuts it.
+set_input_delay -clock clk 0 [get_ports pd]
+set_false_path -from [get_ports pd]
 
 # The retiming register takes the input register's code on the same edge, one CKD latency later.
 # Setup is checked against that edge, and hold against the edge before.

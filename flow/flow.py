@@ -68,6 +68,18 @@ def total_power(text):
     return total
 
 
+def idle_in_power_down(text):
+    """Fail unless every code register pin and decoder output that the report checked is idle."""
+    found = re.findall(r"^idle pins (\d+) toggling (\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"expected one count of idle pins in power-down, found {len(found)}")
+    checked, toggling = (int(value) for value in found[0])
+    if checked == 0:
+        raise FlowError("the power-down section checked no pin")
+    if toggling:
+        raise FlowError(f"{toggling} of {checked} code register pins and decoder outputs toggle in power-down")
+
+
 def drc_violations(path):
     """Number of violations in the detailed router's DRC report."""
     path = Path(path)
@@ -146,6 +158,8 @@ def figures(report, drc):
     setup = {corner: worst_slack(section(parts, f"setup {corner}")) for corner in CORNERS}
     hold = {corner: worst_slack(section(parts, f"hold {corner}")) for corner in CORNERS}
     power = {corner: total_power(section(parts, f"power {corner}")) * 1e6 for corner in CORNERS}
+    power_down = {corner: total_power(section(parts, f"power pd {corner}")) * 1e6 for corner in CORNERS}
+    idle_in_power_down(section(parts, "power pd idle"))
     routing, antenna = drc_violations(drc), antenna_violations(section(parts, "antenna"))
 
     unconstrained(section(parts, "unconstrained"))
@@ -161,7 +175,9 @@ def figures(report, drc):
         result[f"setup_slack_{corner}_ns"] = setup[corner]
         result[f"hold_slack_{corner}_ns"] = hold[corner]
         result[f"power_{corner}_uw"] = power[corner]
+        result[f"power_pd_{corner}_uw"] = power_down[corner]
     result["power_uw"] = max(power.values())
+    result["power_pd_uw"] = max(power_down.values())
     result["shortest_output_ns"] = min(arrival(path) for path in outputs)
     result["hold_padding_ns"] = max(padding(path) for path in held)
     result.update(fault_set(parts))

@@ -15,9 +15,9 @@ set ::clock_tree_built 1
 read_sdc $::env(LOGIC_SDC)
 read_spef $results/6_final.spef
 
-# Every D bit toggles once in two cycles, as random codes would, and the reset is held.
+# Every D bit toggles once in two cycles, as random codes would, and the reset and PD are held.
 set_power_activity -input -activity 0.5
-set_power_activity -input_ports rst_n -activity 0
+set_power_activity -input_ports {rst_n pd} -activity 0
 
 proc section {report title} {
   set out [open $report a]
@@ -67,4 +67,32 @@ section $report "antenna"
 set antenna_nets [check_antennas]
 set out [open $report a]
 puts $out "antenna violations $antenna_nets"
+close $out
+
+# Stop the late clock for the power-down figure. In power-down the clock driver holds CKD low while CLK
+# and D run on, so clk_late is deleted and its port given no activity. set_case_analysis 0 on the port
+# would say the same, but report_power then crashes in OpenROAD 26Q2. This comes last, because the
+# timing above needs the clock.
+set code_pins [concat [all_registers -clock clk_late -clock_pins] [all_registers -clock clk_late -output_pins]]
+delete_clock [get_clocks clk_late]
+set_power_activity -input_ports clk_late -activity 0
+set_power_activity -input_ports pd -activity 0 -duty 1
+
+# report the power in power-down at each corner
+foreach corner {slow fast} {
+  section $report "power pd $corner"
+  report_power -scene $corner >> $report
+}
+
+# count the code register pins and decoder outputs that still toggle
+set idle_pins [concat $code_pins [get_ports {therm[*] bin[*]}]]
+set toggling 0
+foreach pin $idle_pins {
+  if {[lindex [get_property $pin activity] 0] != 0} {
+    incr toggling
+  }
+}
+section $report "power pd idle"
+set out [open $report a]
+puts $out "idle pins [llength $idle_pins] toggling $toggling"
 close $out

@@ -8,6 +8,7 @@ module ampexcite_logic #(
     input  logic        clk_late,
     input  logic        rst_n,
     input  logic        fault_in,
+    input  logic        pd,
     input  logic [9:0]  d,
     output logic [62:0] therm,
     output logic [3:0]  bin,
@@ -19,13 +20,16 @@ module ampexcite_logic #(
     $error("BLANK_CYCLES must be at least 1, because armed is a register cleared by reset");
   end
 
-  // count CLK cycles after reset before the comparator is heeded
-  // While AVDD or IREF settles the comparator's offset decides its output, so it is blanked.
+  // count CLK cycles after reset or power-down before the comparator is heeded
+  // While AVDD or IREF settles the comparator's offset decides its output, and in power-down its output
+  // means nothing, so it is blanked in both. PD leaves the flag and the code registers alone.
   logic [$clog2(BLANK_CYCLES + 1) - 1:0] blank;
   logic armed;
+  logic count_clear_n;
+  assign count_clear_n = rst_n & ~pd;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge count_clear_n) begin
+    if (!count_clear_n) begin
       blank <= '0;
       armed <= 1'b0;
     end else if (!armed) begin

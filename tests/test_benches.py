@@ -1,5 +1,6 @@
 """Tests of the benches' own helpers"""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -379,3 +380,85 @@ def test_open_output_with_a_channel_that_never_parks_fails(tmp_path):
     (tmp_path / "open_output.txt").unlink()
     with pytest.raises(post.PostError):
         post.open_output(tmp_path)
+
+
+def write_wake(folder, wake_tau=2e-6, trips=(), shift=0.0, columns=None):
+    """Full scale 1.023 mA, off 100 ns after PD rises with a 1 nA tail, back with time constant wake_tau after PD falls."""
+    timeline = generate.wake_timeline()
+    rise, fall, stop = timeline["rise"], timeline["fall"], timeline["stop"]
+    time = np.unique(np.concatenate([np.linspace(0, stop, 20001), [rise, rise + 100e-9, fall]]))
+    full = 1.023e-3
+    current = np.where(time < rise, full, 0.0)
+    current = np.where((time >= rise) & (time < rise + 100e-9), full * (1 - (time - rise) / 100e-9), current)
+    current = np.where((time >= rise + 100e-9) & (time < fall), 1e-9, current)
+    current = np.where(time >= fall, full * (1 - np.exp(-(time - fall) / wake_tau)), current)
+    fault_in = np.zeros_like(time)
+    for moment in trips:
+        fault_in[(time >= moment) & (time < moment + 50e-9)] = 1.2
+    waves = {"time": time, "v(ioutp)": 500 * current, "v(pd)": np.where((time >= rise) & (time < fall), 1.2, 0.0),
+             "v(dvdd)": np.full_like(time, 1.2), "v(fault_in)": fault_in}
+    for node in generate.BIAS_NODES:
+        waves[f"v({node})"] = np.full_like(time, 1.5) + np.where(time > fall + 5e-6, shift, 0.0) * (node == "xdut.vnu")
+    names = columns or list(waves)
+    lines = [" ".join(names)] + [" ".join(f"{waves[name][row]:.12e}" for name in names) for row in range(time.size)]
+    (folder / "wake.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_wake_figures_of_known_waveforms(tmp_path):
+    write_wake(tmp_path, wake_tau=2e-6, shift=3e-3)
+    figures = post.wake(tmp_path)
+    assert figures["full_scale_ua"] == pytest.approx(1023, abs=0.05)
+    # 1 uA is reached 100 ns * (1 - 1/1023) after PD rises
+    assert figures["off_time_ns"] == pytest.approx(100 * (1 - 1 / 1023), abs=0.5)
+    assert figures["pd_ioutp_na"] == pytest.approx(1, rel=1e-2)
+    # within 0.5 LSB of 1023 uA after tau * ln(2046)
+    assert figures["wake_time_us"] == pytest.approx(2 * math.log(2046), rel=2e-3)
+    assert figures["bias_shift_mv"] == pytest.approx(3, rel=1e-6) and figures["shift_vnu_mv"] == pytest.approx(3, rel=1e-6)
+    assert figures["shift_vbpu_mv"] == 0 and figures["false_trips"] == 0
+
+
+def test_wake_time_scales_with_the_recovery(tmp_path):
+    write_wake(tmp_path, wake_tau=1e-6)
+    fast = post.wake(tmp_path)["wake_time_us"]
+    write_wake(tmp_path, wake_tau=2e-6)
+    assert post.wake(tmp_path)["wake_time_us"] == pytest.approx(2 * fast, rel=2e-3)
+
+
+def test_wake_counts_every_comparator_trip(tmp_path):
+    timeline = generate.wake_timeline()
+    write_wake(tmp_path, trips=(timeline["rise"] + 1e-6, timeline["fall"] + 3e-6))
+    assert post.wake(tmp_path)["false_trips"] == 2
+
+
+def test_wake_fails_when_the_output_has_not_returned_or_a_column_is_missing(tmp_path):
+    write_wake(tmp_path, wake_tau=10e-6)
+    with pytest.raises(measure.MeasureError):
+        post.wake(tmp_path)
+    write_wake(tmp_path, columns=["time", "v(ioutp)", "v(pd)", "v(dvdd)", "v(fault_in)"])
+    with pytest.raises(post.PostError):
+        post.wake(tmp_path)
+    (tmp_path / "wake.txt").write_text("time v(ioutp)\n0 0.5\n1e-6 x\n2e-6 0.5\n")
+    with pytest.raises(post.PostError):
+        post.wake(tmp_path)
+
+
+def test_power_down_source_is_low_held_or_a_pulse():
+    assert generate.power_down_source() == ["Vpd_drive pd_drive 0 0"]
+    assert generate.power_down_source("held") == ["Vpd_drive pd_drive 0 {dvdd}"]
+    pulse = generate.power_down_source((2e-6, 10e-6))[0]
+    assert "2000.0000n {0 * dvdd} 2001.0000n {1 * dvdd}" in pulse and "10000.0000n {1 * dvdd} 10001.0000n {0 * dvdd}" in pulse
+
+
+def test_wake_deck_pulses_pd_with_the_code_held_and_clk_low():
+    timeline = generate.wake_timeline()
+    assert timeline["rise"] < timeline["fall"] < timeline["stop"]
+    assert timeline["fall"] - timeline["rise"] == pytest.approx(generate.PD_FOR)
+    deck = "\n".join(generate.wake_deck())
+    assert "Vclk clk_source 0 0" in deck and "d_cosim" not in deck and "decoder outputs held at code 1023" in deck
+    assert all(f"v({node})" in deck for node in generate.BIAS_NODES)
+
+
+def test_standby_deck_holds_pd_high_with_the_logic_and_moving_data():
+    deck = "\n".join(generate.standby_deck())
+    assert "Vpd_drive pd_drive 0 {dvdd}" in deck and "d_cosim" in deck
+    assert len(set(generate.STANDBY_CODES)) > 2 and len(generate.STANDBY_CODES) == generate.STANDBY_CYCLES

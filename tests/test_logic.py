@@ -1,5 +1,6 @@
 """Tests of the logic bench's runner"""
 
+import re
 import shutil
 import subprocess
 
@@ -66,13 +67,37 @@ def test_bench_catches_the_planted_decoder_fault(tmp_path):
     assert figures["unknown_outputs"] == 0
 
 
-def variant(tmp_path, old, new):
-    """A copy of the RTL with one piece of text replaced."""
+def variant(tmp_path, old, new, *more):
+    """A copy of the RTL with one or more pieces of text replaced, given as old, new pairs."""
     text = (ROOT / "rtl" / "ampexcite_logic.sv").read_text()
-    assert old in text
+    replacements = (old, new, *more)
+    for before, after in zip(replacements[::2], replacements[1::2]):
+        assert before in text
+        text = text.replace(before, after)
     path = tmp_path / "ampexcite_logic.sv"
-    path.write_text(text.replace(old, new))
+    path.write_text(text)
     return path
+
+
+def ports(path, module):
+    """Port names of a module, in the order of its header."""
+    header = re.search(rf"module {module}\b.*?\((.*?)\);", path.read_text(), re.DOTALL)
+    assert header, f"no header of {module} in {path.name}"
+    return re.findall(r"(\w+)\s*(?:,|$)", header.group(1).strip())
+
+
+def test_cosim_wrapper_takes_pd_after_the_comparator():
+    assert ports(ROOT / "benches" / "logic_cosim.sv", "logic_cosim") == [
+        "clk", "clk_late", "rst_n", "fault_in", "pd", "d", "therm_high", "therm_low", "bin", "fault"]
+    assert "pd" in ports(ROOT / "rtl" / "ampexcite_logic.sv", "ampexcite_logic")
+
+
+def test_cosim_wrapper_compiles(tmp_path):
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "logic_cosim", "-o", str(tmp_path / "cosim.vvp"),
+                               str(ROOT / "benches" / "logic_cosim.sv"), str(ROOT / "rtl" / "ampexcite_logic.sv")],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    assert "warning" not in compiled.stderr.lower(), compiled.stderr
 
 
 @pytest.mark.parametrize("count", [1, 3, 7])
@@ -93,6 +118,22 @@ def test_bench_follows_the_blanking_count(tmp_path, count):
 ], ids=["early", "late", "unblanked", "released", "clocked", "input kept", "retiming kept"])
 def test_bench_catches_a_wrong_flag(tmp_path, old, new):
     assert logic.run(variant(tmp_path, old, new), tmp_path)["failures"] > 0
+
+
+@pytest.mark.parametrize("replacements", [
+    ("assign count_clear_n = rst_n & ~pd", "assign count_clear_n = rst_n"),
+    ("always_ff @(posedge clk or negedge count_clear_n)", "always_ff @(posedge clk or negedge rst_n)"),
+    ("always_ff @(posedge trip or negedge rst_n) begin\n    if (!rst_n)",
+     "always_ff @(posedge trip or negedge count_clear_n) begin\n    if (!count_clear_n)"),
+    ("assign clear_n = rst_n & ~fault", "assign clear_n = rst_n & ~fault & ~pd"),
+    ("always_ff @(posedge clk or negedge clear_n)", "always_ff @(posedge clk or negedge (clear_n & ~pd))"),
+    ("assign count_clear_n = rst_n & ~pd", "assign count_clear_n = rst_n",
+     "assign trip = fault_in & armed", "assign trip = fault_in & armed & ~pd"),
+], ids=["ignored", "synchronous", "flag cleared", "codes cleared", "input cleared", "masked without a count"])
+def test_bench_catches_a_wrong_power_down(tmp_path, replacements):
+    figures = logic.run(variant(tmp_path, *replacements), tmp_path)
+    assert figures["failures"] > 0
+    assert figures["unknown_outputs"] == 0
 
 
 def test_reset_test_catches_a_flag_without_reset(tmp_path):

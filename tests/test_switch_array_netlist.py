@@ -14,7 +14,7 @@ def test_ports_in_their_fixed_order():
     text = netlist().replace("\n+", " ")
     ports = re.search(r"(?m)^\.subckt switch_array (.*)$", text)[1].split()
     expected = ([f"T{line}" for line in range(1, 64)] + [f"B{bit}" for bit in range(4)] + [f"U{line}" for line in range(1, 64)]
-                + [f"BN{bit}" for bit in range(4)] + ["VBC", "CLK", "FAULT", "CKD", "IOUTP", "IOUTN", "AVDD", "DVDD", "DVSS"])
+                + [f"BN{bit}" for bit in range(4)] + ["VBC", "CLK", "FAULT", "PD", "CKD", "IOUTP", "IOUTN", "AVDD", "DVDD", "DVSS"])
     assert ports == expected
 
 
@@ -36,4 +36,4 @@ def test_one_clock_driver_and_no_multiplier():
 
 
 def test_clock_driver_takes_the_fault_hold():
-    assert re.search(r"(?m)^XCLOCK CLK FAULT CK CKB CKD DVDD DVSS clock$", netlist())
+    assert re.search(r"(?m)^XCLOCK CLK FAULT PD CK CKB CKD DVDD DVSS clock$", netlist())

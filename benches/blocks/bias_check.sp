@@ -6,6 +6,7 @@
 .temp 27
 .param avdd=3.3 dvdd=1.2
 .include ../../circuits/bias.sp
+.include ../../circuits/power_down.sp
 
 * supplies
 VAVDD AVDD 0 dc {avdd} ac 0
@@ -33,7 +34,9 @@ BTU2 TU2 0 V = {dvdd} * (floor((v(codeu) + 0.5) / 4) - 2 * floor((v(codeu) + 0.5
 BTU3 TU3 0 V = {dvdd} * (floor((v(codeu) + 0.5) / 8) - 2 * floor((v(codeu) + 0.5) / 16))
 BTU4 TU4 0 V = {dvdd} * (floor((v(codeu) + 0.5) / 16) - 2 * floor((v(codeu) + 0.5) / 32))
 
-XDUT AVDD AVSS DVDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU VBPU VBPB VBC bias
+XDUT AVDD AVSS DVDD DVSS IREF TG0 TG1 TG2 TG3 TG4 TG5 TU0 TU1 TU2 TU3 TU4 RU VBPU VBPB VBC
++ NX0 NA1 VPA VPC VPM VNC VNK VNL VNU bias
+XPD DVSS AVDD AVSS DVDD DVSS IREF NX0 NA1 VPA VPC VPM VNC VNK VNL VNU VBPU VBPB VBC power_down
 
 * unary reference units
 VMRU RUS RU 0

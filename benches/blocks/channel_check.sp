@@ -30,7 +30,7 @@ RCLK CLKS CLK 100
 VD D 0 PWL(0 0 {tclk+10n} 0 {tclk+10.05n} {dvdd_v} {tclk+tper+10n} {dvdd_v} {tclk+tper+10.05n} 0)
 
 * channel under test
-XCLOCK CLK 0 CK CKB CKD DVDD 0 clock
+XCLOCK CLK 0 0 CK CKB CKD DVDD 0 clock
 XLATCH D CK CKB GP GN DVDD 0 latch
 XSTEER S VBC GP GN IOUTP IOUTN AVDD steer
 

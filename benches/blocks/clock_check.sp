@@ -36,7 +36,7 @@ XARRAY T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T2
 + T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 B0 B1 B2 B3 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10
 + U11 U12 U13 U14 U15 U16 U17 U18 U19 U20 U21 U22 U23 U24 U25 U26 U27 U28 U29 U30 U31 U32 U33 U34
 + U35 U36 U37 U38 U39 U40 U41 U42 U43 U44 U45 U46 U47 U48 U49 U50 U51 U52 U53 U54 U55 U56 U57 U58
-+ U59 U60 U61 U62 U63 BN0 BN1 BN2 BN3 VBC CLK 0 CKD IOUTP IOUTN AVDD DVDD 0 switch_array
++ U59 U60 U61 U62 U63 BN0 BN1 BN2 BN3 VBC CLK 0 0 CKD IOUTP IOUTN AVDD DVDD 0 switch_array
 
 * data edges, D rising on T1 to T31 and falling on T32 to T62
 VD1 T1 0 PWL(0 0 {tclk+tedge/2+dstart+0*dstep-dedge/2} 0 {tclk+tedge/2+dstart+0*dstep+dedge/2} {dvdd_v})

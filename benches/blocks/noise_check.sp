@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .param avdd=3.3 dvdd=1.2
 .include ../../circuits/bias.sp
+.include ../../circuits/power_down.sp
 .include ../../circuits/csa.sp
 .include ../../circuits/steer.sp
 
@@ -22,7 +23,7 @@ CREFS AVDD IREF 0.2p
 
 * trims at nominal, G=32 and U=16
 VTRIM ON 0 {dvdd}
-XBIAS AVDD 0 DVDD 0 IREF 0 0 0 0 0 ON 0 0 0 0 ON RU VBPU VBPB VBC bias
+XBIAS AVDD 0 DVDD 0 IREF 0 0 0 0 0 ON 0 0 0 0 ON RU VBPU VBPB VBC NX0 NA1 VPA VPC VPM VNC VNK VNL VNU bias
 XCSA AVDD VBPU VBPB RU VBPB
 + U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15 U16 U17 U18 U19 U20 U21 U22 U23 U24 U25 U26
 + U27 U28 U29 U30 U31 U32 U33 U34 U35 U36 U37 U38 U39 U40 U41 U42 U43 U44 U45 U46 U47 U48 U49 U50
@@ -102,6 +103,9 @@ XSTEERB3 BN3 VBC 0 DVDD IOUTP IOUTN AVDD steer
 RLP IOUTP 0 500 noisy=0
 CLP IOUTP 0 10p
 XRTERM IOUTN 0 0 rppd w=4u l=7.45u b=0
+
+* power-down switches of the bias, PD low
+XPD 0 AVDD 0 DVDD 0 IREF NX0 NA1 VPA VPC VPM VNC VNK VNL VNU VBPU VBPB VBC power_down
 IPROBE 0 IOUTN dc 0 ac 0
 
 .control
