@@ -205,7 +205,9 @@ Vdvdd dvdd 0 0
 Vclk clk_source 0 0
 Rclk clk_source clk 100
 
-.options klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+* rshunt ties every node to ground through 1 Tohm, as in the standby deck, because the operating
+* point with every source off ended in NaN at tt without it.
+.options klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -453,7 +453,9 @@ def dvdd_absent_deck():
     window = f"from={seconds(ABSENT_STOP / 2)} to={seconds(ABSENT_STOP)}"
     return ["* ampexcite bench with DVDD absent", BANNER, "", *harness(held=0)[3:], "",
             "* AVDD up and DVDD at 0 V, CLK low", "Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 0", *held_low_clock(), "",
-            ".options klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7",
+            "* rshunt ties every node to ground through 1 Tohm, as in the standby deck, because the operating",
+            "* point with every source off ended in NaN at tt without it.",
+            ".options klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e12",
             ".control", "set wr_singlescale", "set wr_vecnames",
             f"tran 10n {seconds(ABSENT_STOP)} 0 0.1u",
             f"meas tran ioutp_volts avg v(ioutp) {window}",

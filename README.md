@@ -15,10 +15,12 @@ ampexcite is a 10-bit segmented current-steering DAC hard macro for IHP SG13G2. 
  IREF ──►┌──────────┐ VBPU VBPB ┌────────────────────────┐         │
  TRIM_G ►│   bias   │──────────►│ csa: 432 units, refs,  │─────────┘
  TRIM_U ►│ + trims  │ VBC ─────►│ dummy ring             │
-         └──────────┘           └────────────────────────┘
+ PD ────►│ + power- │           └────────────────────────┘
+         │   down   │  PD also reaches the logic and the clock driver
+         └──────────┘
 ```
 
-A comparator on IOUTP detects an open output. The logic then sets a fault flag, which raises the FAULT pin, holds the code registers at zero and holds the latch clock low, so every source parks on IOUTN, with CLK running or stopped, until RST_N clears the flag.
+PD turns the excitation off: it cuts every branch of the bias but the IREF diode, parks the source gate lines at AVDD and stops the latch clock, and the macro rests in the same state while DVDD is absent. A comparator on IOUTP detects an open output. The logic then sets a fault flag, which raises the FAULT pin, holds the code registers at zero and holds the latch clock low, so every source parks on IOUTN, with CLK running or stopped, until RST_N clears the flag.
 
 The six MSBs are unary (63 sources of 16 µA, each four 4 µA quarter units, one in each quadrant) and the four LSBs binary (1, 2, 4 and 8 µA from 1 µA units on their own gate line). The LSB is 1 µA.
 
@@ -86,6 +88,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | RST_N | input | asynchronous reset of the logic and its fault flag, active low; held low until AVDD, DVDD and IREF are up (logic block) |
 | FAULT | output | fault flag at DVDD level, set when IOUTP opens, cleared only by RST_N (logic block); the same net holds the macro's latch clock |
 | FAULT_IN | output | the open-output comparator's output into the logic (between the analog macro and the logic) |
+| PD | input | power-down, active high and asynchronous, at DVDD level, into the analog macro and the logic; the macro also rests in power-down while DVDD is absent |
 | D[9:0] | input | code, straight binary, sampled on the rising edge of CLK at the pin (logic block) |
 | T1..T63, B0..B3 | input | decoder outputs into the switch latches (between the logic and the analog macro) |
 | CKD | output | late clock tap for the logic, after every latch has closed |

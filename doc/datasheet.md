@@ -19,7 +19,9 @@ The six MSBs steer 63 equal unary sources of 16 µA and the four LSBs four binar
  IREF ──►┌──────────┐ VBPU VBPB ┌────────────────────────┐         │
  TRIM_G ►│   bias   │──────────►│ csa: 432 units, refs,  │─────────┘
  TRIM_U ►│ + trims  │ VBC ─────►│ dummy ring             │
-         └──────────┘           └────────────────────────┘
+ PD ────►│ + power- │           └────────────────────────┘
+         │   down   │  PD also reaches the logic and the clock driver
+         └──────────┘
 ```
 
 | Block | Contents |
@@ -28,8 +30,9 @@ The six MSBs steer 63 equal unary sources of 16 µA and the four LSBs four binar
 | bias | IREF input mirror, 6-bit gain trim on the 128 µA master current, unary reference sink with the 5-bit partition trim, binary reference sink, cascode biases, level shifters for the 11 trim bits |
 | csa | 252 unary quarter units, 15 binary units, the unary reference (64 quarter units) and the binary reference (4 units) as diodes inside the array, and a dummy ring (the drawn core) |
 | steer | HV PMOS cascode and LV PMOS switch pair, one a source |
-| latch, clock | LV retiming latches, transparent while CLK is low, and the clock driver with the late tap CKD and the fault hold, which keeps CK low and CKB high |
+| latch, clock | LV retiming latches, transparent while CLK is low, and the clock driver with the late tap CKD, the fault hold, which keeps CK low and CKB high, and the power-down gate, which latches PD while CLK is low |
 | fault_comp | open-output comparator on IOUTP, with a threshold of two array quarter units through a poly resistor |
+| power_down | level shifter of PD, with a weak pull into power-down while DVDD is absent, and the switches that cut the bias and park the gate lines at AVDD |
 
 The macro holds no feedback amplifier and no self-biased block. Every bias current is mirrored from IREF, the comparator's among them, so the DAC needs no start-up circuit and has no loop whose stability must be shown, and the datasheet carries no stability or start-up row.
 
@@ -42,6 +45,7 @@ The macro holds no feedback amplifier and no self-biased block. Every bias curre
 | IREF | input | 16 µA into the pin, from an AVDD-referenced source of at least 100 MΩ at 10 kHz with at most 0.2 pF |
 | CLK | input | sample clock, 3.2 MHz |
 | RST_N | input | asynchronous reset of both logic registers and the fault flag, active low; hold it low until AVDD, DVDD and IREF are up, and release it between 10 ns and half a period after a rising CLK edge |
+| PD | input | power-down, active high and asynchronous, at DVDD level; the macro also rests in power-down while DVDD is absent |
 | FAULT | output | fault flag at DVDD level, high once an open IOUTP has been detected, cleared only by RST_N |
 | D[9:0] | input | code, straight binary, sampled on the rising edge of CLK |
 | TRIM_G[5:0] | input | gain trim, code 32 nominal, 0.25% a step, must be driven |

@@ -276,6 +276,28 @@ Note that at fast the IOUTP switch gates overshoot DVDD by about 43 mV while the
 
 The flow run of `.ci/run` on a clean clone of commit a934925, with the clock latencies of the step runs with the fault hold: no violation, setup slack 1.086 ns at slow and 1.392 ns at fast, hold slack 0.328 ns and 0.109 ns, power 8.21 µW and 12.4 µW, the longest path from FAULT_IN 1.66 ns with 8.70 ns of slack, 21 endpoints timed from FAULT_IN. OpenSTA does not time through the registers' clear-to-output arcs, so the decoder outputs are not timed from FAULT_IN. The blanking counter and the armed flip-flop are clocked every cycle after arming too, which costs about 1 µW of the logic's power.
 
+## Power-down
+
+PD enters at DVDD level and `circuits/power_down.sp` shifts it to AVDD as the trim bits are shifted, into PDA and its complement PDB. In power-down it cuts XNA1 through a series switch, pulls VNC, VNK and VNL to AVSS, which cuts every NMOS cascode and so the master, its trim legs and the VNU mirrors, pulls VPM and VPC to AVDD, which turns off the master PMOS mirrors, and parks VBPU, VBPB and VBC at AVDD. VBC at AVDD turns the steering cascodes off, so no source node drains into IOUTP. Cutting XNC0 would leave the IREF pin without a path, so XBP joins IREF to the diode's drain while VNC is low. Two weak devices tip the shifter's latch into power-down when DVDD is absent, and a present DVDD overrides them. The block is the last instance of the top level, so every die keeps its mismatch draws. The ten devices that the clock driver gained for its PD gate come before the latches, so the draws of the latches, the steering cells and the comparator moved. The threshold runs of the whole CI run show the comparator's new draws.
+
+The clock driver latches PD while CLK is low and adds it as a third input of the gate that already takes the fault hold. A PD edge during a high phase then takes effect at the next falling edge, so the gate never cuts a pulse short. The two static PMOS of the three in series are twice the width of the clock's own, so the stack rises as fast as the two before. The step bench at tt gave the same settling (39.7 ns) and glitch (6.62 fC) to the digits that the datasheet prints, and the clock latencies at fast, slow and slow_hot moved by at most 5 ps, which the constraints now carry.
+
+### Failures met
+
+**Overshoot on leaving power-down.** The first wake-up run at tt (`signoff sim signoff/ampexcite.toml wake --corner tt`) returned to full scale within 0.5 LSB in 19.2 µs, but overshot to 1433 µA, 40% above full scale, 2 µs after PD fell. The IREF node rose from 1.44 V to 1.71 V and took about 10 µs to come back. Two causes add up. XBP let go at once, while VNC and so the diode's cascode were still low, which left the 16 µA without a path. When the cascodes turn on, each mirror on IREF leaves triode, and the charge of its channel returns onto the IREF gate line, the largest gate line of the bias. XBP now lets go over about a microsecond, through a weak pull-down on its own gate node and a MIM capacitor of 400 µm², which brought the peak down to 1352 µA (32%). The second cause is left. Only a slower release of the cascodes, over tens of microseconds, would keep the charge within the diode's reach. The datasheet gives the overshoot with the wake-up time.
+
+**No operating point in power-down.** The standby deck holds PD high from the start, with every source off and the switch common nodes floating. At tt gmin stepping, source stepping and the transient operating point all ended in NaN. The deck now ties every node to ground through `rshunt=1e12`, and it converges at every corner. At 1 TΩ a node at AVDD draws 3.3 pA, so the shunts add at most a few nanoamperes to the AVDD figure, and the IOUTP figure is the current in the load resistor.
+
+**A looser tolerance for the power-up bench.** To make room in CI, the power-up deck was tried at reltol 1e-3 with `rshunt`. It ran at slow and fast and at tt with AVDD first, but at tt with DVDD first it stopped on a time step too small at node NX0, 1.7 µs after IREF was up. At reltol 1e-4 that run completes, with and without the shunts, so the deck keeps reltol 1e-4 and no shunts.
+
+**The PD current after entry.** Once PD is high, IOUTP falls below 1 µA within about 0.1 µs, but then decays slowly, because the common nodes of the switch pairs hold their charge and discharge through the on switches, more slowly as they fall into subthreshold. At tt IOUTP still carried 7.3 nA 8 µs after PD rose (`pd_ioutp_na` of the wake bench). The row on IOUTP in power-down is taken from the standby bench, which starts in power-down, and the datasheet gives both.
+
+**A crash in the flow's power report.** `set_case_analysis 0` on `clk_late`, to give the power figure in power-down, made `report_power` crash with signal 11. The report now deletes the `clk_late` clock at its end and gives its port no activity, and it checks that the 87 code-register pins and decoder outputs are then idle.
+
+**The reset test does not catch PD ignored.** With PD left out of the blanking, the reset test still finds no unknown output, because Icarus treats the comparator's edge from 0 to X as rising and the flag becomes a known 1. The self-checking bench catches that version with 318 failures, and `tests/test_logic.py` keeps it among its wrong versions.
+
+**A slower router.** With PD the detailed router needed 10 iterations instead of 4 to clear its last violation, so the flow takes about 200 CPU-s instead of 90. It ends with no violation.
+
 ## Operating points that need a route
 
 **A die with no operating point at code 1023.** Seed 2, sample 7 at tt (`signoff sim signoff/ampexcite.toml transfer --corner tt --seed 2 --samples 8 -j 3`) found no operating point at code 1023 after trim (TRIM_G 32, TRIM_U 16) once the comparator was in the netlist, at any tolerance scale, and both sweeps of the old detour failed: one swept from code 0 to 1023 in a single step, the other started from code 1022, which had never been solved. The plain run at tt failed the same way at code 15. A code with no operating point of its own is now reached by a route: a nearby code (fewest latch inputs to move, then nearest) is solved directly, the die is loaded again with every node voltage of that point as nodesets, and the code is solved from there. The die is then loaded back with its own bias. Sample 7 reached code 1023 from code 1022 with DNL 0.0957 LSB, INL 0.2475 LSB and full scale 1024.256 µA, and the plain run reached code 15 from code 14 with its earlier figures. Forced on codes that converge directly, the route gave the same output current to 0.3 pA. Seeds 2 to 5 at tt (32 dies) met every row with the repaired bench. A route costs about 35 s.
