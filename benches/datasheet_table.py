@@ -13,7 +13,8 @@ SOURCES = {"transfer": "schematic, extracted array", "step": "schematic, extract
            "ripple": "schematic, extracted array", "sine": "schematic, extracted array",
            "model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow",
            "threshold": "schematic, extracted array", "open_output": "schematic, extracted array",
-           "power_up": "schematic, extracted array"}
+           "power_up": "schematic, extracted array", "wake": "schematic, extracted array",
+           "standby": "schematic, extracted array", "dvdd_absent": "schematic, extracted array"}
 FIGURE_SOURCES = {"transfer.model_inl_error_lsb": "model against the schematic, extracted array"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 

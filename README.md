@@ -26,32 +26,36 @@ The six MSBs are unary (63 sources of 16 µA, each four 4 µA quarter units, one
 
 ## Results
 
-The figures below come from the last whole run of `.ci/run` on a clean clone of commit a934925, in which `signoff run` ended SIGNOFF PASS on both configurations. The unit array is simulated from its extracted layout in every bench that holds it, and the other blocks from their schematics. `doc/datasheet.md` gives every row at each corner, its curves and the behaviour with odd inputs.
+The figures below come from the last whole run of `.ci/run` on a clean clone of commit 29d1544, in which `signoff run` ended SIGNOFF PASS on both configurations. The unit array is simulated from its extracted layout in every bench that holds it, and the other blocks from their schematics. `doc/datasheet.md` gives every row at each corner, its curves and the behaviour with odd inputs.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | DNL after trim | ±0.5 LSB | 0.108 LSB | fast, 8 samples a corner | schematic, extracted array |
-| End-point INL after trim | ±1 LSB | 0.280 LSB | slow, 8 samples a corner | schematic, extracted array |
+| End-point INL after trim | ±1 LSB | 0.279 LSB | slow, 8 samples a corner | schematic, extracted array |
 | Full scale after trim | 1012.77 to 1033.23 µA | 1022 to 1024 µA | every corner | schematic, extracted array |
 | Full-scale step settling to 0.5 LSB | 150 ns | 40.0 ns | slow | schematic, extracted array |
 | Ripple, 100 mV at 10 kHz on AVDD | 0.5 LSB | 0.127 LSB (0.142 at ss and 125 C) | fast | schematic, extracted array |
 | Ripple, 100 mV at 10 kHz on DVDD | 0.5 LSB | 0.0015 LSB | fast | schematic, extracted array |
-| Sine, largest sample error | 0.5 LSB | 0.017 LSB | fast | schematic, extracted array |
+| Sine, largest sample error | 0.5 LSB | 0.016 LSB | fast | schematic, extracted array |
 | Power while playing the sine | 8 mW | 5.40 mW | tt | schematic, extracted array |
 | SNR, 10 kHz full-scale sine, 20 Hz to 20 kHz | 76 dB | 79.58 dB | fast, 8 samples a corner | model |
 | SFDR, same sine (stretch) | 70 dBc | 75.65 dBc | slow, 8 samples a corner | model |
-| Model INL against the transistors | 0.2 LSB | 0.006 LSB | fast, 8 samples a corner | model against the schematic |
+| Model INL against the transistors | 0.2 LSB | 0.008 LSB | fast, 8 samples a corner | model against the schematic |
 | Output noise at full scale, 20 Hz to 20 kHz | 16 nA | 13.27 nA | tt | model (estimate from .noise) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
-| Flow violations, setup slack, hold slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 1.09 ns, 0.109 ns | slow and fast Liberty corners | OpenROAD flow |
+| Flow violations, setup slack, hold slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 1.09 ns, 0.107 ns | slow and fast Liberty corners | OpenROAD flow |
 | Open-output comparator threshold on IOUTP | 0.65 to 1.2 V | 0.8475 to 1.0125 V | fast and slow, 8 samples a corner | schematic, extracted array |
 | Comparator leakage and capacitance on IOUTP | 1 nA, 0.2 pF | 0.0012 nA (the bench's own 1 TΩ shunts), 0.019 pF | every corner | schematic, extracted array |
-| IOUTP opening at full scale to every source on IOUTN | 2 µs | 16.0 ns | slow, CLK running or stopped high | schematic, extracted array |
+| IOUTP opening at full scale to every source on IOUTN | 2 µs | 16.1 ns | slow, CLK running or stopped high | schematic, extracted array |
 | FAULT still set 1.5 µs after the load opened | set | set | every corner and clock mode | schematic, extracted array |
-| Largest LV gate-oxide voltage once parked | 1.32 V | 1.149 V | tt | schematic, extracted array |
-| False trips over the steps, the sine, and power-up in both supply orders with IREF off and on | 0 | 0 | every corner | schematic, extracted array |
+| Largest LV gate-oxide voltage once parked | 1.32 V | 1.146 V | tt | schematic, extracted array |
+| False trips over the steps, the sine, power-up in both supply orders with IREF off and on, and power-down entry and exit | 0 | 0 | every corner | schematic, extracted array |
+| Current into AVDD and DVDD in power-down, IREF's 16 µA excluded, CLK running and D moving | 5 µA | 2.33 µA | fast | schematic, extracted array |
+| IOUTP in power-down, and with DVDD absent and AVDD up | 10 nA, 10 nA | 1.98 nA, 7.79 nA | fast | schematic, extracted array |
+| PD rising to IOUTP below 1 µA | 1 µs | 116 ns | fast | schematic, extracted array |
+| PD falling to IOUTP within 0.5 LSB of full scale | 100 µs | 22.7 µs | fast | schematic, extracted array |
 
-The first fourteen rows are the specification's; the protection's rows are the design's own.
+The first fourteen rows are the specification's; the rows of the protection and of power-down are the design's own. The logic adds 4.68 µW in power-down at its fast corner, from the flow's power report, beside the standby current.
 
 ## Using it
 
@@ -123,23 +127,26 @@ D is sampled on the rising edge of CLK by the input register, clocked from the p
 
 ## Bench CPU time
 
-From the last whole run of `.ci/run` on a clean clone of commit a934925 (eight cores, one ngspice thread a run, HOME empty), taken from the first and last file times of each run folder:
+From the last whole run of `.ci/run` on a clean clone of commit 29d1544 (eight cores, one ngspice thread a run, HOME empty), taken from the first and last file times of each run folder:
 
 | Bench | Runs | Time a run | Total |
 |---|---|---|---|
-| transfer | 27 (3 corners, 8 mismatch samples and one plain run each) | 93 s on average, 358 s at most | 42 minutes |
-| power_up | 6 (3 corners, both supply orders) | 284 s on average, 313 s at most | 28 minutes |
-| open_output | 9 (3 corners, 3 clock modes) | 155 s on average, 166 s at most | 23 minutes |
-| step | 3 | 368 s on average | 18 minutes |
-| model | 25 (3 corners with 8 samples, and the plain run at tt) | 43 s on average, 53 s at most | 18 minutes |
-| ripple | 4 (3 corners and ss at 125 C) | 196 s on average | 13 minutes |
-| sine | 3 | 245 s on average | 12 minutes |
-| threshold | 27 (3 corners, 8 mismatch samples and one plain run each) | 17 s on average, 21 s at most | 8 minutes |
-| flow | 1 | 88 s | 1.5 minutes |
+| transfer | 27 (3 corners, 8 mismatch samples and one plain run each) | 78 s on average, 130 s at most | 35 minutes |
+| power_up | 6 (3 corners, both supply orders) | 215 s on average, 241 s at most | 22 minutes |
+| model | 25 (3 corners with 8 samples, and the plain run at tt) | 46 s on average, 57 s at most | 19 minutes |
+| step | 3 | 372 s on average | 19 minutes |
+| open_output | 9 (3 corners, 3 clock modes) | 110 s on average, 125 s at most | 17 minutes |
+| sine | 3 | 256 s on average | 13 minutes |
+| ripple | 4 (3 corners and ss at 125 C) | 177 s on average | 12 minutes |
+| threshold | 27 (3 corners, 8 mismatch samples and one plain run each) | 12 s on average, 15 s at most | 6 minutes |
+| wake | 3 | 94 s on average | 5 minutes |
+| standby | 3 | 78 s on average | 4 minutes |
+| dvdd_absent | 3 | 29 s on average | 1.5 minutes |
+| flow | 1 | 176 s | 3 minutes |
 | logic | 1 | under 1 s | |
-| planted faults | 4 (sine at tt, model at tt, threshold at tt, logic) | 326 s, 59 s, 17 s, under 1 s | 7 minutes |
+| planted faults | 5 (sine at tt, standby at each corner, model at tt, threshold at tt, logic) | 248 s, 235 s, 55 s, 17 s, under 1 s | 9 minutes |
 
-The build took 1.2 minutes, then pytest (3.1 minutes), `signoff run signoff/csa.toml` (1.8 minutes with its layout fault) and `signoff run signoff/ampexcite.toml` ran side by side: its spec check took 21.7 minutes of wall time and its planted faults 5.5 minutes. The whole `.ci/run` took 28.4 minutes (1705 s). The times a run are longer than on an idle machine, because pytest and the csa sign-off share the cores with the first runs. `make` on a fresh clone of commit 1b428a9, which builds the logic, draws the array and plays the sine at tt on one core, took 5.3 minutes (318 s).
+The build took 1.4 minutes, then pytest (2.9 minutes), `signoff run signoff/csa.toml` (2.1 minutes with its layout fault) and `signoff run signoff/ampexcite.toml` ran side by side: its spec check took 20.8 minutes of wall time and its planted faults 4.2 minutes. The whole `.ci/run` took 26.3 minutes (1579 s). The times a run are longer than on an idle machine, because pytest and the csa sign-off share the cores with the first runs. `make` on a fresh clone of commit 1b428a9, which builds the logic, draws the array and plays the sine at tt on one core, took 5.3 minutes (318 s).
 
 ## Further documents
 

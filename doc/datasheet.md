@@ -59,7 +59,7 @@ The range covered is -40 to 125 C.
 
 ## Timing
 
-D is sampled on the rising edge of CLK and must be held 0 ns after it at the pin. The retiming register takes the code on the same edge from CKD, 1.6 to 2.1 ns later, and the decoder then drives the latches, which hold while CLK is high. When CLK falls every switch moves together, so IOUTP starts to move half a period after the edge that sampled D (156 ns at 3.2 MHz, plus the clock driver's 0.26 to 0.53 ns), and a full-scale step settles to 0.5 LSB about 40 ns later. The latency from D to IOUTP is therefore half a sample period. The delays come from `signoff sim signoff/ampexcite.toml step` at the fast and slow corners (`ck_delay_ns`, `ckd_delay_ns`), and the flow's timing of the logic is in the design notes.
+D is sampled on the rising edge of CLK and must be held 0 ns after it at the pin. The retiming register takes the code on the same edge from CKD, 1.6 to 2.1 ns later, and the decoder then drives the latches, which hold while CLK is high. When CLK falls every switch moves together, so IOUTP starts to move half a period after the edge that sampled D (156 ns at 3.2 MHz, plus the clock driver's 0.26 to 0.54 ns), and a full-scale step settles to 0.5 LSB about 40 ns later. The latency from D to IOUTP is therefore half a sample period. The delays come from `signoff sim signoff/ampexcite.toml step` at the fast and slow corners (`ck_delay_ns`, `ckd_delay_ns`), and the flow's timing of the logic is in the design notes.
 
 ## Trim procedure
 
@@ -83,53 +83,72 @@ Every source is then parked on IOUTN within 12 to 16 ns of the load opening, and
 
 The logic ignores the comparator for 4 rising CLK edges after RST_N rises, so the protection arms only once CLK has run those cycles. Before that an open output is not detected, and with CLK stopped after reset it is never armed. Keep RST_N low until AVDD, DVDD and IREF are up.
 
-| Mode | IOUTP | IOUTN | AVDD | DVDD |
-|---|---|---|---|---|
-| On | the code's current into the load | the complement into the termination | 1.63 mA at tt whatever the code (sources, bias, comparator, IREF) | the latches and clock driver while CLK runs |
-| Fault parked, IOUTP open | no current; floats near 1.0 V and falls slowly through the switches' drain junctions | the whole 1.023 mA, 0.51 V at tt | 1.63 mA at tt | 1.1 to 3 µA, mostly the comparator's pull-up |
+The modes, the parked state among them, are in the table of the next section.
 
 The comparator adds 0.02 pF to IOUTP and no leakage that the threshold bench resolves: it reads 1.2 pA, the current of the bench's own 1 TΩ node shunts. Its figures at each corner, with the runs that made them, are in the table below and in the design notes.
 
+## Power-down
+
+Drive PD high to turn the excitation off between measurements. PD is asynchronous and at DVDD level. In power-down every branch of the bias but the IREF diode is cut, the gate lines of the sources and their cascodes are parked at AVDD, the open-output comparator is off, and the clock driver stops CK and CKD low and CKB high without cutting a clock pulse short, so D and CLK may keep moving. The logic keeps its code and its fault flag, and FAULT keeps its level. IOUTP falls below 1 µA within 116 ns of PD rising. It then decays slowly while the common nodes of the switch pairs discharge through the on switches, to 7.3 nA at tt and 22.2 nA at the fast corner 8 µs later, and carries 1.98 nA at most once settled (the standby run, which starts in power-down). The IREF pin stays a diode to AVSS, at 1.44 V 8 µs into power-down at tt against 1.46 V in operation, so the reference source keeps conducting, and its 16 µA is the only standby current that the macro cannot remove. Apart from it the macro draws 0.063 µA at tt and 2.33 µA at the fast corner with CLK running and D moving. The logic adds 4.68 µW at its fast corner (3.14 µW at slow) in power-down, from the flow's power report, because its input register keeps sampling D.
+
+When PD falls every bias node returns to its value before power-down (0.27 mV at most), and IOUTP is back within 0.5 LSB of its full-scale current after 16.5 to 22.7 µs. It overshoots first, to 1369 µA at most about 2 µs after PD falls, so start a measurement only after the wake-up time. The logic ignores the comparator for 4 rising CLK edges after PD falls, as after RST_N rises.
+
+With DVDD absent and AVDD up, the PD level shifter rests in power-down, so only leakage flows into the primary (7.8 nA at most) while the digital supply is missing. The figures of this section come from the `wake`, `standby` and `dvdd_absent` runs of the whole run in the Performance section, at tt, slow and fast.
+
+| Mode | IOUTP | IOUTN | AVDD | DVDD |
+|---|---|---|---|---|
+| On | the code's current into the load | the complement into the termination | 1.63 mA at tt whatever the code (sources, bias, comparator, IREF) | the latches and clock driver while CLK runs |
+| Power-down (PD high) | below 1 µA within 0.12 µs, leakage once settled | no current | IREF's 16 µA and leakage | leakage and the CLK input stage, 2.33 µA at most with AVDD |
+| Fault parked, IOUTP open | no current; floats near 1.0 V and falls slowly through the switches' drain junctions | the whole 1.023 mA, 0.51 V at tt | 1.63 mA at tt | 1.1 to 3 µA, mostly the comparator's pull-up |
+| DVDD absent, AVDD up | leakage only, the macro rests in power-down | no current | IREF's 16 µA and leakage | none |
+
 ## Performance
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit a934925 (28.4 minutes on 8 cores), whose `signoff run signoff/ampexcite.toml` ended SIGNOFF PASS. The table was written from that run's folders by `python3 benches/datasheet_table.py build/signoff/ampexcite/spec`. The corners are tt (27 C, AVDD 3.3 V, DVDD 1.2 V), slow (ss, -40 C, 3.0 V and 1.08 V, wcs passives) and fast (ff, 125 C, 3.6 V and 1.32 V, bcs passives). Rows with mismatch take 8 fixed-seed samples at each corner, and their corner figure is the worst sample; the other rows come from one run without mismatch. "Schematic, extracted array" means that the unit array is simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The model's noise is an estimate from `.noise` at the operating point of full scale, because ngspice has no periodic noise analysis. The logic and flow rows are single runs at no analog corner, and the flow times its own slow and fast Liberty corners.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 29d1544 (26.3 minutes on 8 cores), whose `signoff run signoff/ampexcite.toml` ended SIGNOFF PASS. The table was written from that run's folders by `python3 benches/datasheet_table.py build/signoff/ampexcite/spec`. The corners are tt (27 C, AVDD 3.3 V, DVDD 1.2 V), slow (ss, -40 C, 3.0 V and 1.08 V, wcs passives) and fast (ff, 125 C, 3.6 V and 1.32 V, bcs passives). Rows with mismatch take 8 fixed-seed samples at each corner, and their corner figure is the worst sample; the other rows come from one run without mismatch. "Schematic, extracted array" means that the unit array is simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The model's noise is an estimate from `.noise` at the operating point of full scale, because ngspice has no periodic noise analysis. The logic and flow rows are single runs at no analog corner, and the flow times its own slow and fast Liberty corners.
 
 | Row | Limit | Unit | tt | slow | fast | Mismatch range | From |
 |---|---|---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.0982 | 0.1006 | 0.1084 | 0.0483 to 0.1084 | schematic, extracted array |
-| inl | at most 1 | LSB | 0.2632 | 0.2798 | 0.2472 | 0.1237 to 0.2798 | schematic, extracted array |
+| dnl | at most 0.5 | LSB | 0.0979 | 0.101 | 0.1077 | 0.0486 to 0.1077 | schematic, extracted array |
+| inl | at most 1 | LSB | 0.2626 | 0.2792 | 0.2468 | 0.1242 to 0.2792 | schematic, extracted array |
 | full_scale | at least 1012.77 and at most 1033.23 | uA | 1022 | 1024 | 1022 |  | schematic, extracted array |
 | partition_step | printed only | LSB | -0.0328 | -0.0305 | -0.0354 |  | schematic, extracted array |
-| settling | at most 150 | ns | 39.7 | 40.04 | 39.49 |  | schematic, extracted array |
-| ripple_avdd | at most 0.5 | LSB | 0.1241 | 0.1179 | 0.127 |  | schematic, extracted array |
-| ripple_dvdd | at most 0.5 | LSB | 0.001118 | 0.001001 | 0.001531 |  | schematic, extracted array |
-| function_typical | at most 0.5 | LSB | 0.01299 |  |  |  | schematic, extracted array |
-| function | at most 0.5 | LSB | 0.01299 | 0.01251 | 0.01665 |  | schematic, extracted array |
-| power | at most 8 | mW | 5.398 |  |  |  | schematic, extracted array |
+| settling | at most 150 | ns | 39.7 | 40.05 | 39.49 |  | schematic, extracted array |
+| ripple_avdd | at most 0.5 | LSB | 0.1241 | 0.1179 | 0.1269 |  | schematic, extracted array |
+| ripple_dvdd | at most 0.5 | LSB | 0.001117 | 0.001001 | 0.00153 |  | schematic, extracted array |
+| function_typical | at most 0.5 | LSB | 0.01298 |  |  |  | schematic, extracted array |
+| function | at most 0.5 | LSB | 0.01298 | 0.01251 | 0.01645 |  | schematic, extracted array |
+| power | at most 8 | mW | 5.404 |  |  |  | schematic, extracted array |
 | snr | at least 76 | dB | 79.64 | 79.7 | 79.58 | 79.58 to 79.74 | model |
 | sfdr | at least 70 (stretch) | dBc | 76.07 | 75.65 | 76.61 | 75.65 to 83.44 | model |
-| model_agreement | at most 0.2 | LSB | 0.0015 | 0.0016 | 0.0061 | 0.0008 to 0.0061 | model against the schematic, extracted array |
+| model_agreement | at most 0.2 | LSB | 0.0031 | 0.0032 | 0.0079 | 0.001 to 0.0079 | model against the schematic, extracted array |
 | logic_bench | at most 0 |  | 0 |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 |  | 0 |  |  |  | OpenROAD flow |
 | flow_setup | at least 0 | ns | 1.086 |  |  |  | OpenROAD flow |
-| flow_hold | at least 0 | ns | 0.1094 |  |  |  | OpenROAD flow |
+| flow_hold | at least 0 | ns | 0.1068 |  |  |  | OpenROAD flow |
 | false_trips_power_up at avdd_first 0 | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
 | false_trips_power_up at avdd_first 1 | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
-| open_output_time at clock_mode 0 | at most 2000 | ns | 14.52 | 15.96 | 12.65 |  | schematic, extracted array |
+| open_output_time at clock_mode 0 | at most 2000 | ns | 14.61 | 16.08 | 12.71 |  | schematic, extracted array |
 | open_output_time at clock_mode 1 | at most 2000 | ns | 13.87 | 14.91 | 12.1 |  | schematic, extracted array |
-| open_output_time at clock_mode 2 | at most 2000 | ns | 14.52 | 15.96 | 12.65 |  | schematic, extracted array |
+| open_output_time at clock_mode 2 | at most 2000 | ns | 14.61 | 16.08 | 12.71 |  | schematic, extracted array |
 | fault_held at clock_mode 0 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array |
 | fault_held at clock_mode 1 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array |
 | fault_held at clock_mode 2 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array |
-| parked_oxide at clock_mode 0 | at most 1.32 | V | 1.149 | 1.125 | 1.138 |  | schematic, extracted array |
-| parked_oxide at clock_mode 1 | at most 1.32 | V | 1.141 | 1.113 | 1.13 |  | schematic, extracted array |
-| parked_oxide at clock_mode 2 | at most 1.32 | V | 1.149 | 1.125 | 1.138 |  | schematic, extracted array |
+| parked_oxide at clock_mode 0 | at most 1.32 | V | 1.146 | 1.125 | 1.134 |  | schematic, extracted array |
+| parked_oxide at clock_mode 1 | at most 1.32 | V | 1.139 | 1.116 | 1.13 |  | schematic, extracted array |
+| parked_oxide at clock_mode 2 | at most 1.32 | V | 1.146 | 1.125 | 1.134 |  | schematic, extracted array |
+| wake_time | at most 100 | us | 18.75 | 16.51 | 22.71 |  | schematic, extracted array |
+| pd_off_time | at most 1000 | ns | 107.8 | 90.51 | 116.3 |  | schematic, extracted array |
+| false_trips_power_down | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
+| bias_shift | printed only | mV | 0.04507 | 0.0109 | 0.2708 |  | schematic, extracted array |
+| standby_current | at most 5 | uA | 0.06321 | 0.04269 | 2.332 |  | schematic, extracted array |
+| pd_ioutp | at most 10 | nA | 0.239 | 0.03005 | 1.983 |  | schematic, extracted array |
+| dvdd_absent_ioutp | at most 10 | nA | 0.04723 | 2.496e-06 | 7.794 |  | schematic, extracted array |
 | heldout | at most 0.05 | LSB | 0.0002 | 0 | 0.0162 |  | schematic, extracted array |
-| headroom | at least 0.1 | V | 0.3219 | 0.2972 | 0.1999 |  | schematic, extracted array |
+| headroom | at least 0.1 | V | 0.3219 | 0.2972 | 0.2 |  | schematic, extracted array |
 | off_switch | at least 0.2 | V | 0.6294 | 0.4318 | 0.7808 |  | schematic, extracted array |
 | noise | at most 16 | nA | 13.27 |  |  |  | model |
-| glitch | at most 20 | fC | 6.62 | 6.203 | 6.434 |  | schematic, extracted array |
+| glitch | at most 20 | fC | 6.621 | 6.204 | 6.433 |  | schematic, extracted array |
 | ripple_avdd_hot at temp 125 | at most 0.5 | LSB |  | 0.1418 |  |  | schematic, extracted array |
 | early_moves | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
 | threshold | at least 0.65 and at most 1.2 | V | 0.9325 | 1.012 | 0.8575 | 0.8475 to 1.012 | schematic, extracted array |
@@ -139,7 +158,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of com
 | false_trips_sine | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
 | threshold_typical | at least 0.65 and at most 1.2 | V | 0.9225 |  |  |  | schematic, extracted array |
 
-The rows dnl to power, snr, sfdr and model_agreement are the specification's (sfdr is a stretch row); the logic and flow rows are its logic rows. The others are the design's own. The power counts AVDD and DVDD while the sine plays, IREF included, with the logic in d_cosim drawing no current; the flow's power report adds 12.4 µW for the logic at its fast corner (8.21 µW at slow).
+The rows dnl to power, snr, sfdr and model_agreement are the specification's (sfdr is a stretch row); the logic and flow rows are its logic rows. The others are the design's own. The power counts AVDD and DVDD while the sine plays, IREF included, with the logic in d_cosim drawing no current; the flow's power report adds 12.4 µW for the logic at its fast corner (8.17 µW at slow).
 
 Over the specification's ranges beyond the three corners (fast and hot at the low supplies, and passives of one extreme against transistors of the other) every row of the transfer, step and ripple benches was met as well; the figures are in the design notes. The 64-die yield record at tt gave no die outside the DNL and INL limits, and neither did 1000 dies of the model drawn from its spread.
 
@@ -168,9 +187,9 @@ Each case below comes from one run at tt on the whole analog core, with the latc
 | IREF 12.8 µA (20% low), trims nominal | 819.8 µA at code 1023 | headroom 0.282 V, off switch 0.681 V |
 | IREF 19.2 µA (20% high), trims nominal | 1228.8 µA at code 1023 | headroom 0.357 V, off switch 0.548 V |
 | AVDD absent, DVDD 1.2 V, IREF off | 0 µA at codes 0 and 1023 | DVDD draws 0.02 µA |
-| DVDD absent, AVDD 3.3 V | 434.1 µA at codes 0 and 1023 | AVDD draws 1.45 mA |
+| DVDD absent, AVDD 3.3 V | 0.05 nA (the `dvdd_absent` run at tt of commit 29d1544); 434.1 µA at codes 0 and 1023 before the power-down block | AVDD draws 0.03 µA besides IREF (1.45 mA before) |
 
-Full scale follows IREF in proportion, and the gain trim's ends give 942 and 1104 µA at full scale, about 8% either side of nominal. At the ends of the partition trim a unary source sits 1.34 LSB below and 1.02 LSB above sixteen binary LSBs. With DVDD absent the latches hold both switch gates of every pair low, so each source splits between IOUTP and IOUTN and IOUTP carries about 0.42 of full scale whatever the code. Keep DVDD up whenever AVDD is, or hold the load off until DVDD is present. With AVDD absent the output carries no current and DVDD draws only leakage.
+Full scale follows IREF in proportion, and the gain trim's ends give 942 and 1104 µA at full scale, about 8% either side of nominal. At the ends of the partition trim a unary source sits 1.34 LSB below and 1.02 LSB above sixteen binary LSBs. With DVDD absent the latches hold both switch gates of every pair low, which before the power-down block let each source split between IOUTP and IOUTN, so that IOUTP carried about 0.42 of full scale whatever the code. The PD level shifter now rests in power-down without DVDD, every source is off, and IOUTP carries 7.8 nA at most (fast). With AVDD absent the output carries no current and DVDD draws only leakage.
 
 The output faults below come from the same run, with the code held on the latch inputs, so that the protection cannot act (the figures at slow and fast are in the design notes). The column with the protection gives the parked state of `signoff sim signoff/ampexcite.toml open_output --corner tt` where the protection trips, and otherwise repeats the state without it, because the protection does not trip. The oxide figure is the largest gate-source or gate-drain voltage of any LV switch.
 

@@ -278,15 +278,27 @@ The flow run of `.ci/run` on a clean clone of commit a934925, with the clock lat
 
 ## Power-down
 
-PD enters at DVDD level and `circuits/power_down.sp` shifts it to AVDD as the trim bits are shifted, into PDA and its complement PDB. In power-down it cuts XNA1 through a series switch, pulls VNC, VNK and VNL to AVSS, which cuts every NMOS cascode and so the master, its trim legs and the VNU mirrors, pulls VPM and VPC to AVDD, which turns off the master PMOS mirrors, and parks VBPU, VBPB and VBC at AVDD. VBC at AVDD turns the steering cascodes off, so no source node drains into IOUTP. Cutting XNC0 would leave the IREF pin without a path, so XBP joins IREF to the diode's drain while VNC is low. Two weak devices tip the shifter's latch into power-down when DVDD is absent, and a present DVDD overrides them. The block is the last instance of the top level, so every die keeps its mismatch draws. The ten devices that the clock driver gained for its PD gate come before the latches, so the draws of the latches, the steering cells and the comparator moved. The threshold runs of the whole CI run show the comparator's new draws.
+PD enters at DVDD level and `circuits/power_down.sp` shifts it to AVDD as the trim bits are shifted, into PDA and its complement PDB. In power-down it cuts XNA1 through a series switch, pulls VNC, VNK and VNL to AVSS, which cuts every NMOS cascode and so the master, its trim legs and the VNU mirrors, pulls VPM and VPC to AVDD, which turns off the master PMOS mirrors, and parks VBPU, VBPB and VBC at AVDD. VBC at AVDD turns the steering cascodes off, so no source node drains into IOUTP. Cutting XNC0 would leave the IREF pin without a path, so XBP joins IREF to the diode's drain while VNC is low. Two weak devices tip the shifter's latch into power-down when DVDD is absent, and a present DVDD overrides them. The block is the last instance of the top level, so every die keeps its mismatch draws. The ten devices that the clock driver gained for its PD gate come before the latches, so the draws of the latches, the steering cells and the comparator moved. Over the 24 samples of the whole run of commit 29d1544 the threshold stayed within 0.8475 to 1.0125 V, as before.
 
 The clock driver latches PD while CLK is low and adds it as a third input of the gate that already takes the fault hold. A PD edge during a high phase then takes effect at the next falling edge, so the gate never cuts a pulse short. The two static PMOS of the three in series are twice the width of the clock's own, so the stack rises as fast as the two before. The step bench at tt gave the same settling (39.7 ns) and glitch (6.62 fC) to the digits that the datasheet prints, and the clock latencies at fast, slow and slow_hot moved by at most 5 ps, which the constraints now carry.
+
+The wake, standby and DVDD-absent runs of `.ci/run` on a clean clone of commit 29d1544:
+
+| Corner | PD rising to IOUTP below 1 µA | IOUTP 8 µs after PD rose | PD falling to within 0.5 LSB | Peak after PD falls | Largest bias shift | Standby AVDD, DVDD | IOUTP in power-down | IOUTP with DVDD absent |
+|---|---|---|---|---|---|---|---|---|
+| tt | 108 ns | 7.3 nA | 18.8 µs | 1352 µA | 0.045 mV | 0.009, 0.054 µA | 0.24 nA | 0.05 nA |
+| slow | 91 ns | 5.7 nA | 16.5 µs | 1369 µA | 0.011 mV | 0.009, 0.034 µA | 0.03 nA | below 0.01 nA |
+| fast | 116 ns | 22.2 nA | 22.7 µs | 1326 µA | 0.271 mV | 0.035, 2.30 µA | 1.98 nA | 7.79 nA |
+
+No comparator edge came in any of the three wake-up runs. At fast the standby current is the leakage of the LV devices on DVDD at 125 C. The logic adds 3.14 µW at its slow corner and 4.68 µW at its fast corner in power-down (the flow's power report), because its input register keeps sampling D.
 
 ### Failures met
 
 **Overshoot on leaving power-down.** The first wake-up run at tt (`signoff sim signoff/ampexcite.toml wake --corner tt`) returned to full scale within 0.5 LSB in 19.2 µs, but overshot to 1433 µA, 40% above full scale, 2 µs after PD fell. The IREF node rose from 1.44 V to 1.71 V and took about 10 µs to come back. Two causes add up. XBP let go at once, while VNC and so the diode's cascode were still low, which left the 16 µA without a path. When the cascodes turn on, each mirror on IREF leaves triode, and the charge of its channel returns onto the IREF gate line, the largest gate line of the bias. XBP now lets go over about a microsecond, through a weak pull-down on its own gate node and a MIM capacitor of 400 µm², which brought the peak down to 1352 µA (32%). The second cause is left. Only a slower release of the cascodes, over tens of microseconds, would keep the charge within the diode's reach. The datasheet gives the overshoot with the wake-up time.
 
 **No operating point in power-down.** The standby deck holds PD high from the start, with every source off and the switch common nodes floating. At tt gmin stepping, source stepping and the transient operating point all ended in NaN. The deck now ties every node to ground through `rshunt=1e12`, and it converges at every corner. At 1 TΩ a node at AVDD draws 3.3 pA, so the shunts add at most a few nanoamperes to the AVDD figure, and the IOUTP figure is the current in the load resistor.
+
+**Slow operating points with the power-down block.** The first whole run with power-down (`.ci/run` on a clean clone of commit 5c4b840) passed every row but took 35.6 minutes, because every transfer and model run took about twice as long as before. One operating point of the transfer's die at tt, sample 2, took 1279 iterations (16.3 s) against 459 (5.8 s) with the block left out. Leaving out the pull-downs changed little, and leaving out the pull-ups brought it to 628. Their gates hung on the shifter's latch node PDB, which only a weak pull and a 0.4 µm PMOS hold, so during gmin stepping the pull-ups conducted and fought the bias. An inverter from PDA now drives every gate that PDB drove, and the same point takes 292 iterations (3.9 s). The DVDD-absent deck then found no operating point at tt, and it takes `rshunt=1e12` as the standby deck does.
 
 **A looser tolerance for the power-up bench.** To make room in CI, the power-up deck was tried at reltol 1e-3 with `rshunt`. It ran at slow and fast and at tt with AVDD first, but at tt with DVDD first it stopped on a time step too small at node NX0, 1.7 µs after IREF was up. At reltol 1e-4 that run completes, with and without the shunts, so the deck keeps reltol 1e-4 and no shunts.
 
