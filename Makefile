@@ -6,12 +6,12 @@ CONFIG = signoff/ampexcite.toml
 RECORDS = benches/records.toml
 BUILD = build
 
-.PHONY: all build logic logic-bench decks function blocks noise-ss noise-ff flow sweep transfer-reltol crossings yield ripple-clock ripple-clock-avdd ripple-clock-dvdd
-.PHONY: test pytest signoff signoff-csa signoff-main pending clean
+.PHONY: all build logic logic-bench decks function blocks noise-ss noise-ff flow sweep transfer-reltol crossings yield ripple-clock ripple-clock-avdd ripple-clock-dvdd sine-record
+.PHONY: test pytest signoff signoff-csa signoff-switch signoff-main pending clean
 
 all: build function
 
-build: $(BUILD)/logic_cosim.vvp logic $(BUILD)/gds/csa.gds
+build: $(BUILD)/logic_cosim.vvp logic $(BUILD)/gds/csa.gds $(BUILD)/gds/switch_array.gds
 
 # compile the logic for d_cosim and read it in Yosys
 $(BUILD)/logic_cosim.vvp: rtl/ampexcite_logic.sv benches/logic_cosim.sv
@@ -25,6 +25,13 @@ $(BUILD)/gds/csa.gds: layout/csa.py ampexcite/sequence.py ampexcite/csa_netlist.
 # render the picture of the array in doc/
 doc/csa_layout.png: $(BUILD)/gds/csa.gds layout/csa_png.py
 	klayout -zz -r layout/csa_png.py -rd gds=$(BUILD)/gds/csa.gds -rd png=$@
+
+# draw the switch array with its channels in the order of csa's drain ports
+$(BUILD)/gds/switch_array.gds: layout/switch_array.py ampexcite/switch_array_netlist.py $(BUILD)/gds/csa.gds
+	$(PYTHON) layout/switch_array.py --csa $(BUILD)/gds/csa.gds --output $@
+
+doc/switch_array_layout.png: $(BUILD)/gds/switch_array.gds layout/csa_png.py
+	klayout -zz -r layout/csa_png.py -rd gds=$(BUILD)/gds/switch_array.gds -rd png=$@
 
 logic: rtl/ampexcite_logic.sv
 	mkdir -p $(BUILD)
@@ -110,14 +117,22 @@ ripple-clock-avdd ripple-clock-dvdd: ripple-clock-%:
 	cd $(RIPPLE_CLOCK)/$* && SPICE_USERINIT_DIR=$(CURDIR)/$(RIPPLE_CLOCK)/$* ngspice -b $(CURDIR)/benches/ripple_clock_$*.sp > run.log 2>&1 \
 	  || { echo "ripple_clock_$*.sp failed, see $(RIPPLE_CLOCK)/$*/run.log"; exit 1; }
 
+# play one period of a full-scale 10 kHz sine on the transistors at tt, 8 segments on 8 cores, outside CI
+SINE_RECORD = $(BUILD)/sine_record
+sine-record: build
+	$(SIGNOFF) sim $(RECORDS) sine_record --corner tt --out $(SINE_RECORD)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(MAKE) --no-print-directory signoff-csa signoff-main
+	$(MAKE) --no-print-directory signoff-csa signoff-switch signoff-main
 
 signoff-csa:
 	$(SIGNOFF) run signoff/csa.toml
+
+signoff-switch:
+	$(SIGNOFF) run signoff/switch_array.toml
 
 signoff-main:
 	$(SIGNOFF) run $(CONFIG)
@@ -126,10 +141,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# run pytest and both sign-offs side by side after the build, each one's output kept together
+# run pytest and the three sign-offs side by side after the build, each one's output kept together
 test:
 	$(MAKE) --no-print-directory -j3 build
-	$(MAKE) --no-print-directory --output-sync=recurse -j3 pytest signoff-csa signoff-main
+	$(MAKE) --no-print-directory --output-sync=recurse -j4 pytest signoff-csa signoff-switch signoff-main
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -6,10 +6,6 @@ import pathlib
 UNARY_COUNT = 63
 BINARY_BITS = 4
 
-# Wire loads in fF: 450 um clock lines in Metal2 at 0.1 fF/um, 600 um output buses in wide Metal3 at 0.2 fF/um
-CLOCK_LINE_FF = 45.0
-OUTPUT_BUS_FF = 120.0
-
 DEFAULT_OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "switch_array.sp"
 
 
@@ -52,12 +48,6 @@ def netlist():
     for name, data, source in channels():
         out.append(f"XLATCH{name} {data} CK CKB GP{name} GN{name} DVDD DVSS latch")
         out.append(f"XSTEER{name} {source} VBC GP{name} GN{name} IOUTP IOUTN AVDD steer")
-    out.append("")
-    out.append("* wire loads along the channel row")
-    out.append(f"XCW_CK CK DVSS cparasitic c={CLOCK_LINE_FF:g}f")
-    out.append(f"XCW_CKB CKB DVSS cparasitic c={CLOCK_LINE_FF:g}f")
-    out.append(f"XCW_IOUTP IOUTP DVSS cparasitic c={OUTPUT_BUS_FF:g}f")
-    out.append(f"XCW_IOUTN IOUTN DVSS cparasitic c={OUTPUT_BUS_FF:g}f")
     out.append("")
     out.append(".ends switch_array")
     return "\n".join(out) + "\n"

@@ -9,13 +9,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
-SOURCES = {"transfer": "schematic, extracted array", "step": "schematic, extracted array",
-           "ripple": "schematic, extracted array", "sine": "schematic, extracted array",
+BOTH = "schematic, extracted array and switch array"
+SOURCES = {"transfer": BOTH, "step": BOTH, "ripple": BOTH, "sine": BOTH,
            "model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow",
-           "threshold": "schematic, extracted array", "open_output": "schematic, extracted array",
-           "power_up": "schematic, extracted array", "wake": "schematic, extracted array",
-           "standby": "schematic, extracted array", "dvdd_absent": "schematic, extracted array"}
-FIGURE_SOURCES = {"transfer.model_inl_error_lsb": "model against the schematic, extracted array"}
+           "threshold": "schematic, extracted array", "open_output": BOTH,
+           "power_up": BOTH, "wake": BOTH, "standby": BOTH, "dvdd_absent": BOTH}
+FIGURE_SOURCES = {"transfer.model_inl_error_lsb": "model against the schematic, extracted array and switch array"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 
 

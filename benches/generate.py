@@ -305,11 +305,12 @@ def open_moment():
 
 
 def switch_vectors():
-    """Both switch gates and the common node of every channel, by the switch array's net names."""
+    """Both switch gates and the common node of every channel, by the net names of the switch array's flat
+    extraction, where the steering cell's COM keeps its name as xsteerK_com."""
     channels = [str(line) for line in range(1, UNARY_LINES + 1)] + [f"b{bit}" for bit in range(BINARY_LINES)]
     vectors = []
     for name in channels:
-        vectors += [f"v(xdut.xswitch.gp{name})", f"v(xdut.xswitch.gn{name})", f"v(xdut.xswitch.xsteer{name}.com)"]
+        vectors += [f"v(xdut.xswitch.gp{name})", f"v(xdut.xswitch.gn{name})", f"v(xdut.xswitch.xsteer{name}_com)"]
     return vectors
 
 
@@ -497,8 +498,69 @@ def ripple_clock_deck(supply):
             ".endc"]
 
 
+SKEW_EDGES = (10e-9, 30e-9)
+SKEW_HIGH = 10e-9
+
+
+def skew_deck():
+    """The switch array alone, every latch input moving from code 0 to 1023 and back while CK is high, so that
+    every switch gate crosses once each way after the CLK edges that open the latches."""
+    suffixes = [str(line) for line in range(1, UNARY_LINES + 1)] + [f"b{bit}" for bit in range(BINARY_LINES)]
+    sources = [f"u{line}" for line in range(1, UNARY_LINES + 1)] + [f"bn{bit}" for bit in range(BINARY_LINES)]
+    amps = [16e-6] * UNARY_LINES + [float(1 << bit) * 1e-6 for bit in range(BINARY_LINES)]
+    inputs = ["data"] * len(suffixes)
+    first, second = SKEW_EDGES
+    stop = second + SKEW_HIGH + 8e-9
+    lines = ["* ampexcite switch array clock skew", BANNER, "",
+             ".include ../circuits/latch.sp", ".include ../circuits/steer.sp", ".include ../circuits/clock.sp",
+             ".include ../circuits/switch_array.sp", "",
+             "* supplies and cascode bias",
+             "Vavdd avdd 0 {vdd}", "Vvddd vddd 0 {dvdd}", "Vvbc vbc 0 {vdd - 1.9}", "",
+             "* clock pin through the bench source impedance, high from each edge for 10 ns",
+             *(f"Vclk{index} clk_part{index} clk_part{index + 1} pulse(0 {{dvdd}} {seconds(edge - SKEW_HIGH)} 0.2n 0.2n "
+               f"{seconds(SKEW_HIGH - 0.2e-9)} 1)" for index, edge in enumerate(SKEW_EDGES)),
+             f"Vclk{len(SKEW_EDGES)} clk_part{len(SKEW_EDGES)} 0 0",
+             "Rclk clk_part0 clk 100", "",
+             "* every latch input to code 1023 and back to 0, 3 ns after CLK rises",
+             f"Vdata data 0 pwl(0 0 {seconds(first - SKEW_HIGH + 3e-9)} 0 {seconds(first - SKEW_HIGH + 3.1e-9)} {{dvdd}} "
+             f"{seconds(second - SKEW_HIGH + 3e-9)} {{dvdd}} {seconds(second - SKEW_HIGH + 3.1e-9)} 0)", "",
+             "* unit currents into the source inputs",
+             *(f"I{source} avdd {source} {amp * 1e6:g}u" for source, amp in zip(sources, amps)), "",
+             "* array, no fault and out of power-down, with its loads",
+             *wrap_line(["Xdut", *inputs, *sources, "vbc", "clk", "0", "0", "ckd", "ioutp", "ioutn", "avdd", "vddd", "0",
+                         "switch_array"]),
+             "Rloadp ioutp 0 500", "Cloadp ioutp 0 10p", "Rloadn ioutn 0 500", "Cckd ckd 0 50f", "",
+             ".options klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6",
+             ".control",
+             f"tran 5p {seconds(stop)} 0 20p",
+             "let half = v(vddd)[0] / 2",
+             "let worst = 0"]
+    for index, edge in enumerate(SKEW_EDGES):
+        for node in ("gp", "gn"):
+            lines += [f"let early = 1", f"let late = 0"]
+            for suffix in suffixes:
+                lines += [f"meas tran crossing when v(xdut.{node}{suffix})=half cross=1 from={seconds(edge)}",
+                          "let early = min(early, crossing)", "let late = max(late, crossing)"]
+            lines += [f"let spread = (late - early) * 1e12", f"let delay = (early - {seconds(edge)}) * 1e12",
+                      f'echo "{node}_spread_edge{index + 1}_ps = $&spread"', f'echo "{node}_delay_edge{index + 1}_ps = $&delay"',
+                      "let worst = max(worst, spread)"]
+    lines += ['echo "skew_ps = $&worst"', ".endc", ".end"]
+    return lines
+
+
+def wrap_line(words, width=100):
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line = f"{line} {word}" if line else word
+    return lines + [line]
+
+
 def main():
-    decks = {"harness": harness(), "step": step_deck(), "sine": sine_deck(), "ripple": ripple_deck(),
+    decks = {"harness": harness(), "skew": skew_deck(), "step": step_deck(), "sine": sine_deck(), "ripple": ripple_deck(),
              "ripple_clock_avdd": ripple_clock_deck("avdd"), "ripple_clock_dvdd": ripple_clock_deck("dvdd"),
              "open_output": open_output_deck(), "power_up": power_up_deck(), "wake": wake_deck(),
              "standby": standby_deck(), "dvdd_absent": dvdd_absent_deck()}

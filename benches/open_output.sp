@@ -168,5 +168,5 @@ set wr_singlescale
 set wr_vecnames
 tran 1n 3190.6250n 0 5n
 wrdata open_output.txt v(clk) v(ioutp) v(ioutn) i(vavdd_meter) i(vdvdd_meter) v(dvdd) v(rst_n) v(fault_in) v(fault)
-wrdata open_switches.txt v(dvdd) v(ioutp) v(ioutn) v(xdut.xswitch.gp1) v(xdut.xswitch.gn1) v(xdut.xswitch.xsteer1.com) v(xdut.xswitch.gp2) v(xdut.xswitch.gn2) v(xdut.xswitch.xsteer2.com) v(xdut.xswitch.gp3) v(xdut.xswitch.gn3) v(xdut.xswitch.xsteer3.com) v(xdut.xswitch.gp4) v(xdut.xswitch.gn4) v(xdut.xswitch.xsteer4.com) v(xdut.xswitch.gp5) v(xdut.xswitch.gn5) v(xdut.xswitch.xsteer5.com) v(xdut.xswitch.gp6) v(xdut.xswitch.gn6) v(xdut.xswitch.xsteer6.com) v(xdut.xswitch.gp7) v(xdut.xswitch.gn7) v(xdut.xswitch.xsteer7.com) v(xdut.xswitch.gp8) v(xdut.xswitch.gn8) v(xdut.xswitch.xsteer8.com) v(xdut.xswitch.gp9) v(xdut.xswitch.gn9) v(xdut.xswitch.xsteer9.com) v(xdut.xswitch.gp10) v(xdut.xswitch.gn10) v(xdut.xswitch.xsteer10.com) v(xdut.xswitch.gp11) v(xdut.xswitch.gn11) v(xdut.xswitch.xsteer11.com) v(xdut.xswitch.gp12) v(xdut.xswitch.gn12) v(xdut.xswitch.xsteer12.com) v(xdut.xswitch.gp13) v(xdut.xswitch.gn13) v(xdut.xswitch.xsteer13.com) v(xdut.xswitch.gp14) v(xdut.xswitch.gn14) v(xdut.xswitch.xsteer14.com) v(xdut.xswitch.gp15) v(xdut.xswitch.gn15) v(xdut.xswitch.xsteer15.com) v(xdut.xswitch.gp16) v(xdut.xswitch.gn16) v(xdut.xswitch.xsteer16.com) v(xdut.xswitch.gp17) v(xdut.xswitch.gn17) v(xdut.xswitch.xsteer17.com) v(xdut.xswitch.gp18) v(xdut.xswitch.gn18) v(xdut.xswitch.xsteer18.com) v(xdut.xswitch.gp19) v(xdut.xswitch.gn19) v(xdut.xswitch.xsteer19.com) v(xdut.xswitch.gp20) v(xdut.xswitch.gn20) v(xdut.xswitch.xsteer20.com) v(xdut.xswitch.gp21) v(xdut.xswitch.gn21) v(xdut.xswitch.xsteer21.com) v(xdut.xswitch.gp22) v(xdut.xswitch.gn22) v(xdut.xswitch.xsteer22.com) v(xdut.xswitch.gp23) v(xdut.xswitch.gn23) v(xdut.xswitch.xsteer23.com) v(xdut.xswitch.gp24) v(xdut.xswitch.gn24) v(xdut.xswitch.xsteer24.com) v(xdut.xswitch.gp25) v(xdut.xswitch.gn25) v(xdut.xswitch.xsteer25.com) v(xdut.xswitch.gp26) v(xdut.xswitch.gn26) v(xdut.xswitch.xsteer26.com) v(xdut.xswitch.gp27) v(xdut.xswitch.gn27) v(xdut.xswitch.xsteer27.com) v(xdut.xswitch.gp28) v(xdut.xswitch.gn28) v(xdut.xswitch.xsteer28.com) v(xdut.xswitch.gp29) v(xdut.xswitch.gn29) v(xdut.xswitch.xsteer29.com) v(xdut.xswitch.gp30) v(xdut.xswitch.gn30) v(xdut.xswitch.xsteer30.com) v(xdut.xswitch.gp31) v(xdut.xswitch.gn31) v(xdut.xswitch.xsteer31.com) v(xdut.xswitch.gp32) v(xdut.xswitch.gn32) v(xdut.xswitch.xsteer32.com) v(xdut.xswitch.gp33) v(xdut.xswitch.gn33) v(xdut.xswitch.xsteer33.com) v(xdut.xswitch.gp34) v(xdut.xswitch.gn34) v(xdut.xswitch.xsteer34.com) v(xdut.xswitch.gp35) v(xdut.xswitch.gn35) v(xdut.xswitch.xsteer35.com) v(xdut.xswitch.gp36) v(xdut.xswitch.gn36) v(xdut.xswitch.xsteer36.com) v(xdut.xswitch.gp37) v(xdut.xswitch.gn37) v(xdut.xswitch.xsteer37.com) v(xdut.xswitch.gp38) v(xdut.xswitch.gn38) v(xdut.xswitch.xsteer38.com) v(xdut.xswitch.gp39) v(xdut.xswitch.gn39) v(xdut.xswitch.xsteer39.com) v(xdut.xswitch.gp40) v(xdut.xswitch.gn40) v(xdut.xswitch.xsteer40.com) v(xdut.xswitch.gp41) v(xdut.xswitch.gn41) v(xdut.xswitch.xsteer41.com) v(xdut.xswitch.gp42) v(xdut.xswitch.gn42) v(xdut.xswitch.xsteer42.com) v(xdut.xswitch.gp43) v(xdut.xswitch.gn43) v(xdut.xswitch.xsteer43.com) v(xdut.xswitch.gp44) v(xdut.xswitch.gn44) v(xdut.xswitch.xsteer44.com) v(xdut.xswitch.gp45) v(xdut.xswitch.gn45) v(xdut.xswitch.xsteer45.com) v(xdut.xswitch.gp46) v(xdut.xswitch.gn46) v(xdut.xswitch.xsteer46.com) v(xdut.xswitch.gp47) v(xdut.xswitch.gn47) v(xdut.xswitch.xsteer47.com) v(xdut.xswitch.gp48) v(xdut.xswitch.gn48) v(xdut.xswitch.xsteer48.com) v(xdut.xswitch.gp49) v(xdut.xswitch.gn49) v(xdut.xswitch.xsteer49.com) v(xdut.xswitch.gp50) v(xdut.xswitch.gn50) v(xdut.xswitch.xsteer50.com) v(xdut.xswitch.gp51) v(xdut.xswitch.gn51) v(xdut.xswitch.xsteer51.com) v(xdut.xswitch.gp52) v(xdut.xswitch.gn52) v(xdut.xswitch.xsteer52.com) v(xdut.xswitch.gp53) v(xdut.xswitch.gn53) v(xdut.xswitch.xsteer53.com) v(xdut.xswitch.gp54) v(xdut.xswitch.gn54) v(xdut.xswitch.xsteer54.com) v(xdut.xswitch.gp55) v(xdut.xswitch.gn55) v(xdut.xswitch.xsteer55.com) v(xdut.xswitch.gp56) v(xdut.xswitch.gn56) v(xdut.xswitch.xsteer56.com) v(xdut.xswitch.gp57) v(xdut.xswitch.gn57) v(xdut.xswitch.xsteer57.com) v(xdut.xswitch.gp58) v(xdut.xswitch.gn58) v(xdut.xswitch.xsteer58.com) v(xdut.xswitch.gp59) v(xdut.xswitch.gn59) v(xdut.xswitch.xsteer59.com) v(xdut.xswitch.gp60) v(xdut.xswitch.gn60) v(xdut.xswitch.xsteer60.com) v(xdut.xswitch.gp61) v(xdut.xswitch.gn61) v(xdut.xswitch.xsteer61.com) v(xdut.xswitch.gp62) v(xdut.xswitch.gn62) v(xdut.xswitch.xsteer62.com) v(xdut.xswitch.gp63) v(xdut.xswitch.gn63) v(xdut.xswitch.xsteer63.com) v(xdut.xswitch.gpb0) v(xdut.xswitch.gnb0) v(xdut.xswitch.xsteerb0.com) v(xdut.xswitch.gpb1) v(xdut.xswitch.gnb1) v(xdut.xswitch.xsteerb1.com) v(xdut.xswitch.gpb2) v(xdut.xswitch.gnb2) v(xdut.xswitch.xsteerb2.com) v(xdut.xswitch.gpb3) v(xdut.xswitch.gnb3) v(xdut.xswitch.xsteerb3.com)
+wrdata open_switches.txt v(dvdd) v(ioutp) v(ioutn) v(xdut.xswitch.gp1) v(xdut.xswitch.gn1) v(xdut.xswitch.xsteer1_com) v(xdut.xswitch.gp2) v(xdut.xswitch.gn2) v(xdut.xswitch.xsteer2_com) v(xdut.xswitch.gp3) v(xdut.xswitch.gn3) v(xdut.xswitch.xsteer3_com) v(xdut.xswitch.gp4) v(xdut.xswitch.gn4) v(xdut.xswitch.xsteer4_com) v(xdut.xswitch.gp5) v(xdut.xswitch.gn5) v(xdut.xswitch.xsteer5_com) v(xdut.xswitch.gp6) v(xdut.xswitch.gn6) v(xdut.xswitch.xsteer6_com) v(xdut.xswitch.gp7) v(xdut.xswitch.gn7) v(xdut.xswitch.xsteer7_com) v(xdut.xswitch.gp8) v(xdut.xswitch.gn8) v(xdut.xswitch.xsteer8_com) v(xdut.xswitch.gp9) v(xdut.xswitch.gn9) v(xdut.xswitch.xsteer9_com) v(xdut.xswitch.gp10) v(xdut.xswitch.gn10) v(xdut.xswitch.xsteer10_com) v(xdut.xswitch.gp11) v(xdut.xswitch.gn11) v(xdut.xswitch.xsteer11_com) v(xdut.xswitch.gp12) v(xdut.xswitch.gn12) v(xdut.xswitch.xsteer12_com) v(xdut.xswitch.gp13) v(xdut.xswitch.gn13) v(xdut.xswitch.xsteer13_com) v(xdut.xswitch.gp14) v(xdut.xswitch.gn14) v(xdut.xswitch.xsteer14_com) v(xdut.xswitch.gp15) v(xdut.xswitch.gn15) v(xdut.xswitch.xsteer15_com) v(xdut.xswitch.gp16) v(xdut.xswitch.gn16) v(xdut.xswitch.xsteer16_com) v(xdut.xswitch.gp17) v(xdut.xswitch.gn17) v(xdut.xswitch.xsteer17_com) v(xdut.xswitch.gp18) v(xdut.xswitch.gn18) v(xdut.xswitch.xsteer18_com) v(xdut.xswitch.gp19) v(xdut.xswitch.gn19) v(xdut.xswitch.xsteer19_com) v(xdut.xswitch.gp20) v(xdut.xswitch.gn20) v(xdut.xswitch.xsteer20_com) v(xdut.xswitch.gp21) v(xdut.xswitch.gn21) v(xdut.xswitch.xsteer21_com) v(xdut.xswitch.gp22) v(xdut.xswitch.gn22) v(xdut.xswitch.xsteer22_com) v(xdut.xswitch.gp23) v(xdut.xswitch.gn23) v(xdut.xswitch.xsteer23_com) v(xdut.xswitch.gp24) v(xdut.xswitch.gn24) v(xdut.xswitch.xsteer24_com) v(xdut.xswitch.gp25) v(xdut.xswitch.gn25) v(xdut.xswitch.xsteer25_com) v(xdut.xswitch.gp26) v(xdut.xswitch.gn26) v(xdut.xswitch.xsteer26_com) v(xdut.xswitch.gp27) v(xdut.xswitch.gn27) v(xdut.xswitch.xsteer27_com) v(xdut.xswitch.gp28) v(xdut.xswitch.gn28) v(xdut.xswitch.xsteer28_com) v(xdut.xswitch.gp29) v(xdut.xswitch.gn29) v(xdut.xswitch.xsteer29_com) v(xdut.xswitch.gp30) v(xdut.xswitch.gn30) v(xdut.xswitch.xsteer30_com) v(xdut.xswitch.gp31) v(xdut.xswitch.gn31) v(xdut.xswitch.xsteer31_com) v(xdut.xswitch.gp32) v(xdut.xswitch.gn32) v(xdut.xswitch.xsteer32_com) v(xdut.xswitch.gp33) v(xdut.xswitch.gn33) v(xdut.xswitch.xsteer33_com) v(xdut.xswitch.gp34) v(xdut.xswitch.gn34) v(xdut.xswitch.xsteer34_com) v(xdut.xswitch.gp35) v(xdut.xswitch.gn35) v(xdut.xswitch.xsteer35_com) v(xdut.xswitch.gp36) v(xdut.xswitch.gn36) v(xdut.xswitch.xsteer36_com) v(xdut.xswitch.gp37) v(xdut.xswitch.gn37) v(xdut.xswitch.xsteer37_com) v(xdut.xswitch.gp38) v(xdut.xswitch.gn38) v(xdut.xswitch.xsteer38_com) v(xdut.xswitch.gp39) v(xdut.xswitch.gn39) v(xdut.xswitch.xsteer39_com) v(xdut.xswitch.gp40) v(xdut.xswitch.gn40) v(xdut.xswitch.xsteer40_com) v(xdut.xswitch.gp41) v(xdut.xswitch.gn41) v(xdut.xswitch.xsteer41_com) v(xdut.xswitch.gp42) v(xdut.xswitch.gn42) v(xdut.xswitch.xsteer42_com) v(xdut.xswitch.gp43) v(xdut.xswitch.gn43) v(xdut.xswitch.xsteer43_com) v(xdut.xswitch.gp44) v(xdut.xswitch.gn44) v(xdut.xswitch.xsteer44_com) v(xdut.xswitch.gp45) v(xdut.xswitch.gn45) v(xdut.xswitch.xsteer45_com) v(xdut.xswitch.gp46) v(xdut.xswitch.gn46) v(xdut.xswitch.xsteer46_com) v(xdut.xswitch.gp47) v(xdut.xswitch.gn47) v(xdut.xswitch.xsteer47_com) v(xdut.xswitch.gp48) v(xdut.xswitch.gn48) v(xdut.xswitch.xsteer48_com) v(xdut.xswitch.gp49) v(xdut.xswitch.gn49) v(xdut.xswitch.xsteer49_com) v(xdut.xswitch.gp50) v(xdut.xswitch.gn50) v(xdut.xswitch.xsteer50_com) v(xdut.xswitch.gp51) v(xdut.xswitch.gn51) v(xdut.xswitch.xsteer51_com) v(xdut.xswitch.gp52) v(xdut.xswitch.gn52) v(xdut.xswitch.xsteer52_com) v(xdut.xswitch.gp53) v(xdut.xswitch.gn53) v(xdut.xswitch.xsteer53_com) v(xdut.xswitch.gp54) v(xdut.xswitch.gn54) v(xdut.xswitch.xsteer54_com) v(xdut.xswitch.gp55) v(xdut.xswitch.gn55) v(xdut.xswitch.xsteer55_com) v(xdut.xswitch.gp56) v(xdut.xswitch.gn56) v(xdut.xswitch.xsteer56_com) v(xdut.xswitch.gp57) v(xdut.xswitch.gn57) v(xdut.xswitch.xsteer57_com) v(xdut.xswitch.gp58) v(xdut.xswitch.gn58) v(xdut.xswitch.xsteer58_com) v(xdut.xswitch.gp59) v(xdut.xswitch.gn59) v(xdut.xswitch.xsteer59_com) v(xdut.xswitch.gp60) v(xdut.xswitch.gn60) v(xdut.xswitch.xsteer60_com) v(xdut.xswitch.gp61) v(xdut.xswitch.gn61) v(xdut.xswitch.xsteer61_com) v(xdut.xswitch.gp62) v(xdut.xswitch.gn62) v(xdut.xswitch.xsteer62_com) v(xdut.xswitch.gp63) v(xdut.xswitch.gn63) v(xdut.xswitch.xsteer63_com) v(xdut.xswitch.gpb0) v(xdut.xswitch.gnb0) v(xdut.xswitch.xsteerb0_com) v(xdut.xswitch.gpb1) v(xdut.xswitch.gnb1) v(xdut.xswitch.xsteerb1_com) v(xdut.xswitch.gpb2) v(xdut.xswitch.gnb2) v(xdut.xswitch.xsteerb2_com) v(xdut.xswitch.gpb3) v(xdut.xswitch.gnb3) v(xdut.xswitch.xsteerb3_com)
 .endc

@@ -188,6 +188,15 @@ def sine(folder):
 OXIDE_LIMIT = 1.32
 
 
+def common_node(waves, name, path):
+    """A channel's common node, by its schematic name or by the name that it keeps in the switch array's
+    flat extraction."""
+    found = [key for key in (f"v(xdut.xswitch.xsteer{name}.com)", f"v(xdut.xswitch.xsteer{name}_com)") if key in waves]
+    if len(found) != 1:
+        raise PostError(f"{path}: {len(found)} columns for the common node of channel {name}, not 1")
+    return waves[found[0]]
+
+
 def oxide_voltages(waves, path):
     """Largest gate-source and gate-drain voltage of any LV switch at each time point.
 
@@ -199,7 +208,7 @@ def oxide_voltages(waves, path):
     worst = np.zeros_like(ioutp)
     for name in names:
         gp, gn = column(waves, f"v(xdut.xswitch.gp{name})", path), column(waves, f"v(xdut.xswitch.gn{name})", path)
-        common = column(waves, f"v(xdut.xswitch.xsteer{name}.com)", path)
+        common = common_node(waves, name, path)
         for value in (gp - common, gp - ioutp, gn - common, gn - ioutn):
             worst = np.maximum(worst, np.abs(value))
     return names, worst

@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import os
 import re
 import sys
@@ -12,12 +13,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ampexcite import elements, measure, model, trim  # noqa: E402
+from ampexcite import elements, measure, model, switch_array_netlist, trim  # noqa: E402
 from benches import die_blocks  # noqa: E402
 from benches.session import (TOLERANCES, TRIM_CONDITION, Bench, BenchError, NoSolution, Session, condition_of,  # noqa: E402
                              parse_values, trim_levels, trim_pins)
 
 LEVELS = ["circuits/switch_array.sp", "circuits/ampexcite.sp"]
+SCHEMATIC_CELLS = ["circuits/steer.sp", "circuits/latch.sp", "circuits/clock.sp"]
 UNARY_LINES, BINARY_LINES = 63, 4
 
 # Start both outputs at half scale. From zero, the Newton steps of gmin stepping drive IOUTN far past
@@ -38,6 +40,8 @@ TRIM_CODES = (511,)
 MARGIN_CODES = (0, 1023)
 HELDOUT_CODES = (15, 16, 767, 768)
 UNIT = "w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+CASCODE = "w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u"
+KIT_DEVICES = ("sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos")
 
 
 def stimulus():
@@ -64,11 +68,19 @@ def route_order(code, starts):
 
 
 def replicas():
-    """One unit of each gate line at its bias, for the saturation voltage at the corner."""
-    return ["Bprobe_vbpu probe_vbpu 0 V = v(xdut.vbpu)", "Bprobe_u probe_u 0 V = v(xdut.u1)",
-            f"Xprobe_unary probe_u probe_vbpu avdd avdd sg13_hv_pmos {UNIT}",
-            "Bprobe_vbpb probe_vbpb 0 V = v(xdut.vbpb)", "Bprobe_b probe_b 0 V = v(xdut.bn3)",
-            f"Xprobe_binary probe_b probe_vbpb avdd avdd sg13_hv_pmos {UNIT}"]
+    """One unit of each gate line and one cascode of each channel kind at their bias, for the saturation
+    voltages at the corner."""
+    lines = ["Bprobe_vbpu probe_vbpu 0 V = v(xdut.vbpu)", "Bprobe_u probe_u 0 V = v(xdut.u1)",
+             f"Xprobe_unary probe_u probe_vbpu avdd avdd sg13_hv_pmos {UNIT}",
+             "Bprobe_vbpb probe_vbpb 0 V = v(xdut.vbpb)", "Bprobe_b probe_b 0 V = v(xdut.bn3)",
+             f"Xprobe_binary probe_b probe_vbpb avdd avdd sg13_hv_pmos {UNIT}",
+             "Bprobe_vbc probe_vbc 0 V = v(xdut.vbc)"]
+    for kind, channel in CASCODE_REPLICAS.items():
+        switch = SWITCHES.channel(channel)
+        lines += [f"Bprobe_{kind}_s probe_{kind}_s 0 V = v(xdut.{switch.source})",
+                  f"Bprobe_{kind}_d probe_{kind}_d 0 V = {switch.common}",
+                  f"Xprobe_{kind} probe_{kind}_d probe_vbc probe_{kind}_s avdd sg13_hv_pmos {CASCODE}"]
+    return lines
 
 
 def harness():
@@ -88,26 +100,160 @@ def channel_names():
     return [f"xsteer{source}" for source in range(1, UNARY_LINES + 1)] + [f"xsteerb{bit}" for bit in range(BINARY_LINES)]
 
 
-def element_probe(name, side):
-    return f"@n.xdut.xswitch.{name}.xm{side}.nsg13_lv_pmos[ids]"
-
-
 def device_probe(path, model, quantity):
     return f"@n.xdut.{path}.n{model}[{quantity}]"
 
 
+def subcircuits(text):
+    """Subcircuit definitions in a SPICE text, in lower case, as name -> (ports, element lines)."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            name = words[1]
+            found[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(words)
+    return found
+
+
+def instance(words):
+    """Nets and subcircuit of an X line, its parameters dropped."""
+    words = [word for word in words if "=" not in word]
+    return words[1:-1], words[-1]
+
+
+def flat_devices(cells, top):
+    """Every kit MOS device inside a subcircuit, one level of project cells expanded, as
+    (path, model, nets) with the nets named as ngspice names them below the subcircuit."""
+    devices = []
+    for words in cells[top][1]:
+        if words[0][0] != "x":
+            continue
+        nets, model = instance(words)
+        if model in KIT_DEVICES:
+            devices.append((words[0], model, nets))
+        elif model in cells:
+            ports, body = cells[model]
+            if len(ports) != len(nets):
+                raise BenchError(f"{words[0]} gives {len(nets)} nets to {model}, which has {len(ports)} ports")
+            rename = dict(zip(ports, nets))
+            for inner in body:
+                inner_nets, inner_model = instance(inner)
+                if inner[0][0] == "x" and inner_model in KIT_DEVICES:
+                    devices.append((f"{words[0]}.{inner[0]}", inner_model,
+                                    [rename.get(net, f"{words[0]}.{net}") for net in inner_nets]))
+    return devices
+
+
+@dataclasses.dataclass(frozen=True)
+class Switch:
+    """One channel of the switch array as the simulator names it: the on-current probe of each side, the
+    common node and the source input."""
+
+    probes: dict
+    common: str
+    source: str
+
+
+class Switches:
+    """The switch array's channels, found by the nets on their devices' terminals, so that a flat
+    extraction with renumbered devices serves as well as the schematic."""
+
+    def __init__(self, devices):
+        self.origin = None
+        outputs = {"p": "ioutp", "n": "ioutn"}
+        self.channels = {}
+        for channel, (suffix, _, source) in zip(channel_names(), switch_array_netlist.channels()):
+            probes, commons = {}, set()
+            for side, output in outputs.items():
+                gate = f"g{side}{suffix.lower()}"
+                found = [(path, nets) for path, model, nets in devices
+                         if model == "sg13_lv_pmos" and nets[1] == gate and output in (nets[0], nets[2])]
+                if len(found) != 1:
+                    raise BenchError(f"{len(found)} switches on {output} with gate {gate} in the switch array, not 1")
+                # The extraction may name either end the drain. PSP reports ids in the direction of
+                # conduction, so the probe reads the same either way.
+                path, nets = found[0]
+                probes[side] = f"@n.xdut.xswitch.{path}.nsg13_lv_pmos[ids]"
+                commons.add(nets[2] if nets[0] == output else nets[0])
+            if len(commons) != 1:
+                raise BenchError(f"the two switches of {channel} have no common node of their own: {sorted(commons)}")
+            common = commons.pop()
+            cascodes = [nets for _, model, nets in devices if model == "sg13_hv_pmos" and common in (nets[0], nets[2])]
+            if len(cascodes) != 1 or source.lower() not in (cascodes[0][0], cascodes[0][2]):
+                raise BenchError(f"{channel} has no single cascode from {source} onto its common node {common}")
+            self.channels[channel] = Switch(probes, f"v(xdut.xswitch.{common})", source.lower())
+
+    @classmethod
+    def from_text(cls, text):
+        cells = subcircuits(text)
+        if "switch_array" not in cells:
+            raise BenchError("no switch_array subcircuit to find the channels in")
+        return cls(flat_devices(cells, "switch_array"))
+
+    def channel(self, name):
+        return self.channels[name]
+
+
+def schematic_switches():
+    return Switches.from_text("\n".join((ROOT / path).read_text() for path in [LEVELS[0], *SCHEMATIC_CELLS]))
+
+
+def use_netlist(netlist):
+    """Take the switch array from the netlist where it is a cell of its own (its extraction), else from its schematic.
+
+    Returns the hierarchy levels that the deck includes."""
+    global SWITCHES
+    text = Path(netlist).read_text()
+    if "switch_array" in subcircuits(text):
+        if SWITCHES is None or SWITCHES.origin != netlist:
+            SWITCHES = Switches.from_text(text)
+            SWITCHES.origin = netlist
+            print(f"switch array from {netlist}, its channels found by their nets", flush=True)
+        return LEVELS[1:]
+    SWITCHES = schematic_switches()
+    return list(LEVELS)
+
+
+def element_probe(name, side):
+    return SWITCHES.channel(name).probes[side]
+
+
+def element_current(values, name, side):
+    """A channel's current into the output of one side."""
+    return values[SWITCHES.channel(name).probes[side].lower()]
+
+
 # Drain nets of csa, read at its ports so that the extracted array serves as well
 ARRAY_NETS = [f"u{source}" for source in range(1, UNARY_LINES + 1)] + [f"bn{bit}" for bit in range(BINARY_LINES)]
-CASCODES = [f"xswitch.{name}.xmc" for name in channel_names()]
 REFERENCE_CASCODES = [f"xbias.xpru{index}" for index in range(4)]
+
+# One cascode replica for the unary channels and one for each binary channel, whose currents differ
+CASCODE_REPLICAS = {"cascode_u": "xsteer1", **{f"cascode_b{bit}": f"xsteerb{bit}" for bit in range(BINARY_LINES)}}
+SWITCHES = schematic_switches()
+
+
+def replica_of(channel):
+    return "cascode_u" if channel.startswith("xsteer") and channel[6:].isdigit() else f"cascode_{channel[6:]}"
 
 
 def margin_vectors():
     vectors = ["v(xdut.vbpu)", "v(xdut.vbpb)", "v(xdut.ru)"]
     vectors += [f"v(xdut.{net})" for net in ARRAY_NETS]
-    vectors += [device_probe(path, "sg13_hv_pmos", quantity) for path in CASCODES + REFERENCE_CASCODES for quantity in ("vds", "vdss")]
-    vectors += [f"v(xdut.xswitch.{name}.com)" for name in channel_names()]
+    vectors += [device_probe(path, "sg13_hv_pmos", quantity) for path in REFERENCE_CASCODES for quantity in ("vds", "vdss")]
+    vectors += [SWITCHES.channel(name).common for name in channel_names()]
     vectors += ["@n.xprobe_unary.nsg13_hv_pmos[vdss]", "@n.xprobe_binary.nsg13_hv_pmos[vdss]"]
+    vectors += [f"@n.xprobe_{kind}.nsg13_hv_pmos[vdss]" for kind in CASCODE_REPLICAS]
     return vectors
 
 
@@ -329,7 +475,7 @@ def channels_from(points):
     for code, values in points.items():
         for index, (channel, on) in enumerate(zip(channel_names(), elements.switched_on(code))):
             side, node = ("p", "v(ioutp)") if on else ("n", "v(ioutn)")
-            readings[index].append((values[node], values[element_probe(channel, side).lower()]))
+            readings[index].append((values[node], element_current(values, channel, side)))
     return [elements.Channel.fit(reading) for reading in readings]
 
 
@@ -416,15 +562,18 @@ def margins(points):
         keep("reference", avdd - values["v(xdut.ru)"] - unary_vdsat, f"RU reference units at code {code}")
         # The binary reference units are diode connected: their drains are VBPB
         keep("reference", avdd - values["v(xdut.vbpb)"] - binary_vdsat, f"binary reference units at code {code}")
-        for path in CASCODES:
-            vds, vdss = (values[device_probe(path, "sg13_hv_pmos", quantity).lower()] for quantity in ("vds", "vdss"))
-            keep("cascode", abs(vds) - abs(vdss), f"{path} at code {code}")
+        # A cascode's margin is its source-drain voltage less the saturation voltage of its kind's replica
+        for channel in channel_names():
+            switch = SWITCHES.channel(channel)
+            vdsat = abs(values[f"@n.xprobe_{replica_of(channel)}.nsg13_hv_pmos[vdss]"])
+            keep("cascode", values[f"v(xdut.{switch.source})"] - values[switch.common.lower()] - vdsat,
+                 f"{channel} cascode at code {code}")
         for path in REFERENCE_CASCODES:
             vds, vdss = (values[device_probe(path, "sg13_hv_pmos", quantity).lower()] for quantity in ("vds", "vdss"))
             keep("reference", abs(vds) - abs(vdss), f"{path} at code {code}")
         # One switch of every pair is off, with its gate at DVDD and its source on the common node
         for channel in channel_names():
-            keep("off_switch", dvdd - values[f"v(xdut.xswitch.{channel}.com)"], f"{channel} at code {code}")
+            keep("off_switch", dvdd - values[SWITCHES.channel(channel).common.lower()], f"{channel} at code {code}")
     if not worst:
         raise BenchError("no operating point to take margins from")
     return worst
@@ -486,9 +635,11 @@ def block_bias(folder, header, netlist):
 
 def write_deck(path, header, netlist, tighten, nodesets):
     body = ["* transfer, one die", header.rstrip(), f".include {netlist}"]
-    body += [f".include {ROOT / level}" for level in LEVELS]
+    body += [f".include {ROOT / level}" for level in use_netlist(netlist)]
     tolerances = " ".join(f"{name}={value / tighten:g}" for name, value in TOLERANCES.items())
-    body += [f".options klu noopiter srcsteps=0 {tolerances}", *harness(), *trim_pins(), *stimulus(), *replicas()]
+    # The extracted csa has no substrate tie, so its substrate is a node that only capacitors reach.
+    # Without a shunt, gmin stepping failed on it once the switch array's capacitors were added.
+    body += [f".options rshunt=1e12 klu noopiter srcsteps=0 {tolerances}", *harness(), *trim_pins(), *stimulus(), *replicas()]
     body += [START, *nodesets, ".end"]
     path.write_text("\n".join(body) + "\n")
     return path

@@ -40,6 +40,8 @@ Xcomp IOUTP VBPU AVDD AVSS VDDD DVSS FAULT_IN fault_comp
 * power-down switches of the bias, last for the same reason
 Xpd PD AVDD AVSS VDDD DVSS IREF NX0 NA1 VPA VPC VPM VNC VNK VNL VNU VBPU VBPB VBC power_down
 
-* gate line wire loads between blocks
+* wire loads between blocks: the VBC line from the bias to the switch array, and the CKD route
+* from the clock driver to the logic, 300 um of Metal2 at 0.1 fF/um
 XCvbc VBC AVDD cparasitic c=40f
+XCW_CKD CKD DVSS cparasitic c=30f
 .ends ampexcite

@@ -58,7 +58,4 @@ XML3_P L3 L2 DVDD DVDD sg13_lv_pmos w=0.42u l=1u ng=1 as=0.1428p ad=0.1428p ps=1
 XMK_N CKD L3 DVSS DVSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 20 flip-flop clock pins and the route
 XMK_P CKD L3 DVDD DVDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; equal rise and fall
 
-* route to the logic, 300 um of Metal2 at 0.1 fF/um
-XCW_CKD CKD DVSS cparasitic c=30f
-
 .ends clock

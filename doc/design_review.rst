@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - An HV NMOS trim switch gated from a 1.08 V pin degenerates its leg, so 100 mV on DVDD moves full scale by about 3 LSB.
      - high
      - The 11 trim bits are level-shifted to AVDD in ``bias``, and each leg's current is steered into its branch or to AVDD, so no switch sits at a mirror's source.
-     - ``ripple_dvdd`` at every corner, with the high trim pins driven from the rippling DVDD through kit buffers. No planted fault gates a leg from DVDD; the circuit faults are the crossed switch gates and the small IREF diode.
+     - ``ripple_dvdd`` at every corner, with the high trim pins driven from the rippling DVDD through kit buffers. No planted fault gates a leg from DVDD; the circuit faults are the crossed switch gates, drawn in the switch array's layout, and the small IREF diode.
    * - R3
      - Any current into IREF reaches IOUTP multiplied by 64. A 1 pF capacitor from the IREF diode's gate line to AVDD gives 0.4 LSB, and a plain PMOS bench source gives 2.1 LSB.
      - high
@@ -168,3 +168,18 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - high
      - The PD level shifter has a weak pull toward power-down on each of its AVDD-side nodes, which a present DVDD overrides. With DVDD absent it rests in power-down and every source is off.
      - Row ``dvdd_absent_ioutp`` (10 nA) on the ``dvdd_absent`` bench at every corner, and the odd-input case with DVDD absent.
+   * - W5
+     - The transfer bench built every code from ``@n.xdut.xswitch.xsteerK.xmp`` and read each common node by its hierarchical name, and the extracted switch array is flat with renumbered devices, so every transfer row would stop.
+     - high
+     - The bench finds each channel's two switches and its cascode in the netlist by the nets on their terminals (drain or source on IOUTP or IOUTN, gate on GPk or GNk), reads the common node under its flat name (``xsteerK_com``), takes the cascode margin as v(Uk) - v(COMk) against a replica's saturation voltage, and fails when a channel is not found. The open-output deck probes the flat names.
+     - Every transfer row on the extracted switch array; ``tests/test_transfer.py`` on a flat netlist with one switch written source first and with one switch missing.
+   * - X1, X5
+     - A drawn block whose p-taps sit on two grounds extracts them as one node, and a switch array whose ports leave on every side cannot meet the logic above it and csa below it with straight wires.
+     - high
+     - The switch array's only ground is DVSS. Every latch input and CLK, CKD, FAULT and PD leave its top edge in channel order, every source input and VBC its bottom edge in csa's drain-port order, IOUTP and IOUTN the right side, and DVDD and DVSS both sides.
+     - LVS of ``signoff/switch_array.toml``; ``tests/test_switch_array_layout.py`` on the edge and order of every port, the two rows and the width.
+   * - L1
+     - The schematic switch array carried estimated wire loads of 45 fF on each clock line and 120 fF on each bus, and no coupling. The first extraction gave 349 fF on CK, and with the lower row's latch inputs on Metal3 beside the upper row's source inputs and under the buses, the 67 inputs falling together at the next register update drew 61 fC out of IOUTP, a 9.6 µA dip that took settling from 40 ns to 487 ns.
+     - high
+     - A DVSS plane on Metal4 between the latch inputs, gate and clock lines and the source inputs on Metal5 and the buses on TopMetal1 above it, and the IOUTP drain landing moved away from the latch input track. The charge fell to 7.6 fC, which still takes settling at tt to 477 ns, because the lower row's latch inputs cross the steering cells' VBC line and common-node wiring with no layer between. Open: a shielded channel for those inputs outside the steering cells.
+     - Rows ``settling``, ``glitch`` and ``early_moves`` on the step bench with both drawn blocks extracted, at every corner (``settling`` in ``signoff/pending``), and the ``skew`` row of ``signoff/switch_array.toml``.

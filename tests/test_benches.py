@@ -339,6 +339,17 @@ def test_oxide_voltages_take_the_largest_of_any_channel(channel):
         post.oxide_voltages(waves, Path("switches.txt"))
 
 
+def test_oxide_voltages_read_the_common_nodes_of_a_flat_extraction():
+    time = np.linspace(0, 3e-6, 3001)
+    waves = switch_waves(time, {}, worst_channel=66, worst=1.5)
+    flat = {name.replace(".com)", "_com)"): value for name, value in waves.items()}
+    _, oxide = post.oxide_voltages(flat, Path("switches.txt"))
+    assert oxide[time > 2.1e-6].max() == pytest.approx(1.5)
+    flat["v(xdut.xswitch.xsteer12.com)"] = flat["v(xdut.xswitch.xsteer12_com)"]
+    with pytest.raises(post.PostError, match="channel 12"):
+        post.oxide_voltages(flat, Path("switches.txt"))
+
+
 def write_open_output(folder, park_delay=20e-9, stuck=None):
     """Both files of the open-output bench: every channel parks park_delay after the load opens, but stuck."""
     opened = generate.open_moment()

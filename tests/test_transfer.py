@@ -72,14 +72,13 @@ def test_difference_with_no_common_code_fails():
         transfer.largest_difference_lsb({0: 0.0}, {15: 15e-6})
 
 
-def operating_point(code, drains=2.0, cascode=(2.0, 0.3), reference_cascode=(0.5, 0.2), common=0.6):
+def operating_point(code, drains=2.0, cascode_vdsat=0.3, reference_cascode=(0.5, 0.2), common=0.6):
     values = {"v(avdd)": 3.3, "v(dvdd)": 1.2, "v(xdut.ru)": 2.0, "v(xdut.vbpb)": 2.0,
               "@n.xprobe_unary.nsg13_hv_pmos[vdss]": 0.5, "@n.xprobe_binary.nsg13_hv_pmos[vdss]": 0.3}
     for net in transfer.ARRAY_NETS:
         values[f"v(xdut.{net})"] = drains
-    for path in transfer.CASCODES:
-        values[transfer.device_probe(path, "sg13_hv_pmos", "vds").lower()] = cascode[0]
-        values[transfer.device_probe(path, "sg13_hv_pmos", "vdss").lower()] = cascode[1]
+    for kind in transfer.CASCODE_REPLICAS:
+        values[f"@n.xprobe_{kind}.nsg13_hv_pmos[vdss]"] = cascode_vdsat
     for path in transfer.REFERENCE_CASCODES:
         values[transfer.device_probe(path, "sg13_hv_pmos", "vds").lower()] = reference_cascode[0]
         values[transfer.device_probe(path, "sg13_hv_pmos", "vdss").lower()] = reference_cascode[1]
@@ -91,9 +90,63 @@ def operating_point(code, drains=2.0, cascode=(2.0, 0.3), reference_cascode=(0.5
 def test_margins_of_a_known_operating_point():
     worst = transfer.margins({0: operating_point(0)})
     assert worst["unit"][0] == pytest.approx(3.3 - 2.0 - 0.5)
-    assert worst["cascode"][0] == pytest.approx(1.7)
+    assert worst["cascode"][0] == pytest.approx(2.0 - 0.6 - 0.3)
     assert worst["reference"][0] == pytest.approx(0.3)
     assert worst["off_switch"][0] == pytest.approx(0.6)
+
+
+def test_a_binary_cascode_uses_its_own_replica():
+    point = operating_point(0)
+    point["@n.xprobe_cascode_b2.nsg13_hv_pmos[vdss]"] = 1.3
+    worst = transfer.margins({0: point})
+    assert worst["cascode"][0] == pytest.approx(2.0 - 0.6 - 1.3)
+    assert worst["cascode"][1] == "xsteerb2 cascode at code 0"
+
+
+def test_schematic_channels_are_found_by_their_nets():
+    switches = transfer.schematic_switches()
+    first, last = switches.channel("xsteer1"), switches.channel("xsteerb3")
+    assert first.probes["p"] == "@n.xdut.xswitch.xsteer1.xmp.nsg13_lv_pmos[ids]"
+    assert first.common == "v(xdut.xswitch.xsteer1.com)" and first.source == "u1"
+    assert last.probes["n"] == "@n.xdut.xswitch.xsteerb3.xmn.nsg13_lv_pmos[ids]" and last.source == "bn3"
+
+
+FLAT_ARRAY = """.subckt switch_array {ports}
+{devices}
+.ends switch_array
+"""
+
+
+def flat_array(swap=None, drop=None):
+    """A flat switch array as an extraction writes it: renumbered devices, nets named x1_n, one channel's
+    switch written source first."""
+    ports = " ".join(transfer.switch_array_netlist.ports())
+    lines, index = [], 0
+    for suffix, _, source in transfer.switch_array_netlist.channels():
+        common = f"XSTEER{suffix}_COM"
+        for side, output in (("P", "IOUTP"), ("N", "IOUTN")):
+            if drop == (suffix, side):
+                continue
+            terminals = f"{common} G{side}{suffix} {output}" if swap == (suffix, side) else f"{output} G{side}{suffix} {common}"
+            lines.append(f"X{index} {terminals} {common} sg13_lv_pmos w=4u l=0.13u")
+            index += 1
+        lines.append(f"X{index} {common} VBC {source} AVDD sg13_hv_pmos w=8u l=1u")
+        index += 1
+    return FLAT_ARRAY.format(ports=ports, devices="\n".join(lines))
+
+
+def test_flat_channels_are_found_by_their_nets_with_either_orientation():
+    switches = transfer.Switches.from_text(flat_array(swap=("7", "N")))
+    seventh = switches.channel("xsteer7")
+    assert seventh.common == "v(xdut.xswitch.xsteer7_com)" and seventh.source == "u7"
+    assert seventh.probes["p"] == "@n.xdut.xswitch.x18.nsg13_lv_pmos[ids]"
+
+
+def test_a_channel_missing_from_the_flat_array_fails():
+    with pytest.raises(transfer.BenchError, match="gate gnb1"):
+        transfer.Switches.from_text(flat_array(drop=("B1", "N")))
+    with pytest.raises(transfer.BenchError):
+        transfer.Switches.from_text("* no array here\n")
 
 
 def test_margins_take_the_worst_device_and_code_in_either_order():

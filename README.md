@@ -63,8 +63,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim, reads the RTL in Yosys, draws the unit array into `build/gds/csa.gds`, and plays the sine at typical, printing its figures |
-| `make test` | what CI runs: the build, then pytest, `signoff run signoff/csa.toml` and `signoff run signoff/ampexcite.toml` side by side, each one's output kept together, and the pending list |
+| `make` | builds the logic for d_cosim, reads the RTL in Yosys, draws the unit array into `build/gds/csa.gds` and the switch array into `build/gds/switch_array.gds`, and plays the sine at typical, printing its figures |
+| `make test` | what CI runs: the build, then pytest, `signoff run signoff/csa.toml`, `signoff run signoff/switch_array.toml` and `signoff run signoff/ampexcite.toml` side by side, each one's output kept together, and the pending list |
 | `make logic-bench` | runs the logic's self-checking bench and reset test in Icarus and prints their figures |
 | `make decks` | rewrites the transient decks from `benches/generate.py` |
 | `make blocks` | runs the block check decks in `benches/blocks` outside CI, the headroom check at ss and AVDD 2.9 V among them |
@@ -78,7 +78,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `python3 benches/plots.py build/signoff/ampexcite/spec` | draws the datasheet's curves into `doc/` from a whole run (needs matplotlib) |
 | `python3 benches/datasheet_table.py build/signoff/ampexcite/spec` | prints the datasheet's table of rows from a whole run |
 | `make flow` | runs the logic's stock OpenROAD flow at the slow and fast corners into `build/flow` and prints violations, slack and power (about 2 CPU-minutes) |
-| `make doc/csa_layout.png` | renders the drawn array into the picture in `doc/` |
+| `make doc/csa_layout.png`, `make doc/switch_array_layout.png` | render the drawn arrays into the pictures in `doc/` |
+| `make sine-record` | plays one period of a full-scale 10 kHz sine (320 samples) on the whole circuit at tt, with both drawn blocks extracted, as 8 segments on 8 cores, and prints its harmonics against the same codes held ideally |
 | `signoff sim signoff/ampexcite.toml BENCH --corner tt` | one bench at one corner |
 
 ## Ports
@@ -124,6 +125,8 @@ D is sampled on the rising edge of CLK by the input register, clocked from the p
 `layout/csa.py` draws every site of that placement from one PCell variant of the unit (`doc/csa_layout.png`), and the `drawn_order` bench of `signoff/csa.toml` reads the sites and drain nets back from the GDS and scores them with the same gradient model.
 
 `python3 -m ampexcite.csa_netlist` writes `circuits/csa.sp` from the chosen placement.
+
+`layout/switch_array.py` draws the 67 latch and steering channels and the clock driver from the leaf cells of `layout/latch.py`, `layout/steer.py` and `layout/clock.py` (`doc/switch_array_layout.png`). The channels take the order of csa's drain-port labels along its top channel, in two rows that face each other across the IOUTP and IOUTN buses, with the clock driver in the middle. Every latch input and CLK, CKD, FAULT and PD leave the top edge, every source input and VBC the bottom edge, IOUTP and IOUTN the right side, and DVDD and DVSS both sides. `signoff/switch_array.toml` checks its DRC, LVS and extraction, its clock skew and a planted layout fault.
 
 ## Bench CPU time
 

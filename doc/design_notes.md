@@ -310,6 +310,40 @@ No comparator edge came in any of the three wake-up runs. At fast the standby cu
 
 **A slower router.** With PD the detailed router needed 10 iterations instead of 4 to clear its last violation, so the flow takes about 200 CPU-s instead of 90. It ends with no violation.
 
+## Drawn switch array
+
+`layout/switch_array.py` tiles the three leaf cells, each drawn from the kit's PCells by its own script (`layout/latch.py`, `layout/steer.py`, `layout/clock.py`). The block is 169.8 µm by 69.9 µm (0.0119 mm²), 2.2 µm narrower than csa. Each of its 34 columns is 4.4 µm wide and holds one channel of the lower row and one of the upper row, and the clock driver sits in a column of its own in the middle, 0.9 µm clear of the steering cells' wells on each side. The channels take the order in which csa's drain ports are labelled along its top channel, the lower row the even places. Each latch input rises on Metal3 to the top edge and each source input falls on Metal5 to the bottom edge, so the lower row's latch inputs and the upper row's source inputs cross the whole block. A DVSS plane on Metal4 covers the block between the latch rows' DVDD halves and lies between the latch inputs, gate lines and clock lines below it and the source inputs on Metal5 and the buses on TopMetal1 above it. Each bus is two TopMetal1 strips 3 µm wide over the switches of the two rows, joined by a Metal5 strap at the right side, where both outputs leave.
+
+| Net | Wire capacitance in the extraction | Schematic's estimate before |
+|---|---|---|
+| IOUTP | 167 fF | 120 fF |
+| IOUTN | 182 fF | 120 fF |
+| CK | 237 fF | 45 fF |
+| CKB | 220 fF | 45 fF |
+| VBC | 206 fF | (in the bias's 40 fF) |
+
+The figures are the sums of the extracted capacitors on each net (`signoff extract signoff/switch_array.toml switch_array`). The switches' junctions come on top of the buses' wiring, and both stay well under the plan's 0.5 pF.
+
+### Failures met
+
+**Leaf cells.** The latch first went into two tiers 8.1 µm tall, but the PCells cannot share a diffusion between devices of different width, and the narrower gate's end came within 40 nm of the wider diffusion (Gat.d). The diffusions were split and the drivers moved to a third tier, 10.15 µm in all. The same cell met off-grid Activ and Metal1 at odd row centres, a 220 nm pSD gap (pSD.a, pSD.b), a small p-tap implant (pSD.k), small isolated Metal1 on the series nodes (M1.d), rail vias 210 nm apart (V1.b), a via at the end of its Metal1 (V1.c), a poly notch (Gat.b), a thin Metal1 neck (M1.a) and notches between via pads and tracks (M1.b, M2.b). The steering cell's gate-contact pads broke M1.d, and its two switches' pSD, 230 nm apart, was merged into one box. The clock driver's strap vias sat off the 5 nm grid and at rail ends without enclosure (V1.c, V1.c1). Each cell then passed DRC and LVS alone, in rows of abutted copies and, for the steering cell, mirrored against its own bus edge.
+
+**Tiling.** The latch rows' n-wells end with a PMOS 120 nm from the cell edge, which a neighbour covers but the last cell of a run does not (NW.c); each run of latches now carries its well 0.5 µm further. The side straps took Via1 and Via2 at the very end of their Metal1 and Metal2 (V1.c1, V2.c1), three Via2s on the clock pads were 210 nm apart (V2.b), and the DVDD and DVSS halves of the Metal4 plane were 300 nm apart, where wide metal needs 600 nm (M4.f). LVS of the whole block matched from its first run.
+
+**Digital feedthrough at the next code.** The first extracted run of the step bench at tt (`signoff sim signoff/ampexcite.toml step --corner tt`) gave 487 ns of settling against 40 ns on the schematic. The step itself settled in 40 ns, but when the register loaded the next code at the following CLK rising edge, with the latches closed, the 67 latch inputs falling together drew 61 fC out of IOUTP, a 9.6 µA dip. In that layout the lower row's latch inputs ran on Metal3 beside the upper row's source inputs and under the buses on Metal4, and the extraction gave 39 fF from the latch inputs to the source inputs, 20 fF to IOUTP and 5 fF from CK to the source inputs. The same run with those capacitors taken out of the netlist gave 8 fC. Three layouts were tried:
+
+| Layout | Latch inputs to source inputs, IOUTP, VBC, COM | Charge at the next code | Settling at tt |
+|---|---|---|---|
+| Source inputs on Metal3, buses on Metal4 | 39, 20, 4.3, 2.7 fF | 61 fC | 487 ns |
+| Metal4 DVSS plane, source inputs on Metal5, buses on TopMetal1 | 3.1, 5.3, 5.7, 4.7 fF | 10 fC | 479 ns |
+| The same, with the IOUTP drain landing moved from 1035 nm to the drain's own x at 1725 nm | 3.1, 2.5, 5.7, 4.8 fF | 7.6 fC | 477 ns |
+
+What is left comes from the lower row's latch inputs where they cross the steering cells on Metal3, directly over the cells' VBC line and the common nodes' wiring on Metal2 and Metal1, with no layer between to shield them. Settling to 0.5 LSB needs less than about 2.5 fC, because the 500 Ω and 10 pF load turns q into a peak of q / 5 ns. The row stays unmet on the extraction and stands in `signoff/pending` with its best figure. A layout that routes the lower row's latch inputs outside the steering cells, in a shielded channel of their own between the columns, would be the next step.
+
+**The transfer bench on the extraction.** With the switch array extracted, the transfer's operating points at codes 0 and 1023 failed gmin stepping at tt, and the run passed its 20 minutes on routes. The extracted csa has no substrate tie, so its substrate is a node that only capacitors reach, and with the switch array's 9,000 capacitors added gmin stepping no longer found its way. The same deck with the capacitors left out converged, and so did the full deck with `rshunt=1e12`, which the bench now sets: 86 s, no retry, and the same full scale to 1 nA (1021.746 µA against 1021.745 µA on the schematic). The device probes are found by their nets (W5). Magic writes a switch's common node as either end, and PSP reports ids in the direction of conduction, so the probe needs no sign.
+
+**Probes on the extracted nets.** signoff does not rename `v(xdut.xswitch.xsteer1.com)` in a deck, so the open-output deck stopped on a missing vector. The deck now writes the flat names (`xsteer1_com`), and the post-processing takes either name.
+
 ## Operating points that need a route
 
 **A die with no operating point at code 1023.** Seed 2, sample 7 at tt (`signoff sim signoff/ampexcite.toml transfer --corner tt --seed 2 --samples 8 -j 3`) found no operating point at code 1023 after trim (TRIM_G 32, TRIM_U 16) once the comparator was in the netlist, at any tolerance scale, and both sweeps of the old detour failed: one swept from code 0 to 1023 in a single step, the other started from code 1022, which had never been solved. The plain run at tt failed the same way at code 15. A code with no operating point of its own is now reached by a route: a nearby code (fewest latch inputs to move, then nearest) is solved directly, the die is loaded again with every node voltage of that point as nodesets, and the code is solved from there. The die is then loaded back with its own bias. Sample 7 reached code 1023 from code 1022 with DNL 0.0957 LSB, INL 0.2475 LSB and full scale 1024.256 µA, and the plain run reached code 15 from code 14 with its earlier figures. Forced on codes that converge directly, the route gave the same output current to 0.3 pA. Seeds 2 to 5 at tt (32 dies) met every row with the repaired bench. A route costs about 35 s.
