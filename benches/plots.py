@@ -106,10 +106,29 @@ def step(runs, out, corner):
     for axis in axes:
         axis.set_xlabel("time from 20 ns before the latches open (ns)")
         axis.grid(alpha=0.3)
-    figure.suptitle(f"step bench at {corner}, extracted unit array")
+    figure.suptitle(f"step bench at {corner}, extracted unit array and switch array")
     figure.tight_layout()
     figure.savefig(out / "step.png", dpi=110)
     print(f"step.png from {folder}")
+
+
+def sine_record(folder, out):
+    """The 320-sample record on the transistors beside the same codes held ideally."""
+    table = folder / "sine_record_spectrum.csv"
+    bins, transistors, ideal = read_columns(table, ["bin", "transistors_dbfs", "ideal_dbfs"])
+    shown = (bins >= 1) & (bins <= 40)
+    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.3, SIZE[1]), sharey=True)
+    for axis, level, title in ((axes[0], transistors, "transistors, both drawn blocks extracted"), (axes[1], ideal, "the same codes held ideally")):
+        axis.vlines(bins[shown] * 10, -160, level[shown], linewidth=1.2)
+        axis.set_xlabel("frequency (kHz)")
+        axis.set_title(title, fontsize=9)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("dBc")
+    axes[0].set_ylim(-140, 5)
+    figure.suptitle("one period of a full-scale 10 kHz sine, 320 samples at tt")
+    figure.tight_layout()
+    figure.savefig(out / "sine_record.png", dpi=110)
+    print(f"sine_record.png from {table}")
 
 
 def main(argv=None):
@@ -118,7 +137,10 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     parser.add_argument("--model-sample", default="tt_sample_1")
     parser.add_argument("--step-corner", default="tt")
+    parser.add_argument("--sine-record", type=Path, help="the sine record's run folder, for example build/sine_record/spec/sine_record/tt")
     args = parser.parse_args(argv)
+    if args.sine_record:
+        sine_record(args.sine_record, args.out)
     linearity(args.runs, args.out)
     spectrum(args.runs, args.out, args.model_sample)
     step(args.runs, args.out, args.step_corner)

@@ -26,36 +26,37 @@ The six MSBs are unary (63 sources of 16 µA, each four 4 µA quarter units, one
 
 ## Results
 
-The figures below come from the last whole run of `.ci/run` on a clean clone of commit 29d1544, in which `signoff run` ended SIGNOFF PASS on both configurations. The unit array is simulated from its extracted layout in every bench that holds it, and the other blocks from their schematics. `doc/datasheet.md` gives every row at each corner, its curves and the behaviour with odd inputs.
+The figures below come from the last whole run of `.ci/run` on a clean clone of commit 37b8452. `signoff run` ended SIGNOFF PASS on `signoff/csa.toml` and `signoff/switch_array.toml`, and SIGNOFF OPEN on `signoff/ampexcite.toml`, whose one unmet row, the full-scale step settling on the extracted switch array, stands in `signoff/pending`. The unit array and the switch array are simulated from their extracted layouts in every bench that holds them, and the other blocks from their schematics ("extracted blocks" below). `doc/datasheet.md` gives every row at each corner, its curves and the behaviour with odd inputs.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| DNL after trim | ±0.5 LSB | 0.108 LSB | fast, 8 samples a corner | schematic, extracted array |
-| End-point INL after trim | ±1 LSB | 0.279 LSB | slow, 8 samples a corner | schematic, extracted array |
-| Full scale after trim | 1012.77 to 1033.23 µA | 1022 to 1024 µA | every corner | schematic, extracted array |
-| Full-scale step settling to 0.5 LSB | 150 ns | 40.0 ns | slow | schematic, extracted array |
-| Ripple, 100 mV at 10 kHz on AVDD | 0.5 LSB | 0.127 LSB (0.142 at ss and 125 C) | fast | schematic, extracted array |
-| Ripple, 100 mV at 10 kHz on DVDD | 0.5 LSB | 0.0015 LSB | fast | schematic, extracted array |
-| Sine, largest sample error | 0.5 LSB | 0.016 LSB | fast | schematic, extracted array |
-| Power while playing the sine | 8 mW | 5.40 mW | tt | schematic, extracted array |
+| DNL after trim | ±0.5 LSB | 0.108 LSB | fast, 8 samples a corner | extracted blocks |
+| End-point INL after trim | ±1 LSB | 0.279 LSB | slow, 8 samples a corner | extracted blocks |
+| Full scale after trim | 1012.77 to 1033.23 µA | 1022 to 1024 µA | every corner | extracted blocks |
+| Full-scale step settling to 0.5 LSB | 150 ns | 477.6 ns, **unmet** (40.0 ns on the schematic switch array) | fast | extracted blocks |
+| Ripple, 100 mV at 10 kHz on AVDD | 0.5 LSB | 0.126 LSB (0.141 at ss and 125 C) | fast | extracted blocks |
+| Ripple, 100 mV at 10 kHz on DVDD | 0.5 LSB | 0.0013 LSB | fast | extracted blocks |
+| Sine, largest sample error | 0.5 LSB | 0.017 LSB | fast | extracted blocks |
+| Power while playing the sine | 8 mW | 5.41 mW | tt | extracted blocks |
 | SNR, 10 kHz full-scale sine, 20 Hz to 20 kHz | 76 dB | 79.58 dB | fast, 8 samples a corner | model |
 | SFDR, same sine (stretch) | 70 dBc | 75.65 dBc | slow, 8 samples a corner | model |
-| Model INL against the transistors | 0.2 LSB | 0.008 LSB | fast, 8 samples a corner | model against the schematic |
+| Model INL against the transistors | 0.2 LSB | 0.0073 LSB | fast, 8 samples a corner | model against the extracted blocks |
 | Output noise at full scale, 20 Hz to 20 kHz | 16 nA | 13.27 nA | tt | model (estimate from .noise) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | Flow violations, setup slack, hold slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 1.09 ns, 0.107 ns | slow and fast Liberty corners | OpenROAD flow |
-| Open-output comparator threshold on IOUTP | 0.65 to 1.2 V | 0.8475 to 1.0125 V | fast and slow, 8 samples a corner | schematic, extracted array |
-| Comparator leakage and capacitance on IOUTP | 1 nA, 0.2 pF | 0.0012 nA (the bench's own 1 TΩ shunts), 0.019 pF | every corner | schematic, extracted array |
-| IOUTP opening at full scale to every source on IOUTN | 2 µs | 16.1 ns | slow, CLK running or stopped high | schematic, extracted array |
-| FAULT still set 1.5 µs after the load opened | set | set | every corner and clock mode | schematic, extracted array |
-| Largest LV gate-oxide voltage once parked | 1.32 V | 1.146 V | tt | schematic, extracted array |
-| False trips over the steps, the sine, power-up in both supply orders with IREF off and on, and power-down entry and exit | 0 | 0 | every corner | schematic, extracted array |
-| Current into AVDD and DVDD in power-down, IREF's 16 µA excluded, CLK running and D moving | 5 µA | 2.33 µA | fast | schematic, extracted array |
-| IOUTP in power-down, and with DVDD absent and AVDD up | 10 nA, 10 nA | 1.98 nA, 7.79 nA | fast | schematic, extracted array |
-| PD rising to IOUTP below 1 µA | 1 µs | 116 ns | fast | schematic, extracted array |
-| PD falling to IOUTP within 0.5 LSB of full scale | 100 µs | 22.7 µs | fast | schematic, extracted array |
+| Open-output comparator threshold on IOUTP | 0.65 to 1.2 V | 0.8475 to 1.012 V | fast and slow, 8 samples a corner | schematic, extracted unit array |
+| Comparator leakage and capacitance on IOUTP | 1 nA, 0.2 pF | 0.0012 nA (the bench's own 1 TΩ shunts), 0.019 pF | every corner | schematic, extracted unit array |
+| IOUTP opening at full scale to every source on IOUTN | 2 µs | 16.6 ns | slow, CLK running or stopped high | extracted blocks |
+| FAULT still set 1.5 µs after the load opened | set | set | every corner and clock mode | extracted blocks |
+| Largest LV gate-oxide voltage once parked | 1.32 V | 1.042 V | tt | extracted blocks |
+| False trips over the steps, the sine, power-up in both supply orders with IREF off and on, and power-down entry and exit | 0 | 0 | every corner | extracted blocks |
+| Current into AVDD and DVDD in power-down, IREF's 16 µA excluded, CLK running and D moving | 5 µA | 2.33 µA | fast | extracted blocks |
+| IOUTP in power-down, and with DVDD absent and AVDD up | 10 nA, 10 nA | 1.29 nA, 4.30 nA | fast | extracted blocks |
+| PD rising to IOUTP below 1 µA | 1 µs | 121 ns | fast | extracted blocks |
+| PD falling to IOUTP within 0.5 LSB of full scale | 100 µs | 22.7 µs | fast | extracted blocks |
+| Switch-gate crossing spread over the 67 channels (`signoff/switch_array.toml`) | 100 ps | 9.8 ps | slow | extracted switch array alone |
 
-The first fourteen rows are the specification's; the rows of the protection and of power-down are the design's own. The logic adds 4.68 µW in power-down at its fast corner, from the flow's power report, beside the standby current.
+The first fourteen rows are the specification's; the rows of the protection, of power-down and of the switch array are the design's own. The logic adds 4.68 µW in power-down at its fast corner, from the flow's power report, beside the standby current.
 
 ## Using it
 
@@ -130,26 +131,27 @@ D is sampled on the rising edge of CLK by the input register, clocked from the p
 
 ## Bench CPU time
 
-From the last whole run of `.ci/run` on a clean clone of commit 29d1544 (eight cores, one ngspice thread a run, HOME empty), taken from the first and last file times of each run folder:
+From the last whole run of `.ci/run` on a clean clone of commit 37b8452 (eight cores, one ngspice thread a run, HOME empty), each run timed from its command file to the last file that it wrote:
 
 | Bench | Runs | Time a run | Total |
 |---|---|---|---|
-| transfer | 27 (3 corners, 8 mismatch samples and one plain run each) | 78 s on average, 130 s at most | 35 minutes |
-| power_up | 6 (3 corners, both supply orders) | 215 s on average, 241 s at most | 22 minutes |
-| model | 25 (3 corners with 8 samples, and the plain run at tt) | 46 s on average, 57 s at most | 19 minutes |
-| step | 3 | 372 s on average | 19 minutes |
-| open_output | 9 (3 corners, 3 clock modes) | 110 s on average, 125 s at most | 17 minutes |
-| sine | 3 | 256 s on average | 13 minutes |
-| ripple | 4 (3 corners and ss at 125 C) | 177 s on average | 12 minutes |
-| threshold | 27 (3 corners, 8 mismatch samples and one plain run each) | 12 s on average, 15 s at most | 6 minutes |
-| wake | 3 | 94 s on average | 5 minutes |
-| standby | 3 | 78 s on average | 4 minutes |
-| dvdd_absent | 3 | 29 s on average | 1.5 minutes |
-| flow | 1 | 176 s | 3 minutes |
+| transfer | 27 (3 corners, 8 mismatch samples and one plain run each) | 106 s on average, 161 s at most | 48 minutes |
+| power_up | 6 (3 corners, both supply orders) | 299 s on average, 340 s at most | 30 minutes |
+| model | 25 (3 corners with 8 samples, and the plain run at tt) | 60 s on average, 76 s at most | 25 minutes |
+| step | 3 | 497 s on average | 25 minutes |
+| open_output | 9 (3 corners, 3 clock modes) | 149 s on average, 172 s at most | 22 minutes |
+| sine | 3 | 326 s on average | 16 minutes |
+| ripple | 4 (3 corners and ss at 125 C) | 238 s on average | 16 minutes |
+| threshold | 27 (3 corners, 8 mismatch samples and one plain run each) | 15 s on average, 18 s at most | 7 minutes |
+| wake | 3 | 129 s on average | 6 minutes |
+| standby | 3 | 91 s on average | 5 minutes |
+| dvdd_absent | 3 | 67 s on average | 3 minutes |
+| flow | 1 | 221 s | 4 minutes |
 | logic | 1 | under 1 s | |
-| planted faults | 5 (sine at tt, standby at each corner, model at tt, threshold at tt, logic) | 248 s, 235 s, 55 s, 17 s, under 1 s | 9 minutes |
+| skew (`signoff/switch_array.toml`) | 3 | about 1 minute each | 3 minutes |
+| planted faults | 5 in `signoff/ampexcite.toml`, one layout fault each in csa and switch_array | 287 s, 171 s and 10 s of wall time | |
 
-The build took 1.4 minutes, then pytest (2.9 minutes), `signoff run signoff/csa.toml` (2.1 minutes with its layout fault) and `signoff run signoff/ampexcite.toml` ran side by side: its spec check took 20.8 minutes of wall time and its planted faults 4.2 minutes. The whole `.ci/run` took 26.3 minutes (1579 s). The times a run are longer than on an idle machine, because pytest and the csa sign-off share the cores with the first runs. `make` on a fresh clone of commit 1b428a9, which builds the logic, draws the array and plays the sine at tt on one core, took 5.3 minutes (318 s).
+pytest took 4.0 minutes, then `signoff run signoff/csa.toml`, `signoff run signoff/switch_array.toml` (3.6 minutes with its skew rows) and `signoff run signoff/ampexcite.toml` ran side by side: its spec check took 27.9 minutes of wall time and its planted faults 4.8 minutes. The whole `.ci/run` took 34.2 minutes (2049 s), past the 30-minute aim. The extractions of the switch array add about a third to every transient bench that holds it (step 372 s a run before, power_up 215 s, sine 256 s, ripple 177 s, open_output 110 s), and those benches set the length of the spec check. The times a run are longer than on an idle machine, because pytest and the two other sign-offs share the cores with the first runs.
 
 ## Further documents
 

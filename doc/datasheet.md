@@ -79,7 +79,7 @@ A broken primary or cable leaves IOUTP open. The full-scale current then lifts I
 - holds both code registers at zero, as RST_N does, and
 - holds CK low and CKB high in the clock driver, so the latches pass code 0 whether CLK runs or is stopped low or high.
 
-Every source is then parked on IOUTN within 12 to 16 ns of the load opening, and the largest voltage across any LV gate oxide falls back to at most 1.15 V. The overstress lasts until then, 11 to 15 ns at up to 1.71 V. The flag holds until RST_N is asserted, also when the open IOUTP has discharged below the threshold and the comparator has cleared. To restart after the load is mended, pulse RST_N low.
+Every source is then parked on IOUTN within 12 to 17 ns of the load opening, and the largest voltage across any LV gate oxide falls back to at most 1.04 V. The overstress lasts until then, 11 to 15 ns at up to 1.68 V. In normal operation the IOUTP switch gates overshoot DVDD while the latches move, so the largest oxide voltage while the code plays is 1.36 V at the fast corner (DVDD 1.32 V), 1.23 V at tt and 1.12 V at slow, from a switch's gate to its drain for a few nanoseconds. The driver's fast pull-down and the gate's coupling to its moving common node set it. The flag holds until RST_N is asserted, also when the open IOUTP has discharged below the threshold and the comparator has cleared. To restart after the load is mended, pulse RST_N low.
 
 The logic ignores the comparator for 4 rising CLK edges after RST_N rises, so the protection arms only once CLK has run those cycles. Before that an open output is not detected, and with CLK stopped after reset it is never armed. Keep RST_N low until AVDD, DVDD and IREF are up.
 
@@ -89,11 +89,11 @@ The comparator adds 0.02 pF to IOUTP and no leakage that the threshold bench res
 
 ## Power-down
 
-Drive PD high to turn the excitation off between measurements. PD is asynchronous and at DVDD level. In power-down every branch of the bias but the IREF diode is cut, the gate lines of the sources and their cascodes are parked at AVDD, the open-output comparator is off, and the clock driver stops CK and CKD low and CKB high without cutting a clock pulse short, so D and CLK may keep moving. The logic keeps its code and its fault flag, and FAULT keeps its level. IOUTP falls below 1 µA within 116 ns of PD rising. It then decays slowly while the common nodes of the switch pairs discharge through the on switches, to 7.3 nA at tt and 22.2 nA at the fast corner 8 µs later, and carries 1.98 nA at most once settled (the standby run, which starts in power-down). The IREF pin stays a diode to AVSS, at 1.44 V 8 µs into power-down at tt against 1.46 V in operation, so the reference source keeps conducting, and its 16 µA is the only standby current that the macro cannot remove. Apart from it the macro draws 0.063 µA at tt and 2.33 µA at the fast corner with CLK running and D moving. The logic adds 4.68 µW at its fast corner (3.14 µW at slow) in power-down, from the flow's power report, because its input register keeps sampling D.
+Drive PD high to turn the excitation off between measurements. PD is asynchronous and at DVDD level. In power-down every branch of the bias but the IREF diode is cut, the gate lines of the sources and their cascodes are parked at AVDD, the open-output comparator is off, and the clock driver stops CK and CKD low and CKB high without cutting a clock pulse short, so D and CLK may keep moving. The logic keeps its code and its fault flag, and FAULT keeps its level. IOUTP falls below 1 µA within 121 ns of PD rising. It then decays slowly while the common nodes of the switch pairs discharge through the on switches, to 7.9 nA at tt and 15.5 nA at the fast corner 8 µs later, and carries 1.29 nA at most once settled (the standby run, which starts in power-down). The IREF pin stays a diode to AVSS, at 1.44 V 8 µs into power-down at tt against 1.46 V in operation, so the reference source keeps conducting, and its 16 µA is the only standby current that the macro cannot remove. Apart from it the macro draws 0.073 µA at tt and 2.33 µA at the fast corner with CLK running and D moving. The logic adds 4.68 µW at its fast corner (3.14 µW at slow) in power-down, from the flow's power report, because its input register keeps sampling D.
 
 When PD falls every bias node returns to its value before power-down (0.27 mV at most), and IOUTP is back within 0.5 LSB of its full-scale current after 16.5 to 22.7 µs. It overshoots first, to 1369 µA at most about 2 µs after PD falls, so start a measurement only after the wake-up time. The logic ignores the comparator for 4 rising CLK edges after PD falls, as after RST_N rises.
 
-With DVDD absent and AVDD up, the PD level shifter rests in power-down, so only leakage flows into the primary (7.8 nA at most) while the digital supply is missing. The figures of this section come from the `wake`, `standby` and `dvdd_absent` runs of the whole run in the Performance section, at tt, slow and fast.
+With DVDD absent and AVDD up, the PD level shifter rests in power-down, so only leakage flows into the primary (4.3 nA at most) while the digital supply is missing. The figures of this section come from the `wake`, `standby` and `dvdd_absent` runs of the whole run in the Performance section, at tt, slow and fast.
 
 | Mode | IOUTP | IOUTN | AVDD | DVDD |
 |---|---|---|---|---|
@@ -102,60 +102,71 @@ With DVDD absent and AVDD up, the PD level shifter rests in power-down, so only 
 | Fault parked, IOUTP open | no current; floats near 1.0 V and falls slowly through the switches' drain junctions | the whole 1.023 mA, 0.51 V at tt | 1.63 mA at tt | 1.1 to 3 µA, mostly the comparator's pull-up |
 | DVDD absent, AVDD up | leakage only, the macro rests in power-down | no current | IREF's 16 µA and leakage | none |
 
+## Layout
+
+Two blocks are drawn: the unit array (csa, 172.0 µm by 107.3 µm) and the switch array (169.8 µm by 69.9 µm, 0.0119 mm²), which holds the 67 latch and steering channels and the clock driver. Every bench that holds them simulates their extraction (capacitance only), and the bias, the comparator and power-down are still simulated from their schematics. In the switch array the channels take csa's drain-port order in two rows facing each other across the output buses, with the clock driver in the middle. The latch inputs and CLK, CKD, FAULT and PD leave its top edge in channel order, so that the logic can sit above it, and the source inputs and VBC its bottom edge in csa's order. IOUTP and IOUTN leave its right side, and DVDD and DVSS both sides. Its only ground is DVSS.
+
+| Figure of the drawn switch array | tt | slow | fast | Budget |
+|---|---|---|---|---|
+| Spread of the switch-gate crossings over the 67 channels after the latches open | 6.6 ps | 9.8 ps | 5.0 ps | 100 ps |
+| IOUTP and IOUTN wiring capacitance | 167 fF, 182 fF | | | 0.5 pF each |
+
+A full-scale step settles in about 40 ns, as on the schematic, but when the next code is loaded half a cycle before the latches open, the lower row's latch inputs, which cross the steering cells, couple up to 7.6 fC into IOUTP. At a full-scale code change this is a 1.5 µA dip that decays with the load's 5 ns, so the settling row, which watches the output until the next code appears, reads 477 ns against its 150 ns limit and is listed as unmet. The dip is over long before the sample is taken at the end of the cycle, and one period of a 10 kHz sine played on the transistors showed every harmonic within 1.5 dB of the same codes held ideally (curve below).
+
 ## Performance
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 29d1544 (26.3 minutes on 8 cores), whose `signoff run signoff/ampexcite.toml` ended SIGNOFF PASS. The table was written from that run's folders by `python3 benches/datasheet_table.py build/signoff/ampexcite/spec`. The corners are tt (27 C, AVDD 3.3 V, DVDD 1.2 V), slow (ss, -40 C, 3.0 V and 1.08 V, wcs passives) and fast (ff, 125 C, 3.6 V and 1.32 V, bcs passives). Rows with mismatch take 8 fixed-seed samples at each corner, and their corner figure is the worst sample; the other rows come from one run without mismatch. "Schematic, extracted array" means that the unit array is simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The model's noise is an estimate from `.noise` at the operating point of full scale, because ngspice has no periodic noise analysis. The logic and flow rows are single runs at no analog corner, and the flow times its own slow and fast Liberty corners.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 37b8452 (34.2 minutes on 8 cores), whose `signoff run signoff/ampexcite.toml` ended SIGNOFF OPEN: every row is met but the settling, which is listed in `signoff/pending` (see Layout). The table was written from that run's folders by `python3 benches/datasheet_table.py build/signoff/ampexcite/spec`. The corners are tt (27 C, AVDD 3.3 V, DVDD 1.2 V), slow (ss, -40 C, 3.0 V and 1.08 V, wcs passives) and fast (ff, 125 C, 3.6 V and 1.32 V, bcs passives). Rows with mismatch take 8 fixed-seed samples at each corner, and their corner figure is the worst sample; the other rows come from one run without mismatch. "Schematic, extracted array and switch array" means that the unit array and the switch array are simulated from their extracted layouts (capacitance only) and the other blocks from their schematics; "schematic, extracted array" means that the bench holds the unit array but not the switch array. The model's noise is an estimate from `.noise` at the operating point of full scale, because ngspice has no periodic noise analysis. The logic and flow rows are single runs at no analog corner, and the flow times its own slow and fast Liberty corners.
 
 | Row | Limit | Unit | tt | slow | fast | Mismatch range | From |
 |---|---|---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.0979 | 0.101 | 0.1077 | 0.0486 to 0.1077 | schematic, extracted array |
-| inl | at most 1 | LSB | 0.2626 | 0.2792 | 0.2468 | 0.1242 to 0.2792 | schematic, extracted array |
-| full_scale | at least 1012.77 and at most 1033.23 | uA | 1022 | 1024 | 1022 |  | schematic, extracted array |
-| partition_step | printed only | LSB | -0.0328 | -0.0305 | -0.0354 |  | schematic, extracted array |
-| settling | at most 150 | ns | 39.7 | 40.05 | 39.49 |  | schematic, extracted array |
-| ripple_avdd | at most 0.5 | LSB | 0.1241 | 0.1179 | 0.1269 |  | schematic, extracted array |
-| ripple_dvdd | at most 0.5 | LSB | 0.001117 | 0.001001 | 0.00153 |  | schematic, extracted array |
-| function_typical | at most 0.5 | LSB | 0.01298 |  |  |  | schematic, extracted array |
-| function | at most 0.5 | LSB | 0.01298 | 0.01251 | 0.01645 |  | schematic, extracted array |
-| power | at most 8 | mW | 5.404 |  |  |  | schematic, extracted array |
+| dnl | at most 0.5 | LSB | 0.098 | 0.1009 | 0.1078 | 0.0484 to 0.1078 | schematic, extracted array and switch array |
+| inl | at most 1 | LSB | 0.2627 | 0.2792 | 0.2467 | 0.1242 to 0.2792 | schematic, extracted array and switch array |
+| full_scale | at least 1012.77 and at most 1033.23 | uA | 1022 | 1024 | 1022 |  | schematic, extracted array and switch array |
+| partition_step | printed only | LSB | -0.0329 | -0.0306 | -0.0356 |  | schematic, extracted array and switch array |
+| settling | at most 150 | ns | 477.4 | 477.4 | 477.6 |  | schematic, extracted array and switch array |
+| ripple_avdd | at most 0.5 | LSB | 0.1232 | 0.1169 | 0.1261 |  | schematic, extracted array and switch array |
+| ripple_dvdd | at most 0.5 | LSB | 0.0011 | 0.00105 | 0.001287 |  | schematic, extracted array and switch array |
+| function_typical | at most 0.5 | LSB | 0.01414 |  |  |  | schematic, extracted array and switch array |
+| function | at most 0.5 | LSB | 0.01414 | 0.01387 | 0.01694 |  | schematic, extracted array and switch array |
+| power | at most 8 | mW | 5.407 |  |  |  | schematic, extracted array and switch array |
 | snr | at least 76 | dB | 79.64 | 79.7 | 79.58 | 79.58 to 79.74 | model |
 | sfdr | at least 70 (stretch) | dBc | 76.07 | 75.65 | 76.61 | 75.65 to 83.44 | model |
-| model_agreement | at most 0.2 | LSB | 0.0031 | 0.0032 | 0.0079 | 0.001 to 0.0079 | model against the schematic, extracted array |
+| model_agreement | at most 0.2 | LSB | 0.0029 | 0.003 | 0.0073 | 0.0011 to 0.0073 | model against the schematic, extracted array and switch array |
 | logic_bench | at most 0 |  | 0 |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 |  | 0 |  |  |  | OpenROAD flow |
 | flow_setup | at least 0 | ns | 1.086 |  |  |  | OpenROAD flow |
 | flow_hold | at least 0 | ns | 0.1068 |  |  |  | OpenROAD flow |
-| false_trips_power_up at avdd_first 0 | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
-| false_trips_power_up at avdd_first 1 | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
-| open_output_time at clock_mode 0 | at most 2000 | ns | 14.61 | 16.08 | 12.71 |  | schematic, extracted array |
-| open_output_time at clock_mode 1 | at most 2000 | ns | 13.87 | 14.91 | 12.1 |  | schematic, extracted array |
-| open_output_time at clock_mode 2 | at most 2000 | ns | 14.61 | 16.08 | 12.71 |  | schematic, extracted array |
-| fault_held at clock_mode 0 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array |
-| fault_held at clock_mode 1 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array |
-| fault_held at clock_mode 2 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array |
-| parked_oxide at clock_mode 0 | at most 1.32 | V | 1.146 | 1.125 | 1.134 |  | schematic, extracted array |
-| parked_oxide at clock_mode 1 | at most 1.32 | V | 1.139 | 1.116 | 1.13 |  | schematic, extracted array |
-| parked_oxide at clock_mode 2 | at most 1.32 | V | 1.146 | 1.125 | 1.134 |  | schematic, extracted array |
-| wake_time | at most 100 | us | 18.75 | 16.51 | 22.71 |  | schematic, extracted array |
-| pd_off_time | at most 1000 | ns | 107.8 | 90.51 | 116.3 |  | schematic, extracted array |
-| false_trips_power_down | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
-| bias_shift | printed only | mV | 0.04507 | 0.0109 | 0.2708 |  | schematic, extracted array |
-| standby_current | at most 5 | uA | 0.06321 | 0.04269 | 2.332 |  | schematic, extracted array |
-| pd_ioutp | at most 10 | nA | 0.239 | 0.03005 | 1.983 |  | schematic, extracted array |
-| dvdd_absent_ioutp | at most 10 | nA | 0.04723 | 2.496e-06 | 7.794 |  | schematic, extracted array |
-| heldout | at most 0.05 | LSB | 0.0002 | 0 | 0.0162 |  | schematic, extracted array |
-| headroom | at least 0.1 | V | 0.3219 | 0.2972 | 0.2 |  | schematic, extracted array |
-| off_switch | at least 0.2 | V | 0.6294 | 0.4318 | 0.7808 |  | schematic, extracted array |
+| false_trips_power_up at avdd_first 0 | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array and switch array |
+| false_trips_power_up at avdd_first 1 | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array and switch array |
+| open_output_time at clock_mode 0 | at most 2000 | ns | 14.8 | 16.6 | 12.81 |  | schematic, extracted array and switch array |
+| open_output_time at clock_mode 1 | at most 2000 | ns | 13.95 | 15.18 | 12.11 |  | schematic, extracted array and switch array |
+| open_output_time at clock_mode 2 | at most 2000 | ns | 14.8 | 16.6 | 12.81 |  | schematic, extracted array and switch array |
+| fault_held at clock_mode 0 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array and switch array |
+| fault_held at clock_mode 1 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array and switch array |
+| fault_held at clock_mode 2 | at least 1 |  | 1 | 1 | 1 |  | schematic, extracted array and switch array |
+| parked_oxide at clock_mode 0 | at most 1.32 | V | 1.042 | 1.009 | 1.039 |  | schematic, extracted array and switch array |
+| parked_oxide at clock_mode 1 | at most 1.32 | V | 1.028 | 0.99 | 1.02 |  | schematic, extracted array and switch array |
+| parked_oxide at clock_mode 2 | at most 1.32 | V | 1.042 | 1.009 | 1.039 |  | schematic, extracted array and switch array |
+| wake_time | at most 100 | us | 18.75 | 16.51 | 22.71 |  | schematic, extracted array and switch array |
+| pd_off_time | at most 1000 | ns | 109.6 | 65 | 120.7 |  | schematic, extracted array and switch array |
+| false_trips_power_down | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array and switch array |
+| bias_shift | printed only | mV | 0.04508 | 0.0109 | 0.2706 |  | schematic, extracted array and switch array |
+| standby_current | at most 5 | uA | 0.07254 | 0.05231 | 2.329 |  | schematic, extracted array and switch array |
+| pd_ioutp | at most 10 | nA | 0.1553 | 0.01936 | 1.287 |  | schematic, extracted array and switch array |
+| dvdd_absent_ioutp | at most 10 | nA | 0.01474 | 0.5019 | 4.304 |  | schematic, extracted array and switch array |
+| heldout | at most 0.05 | LSB | 0.0001 | 0 | 0.0153 |  | schematic, extracted array and switch array |
+| headroom | at least 0.1 | V | 0.3219 | 0.2972 | 0.2 |  | schematic, extracted array and switch array |
+| off_switch | at least 0.2 | V | 0.6294 | 0.4318 | 0.7808 |  | schematic, extracted array and switch array |
 | noise | at most 16 | nA | 13.27 |  |  |  | model |
-| glitch | at most 20 | fC | 6.621 | 6.204 | 6.433 |  | schematic, extracted array |
-| ripple_avdd_hot at temp 125 | at most 0.5 | LSB |  | 0.1418 |  |  | schematic, extracted array |
-| early_moves | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
+| glitch | at most 20 | fC | 4.725 | 4.978 | 2.983 |  | schematic, extracted array and switch array |
+| ripple_avdd_hot at temp 125 | at most 0.5 | LSB |  | 0.141 |  |  | schematic, extracted array and switch array |
+| early_moves | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array and switch array |
 | threshold | at least 0.65 and at most 1.2 | V | 0.9325 | 1.012 | 0.8575 | 0.8475 to 1.012 | schematic, extracted array |
 | comparator_leakage | at most 1 | nA | 0.00119 | 0.00119 | 0.00119 |  | schematic, extracted array |
 | comparator_capacitance | at most 0.2 | pF | 0.01864 | 0.0181 | 0.01918 |  | schematic, extracted array |
-| false_trips_step | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
-| false_trips_sine | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array |
+| false_trips_step | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array and switch array |
+| false_trips_sine | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array and switch array |
 | threshold_typical | at least 0.65 and at most 1.2 | V | 0.9225 |  |  |  | schematic, extracted array |
 
 The rows dnl to power, snr, sfdr and model_agreement are the specification's (sfdr is a stretch row); the logic and flow rows are its logic rows. The others are the design's own. The power counts AVDD and DVDD while the sine plays, IREF included, with the logic in d_cosim drawing no current; the flow's power report adds 12.4 µW for the logic at its fast corner (8.17 µW at slow).
@@ -172,7 +183,11 @@ Over the specification's ranges beyond the three corners (fast and hot at the lo
 
 ![The drawn unit array](csa_layout.png)
 
-Each curve was drawn by `python3 benches/plots.py build/signoff/ampexcite/spec` from the same run: the DNL and INL of the sample with the largest INL (slow, sample 4), the spectrum of the 10.022 kHz sine on the model of tt sample 1 (821 cycles in 2^18 samples at 3.2 MS/s, held output, noise added in the band), and the full-scale step and the 511 to 512 carry of the step bench at tt. The layout picture comes from `make doc/csa_layout.png`.
+![The drawn switch array](switch_array_layout.png)
+
+![One period of a 10 kHz sine on the transistors beside the ideal codes](sine_record.png)
+
+Each curve was drawn by `python3 benches/plots.py build/signoff/ampexcite/spec` from the same run: the DNL and INL of the sample with the largest INL (slow, sample 4), the spectrum of the 10.022 kHz sine on the model of tt sample 1 (821 cycles in 2^18 samples at 3.2 MS/s, held output, noise added in the band), and the full-scale step and the 511 to 512 carry of the step bench at tt. The layout pictures come from `make doc/csa_layout.png` and `make doc/switch_array_layout.png`. The 320-sample sine record comes from `make sine-record` on the circuits and layout of commit 37b8452 (the design notes give its figures), drawn by `python3 benches/plots.py RUN --sine-record build/sine_record/spec/sine_record/tt`.
 
 ## Odd inputs
 
@@ -189,7 +204,7 @@ Each case below comes from one run at tt on the whole analog core, with the latc
 | AVDD absent, DVDD 1.2 V, IREF off | 0 µA at codes 0 and 1023 | DVDD draws 0.02 µA |
 | DVDD absent, AVDD 3.3 V | 0.05 nA (the `dvdd_absent` run at tt of commit 29d1544); 434.1 µA at codes 0 and 1023 before the power-down block | AVDD draws 0.03 µA besides IREF (1.45 mA before) |
 
-Full scale follows IREF in proportion, and the gain trim's ends give 942 and 1104 µA at full scale, about 8% either side of nominal. At the ends of the partition trim a unary source sits 1.34 LSB below and 1.02 LSB above sixteen binary LSBs. With DVDD absent the latches hold both switch gates of every pair low, which before the power-down block let each source split between IOUTP and IOUTN, so that IOUTP carried about 0.42 of full scale whatever the code. The PD level shifter now rests in power-down without DVDD, every source is off, and IOUTP carries 7.8 nA at most (fast). With AVDD absent the output carries no current and DVDD draws only leakage.
+Full scale follows IREF in proportion, and the gain trim's ends give 942 and 1104 µA at full scale, about 8% either side of nominal. At the ends of the partition trim a unary source sits 1.34 LSB below and 1.02 LSB above sixteen binary LSBs. With DVDD absent the latches hold both switch gates of every pair low, which before the power-down block let each source split between IOUTP and IOUTN, so that IOUTP carried about 0.42 of full scale whatever the code. The PD level shifter now rests in power-down without DVDD, every source is off, and IOUTP carries 4.3 nA at most (fast, in the run of the Performance section). With AVDD absent the output carries no current and DVDD draws only leakage.
 
 The output faults below come from the same run, with the code held on the latch inputs, so that the protection cannot act (the figures at slow and fast are in the design notes). The column with the protection gives the parked state of `signoff sim signoff/ampexcite.toml open_output --corner tt` where the protection trips, and otherwise repeats the state without it, because the protection does not trip. The oxide figure is the largest gate-source or gate-drain voltage of any LV switch.
 

@@ -344,6 +344,17 @@ What is left comes from the lower row's latch inputs where they cross the steeri
 
 **Probes on the extracted nets.** signoff does not rename `v(xdut.xswitch.xsteer1.com)` in a deck, so the open-output deck stopped on a missing vector. The deck now writes the flat names (`xsteer1_com`), and the post-processing takes either name.
 
+### A 10 kHz sine on the transistors
+
+`make sine-record` (`signoff sim benches/records.toml sine_record --corner tt`) plays one whole period of a full-scale 10 kHz sine, 320 samples, on the whole circuit with csa and the switch array extracted, as 8 segments of 40 samples side by side on 8 cores, each started 4 samples early so that the circuit has settled, and stitches the samples held at the end of each cycle (`benches/sine_record.py`). The run on the circuits and layout of commit 37b8452 took 43 minutes on 8 cores while a whole sign-off run shared them.
+
+| Harmonic | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|
+| Transistors (dBc) | -98.3 | -89.3 | -98.6 | -79.0 | -98.5 | -78.3 | -98.5 | -97.3 | -98.5 |
+| The same codes held ideally (dBc) | -98.3 | -88.1 | -98.3 | -79.2 | -98.3 | -78.0 | -98.3 | -98.7 | -98.3 |
+
+Every harmonic lies within 1.45 dB of the ideal codes', which are the quantization of a 320-sample record. The difference between the record and the ideal codes scaled to its full scale carries its 2nd harmonic at -134.6 dBc and its 3rd at -106.1 dBc, so the dynamic error of the drawn switch array does not count at this rate. The feedthrough of a code change (the settling entry above) moves the output only in the cycle's first half, well before the sample is taken.
+
 ## Operating points that need a route
 
 **A die with no operating point at code 1023.** Seed 2, sample 7 at tt (`signoff sim signoff/ampexcite.toml transfer --corner tt --seed 2 --samples 8 -j 3`) found no operating point at code 1023 after trim (TRIM_G 32, TRIM_U 16) once the comparator was in the netlist, at any tolerance scale, and both sweeps of the old detour failed: one swept from code 0 to 1023 in a single step, the other started from code 1022, which had never been solved. The plain run at tt failed the same way at code 15. A code with no operating point of its own is now reached by a route: a nearby code (fewest latch inputs to move, then nearest) is solved directly, the die is loaded again with every node voltage of that point as nodesets, and the code is solved from there. The die is then loaded back with its own bias. Sample 7 reached code 1023 from code 1022 with DNL 0.0957 LSB, INL 0.2475 LSB and full scale 1024.256 µA, and the plain run reached code 15 from code 14 with its earlier figures. Forced on codes that converge directly, the route gave the same output current to 0.3 pA. Seeds 2 to 5 at tt (32 dies) met every row with the repaired bench. A route costs about 35 s.
