@@ -183,3 +183,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - high
      - A DVSS plane on Metal4 between the latch inputs, gate and clock lines and the source inputs on Metal5 and the buses on TopMetal1 above it, and the IOUTP drain landing moved away from the latch input track. The charge fell to 7.6 fC, which still takes settling at tt to 477 ns, because the lower row's latch inputs cross the steering cells' VBC line and common-node wiring with no layer between. Open: a shielded channel for those inputs outside the steering cells.
      - Rows ``settling``, ``glitch`` and ``early_moves`` on the step bench with both drawn blocks extracted, at every corner (``settling`` in ``signoff/pending``), and the ``skew`` row of ``signoff/switch_array.toml``.
+   * - D3
+     - IOUTP's 1.29 nA in power-down needs code 0 registered; with code 1023 at fast it exceeds 10 nA.
+     - low
+     - Datasheet and README state the registered code.
+     - ``pd_ioutp``, code 0 only; no bench registers a high code in power-down.

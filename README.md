@@ -51,7 +51,7 @@ The figures below come from the last whole run of `.ci/run` on a clean clone of 
 | Largest LV gate-oxide voltage once parked | 1.32 V | 1.042 V | tt | extracted blocks |
 | False trips over the steps, the sine, power-up in both supply orders with IREF off and on, and power-down entry and exit | 0 | 0 | every corner | extracted blocks |
 | Current into AVDD and DVDD in power-down, IREF's 16 µA excluded, CLK running and D moving | 5 µA | 2.33 µA | fast | extracted blocks |
-| IOUTP in power-down, and with DVDD absent and AVDD up | 10 nA, 10 nA | 1.29 nA, 4.30 nA | fast | extracted blocks |
+| IOUTP in power-down, and with DVDD absent and AVDD up | 10 nA, 10 nA | 1.29 nA with code 0 registered (fails with code 1023 registered at fast), 4.30 nA | fast | extracted blocks |
 | PD rising to IOUTP below 1 µA | 1 µs | 121 ns | fast | extracted blocks |
 | PD falling to IOUTP within 0.5 LSB of full scale | 100 µs | 22.7 µs | fast | extracted blocks |
 | Switch-gate crossing spread over the 67 channels (`signoff/switch_array.toml`) | 100 ps | 9.8 ps | slow | extracted switch array alone |

@@ -89,7 +89,7 @@ The comparator adds 0.02 pF to IOUTP and no leakage that the threshold bench res
 
 ## Power-down
 
-Drive PD high to turn the excitation off between measurements. PD is asynchronous and at DVDD level. In power-down every branch of the bias but the IREF diode is cut, the gate lines of the sources and their cascodes are parked at AVDD, the open-output comparator is off, and the clock driver stops CK and CKD low and CKB high without cutting a clock pulse short, so D and CLK may keep moving. The logic keeps its code and its fault flag, and FAULT keeps its level. IOUTP falls below 1 µA within 121 ns of PD rising. It then decays slowly while the common nodes of the switch pairs discharge through the on switches, to 7.9 nA at tt and 15.5 nA at the fast corner 8 µs later, and carries 1.29 nA at most once settled (the standby run, which starts in power-down). The IREF pin stays a diode to AVSS, at 1.44 V 8 µs into power-down at tt against 1.46 V in operation, so the reference source keeps conducting, and its 16 µA is the only standby current that the macro cannot remove. Apart from it the macro draws 0.073 µA at tt and 2.33 µA at the fast corner with CLK running and D moving. The logic adds 4.68 µW at its fast corner (3.14 µW at slow) in power-down, from the flow's power report, because its input register keeps sampling D.
+Drive PD high to turn the excitation off between measurements. PD is asynchronous and at DVDD level. In power-down every branch of the bias but the IREF diode is cut, the gate lines of the sources and their cascodes are parked at AVDD, the open-output comparator is off, and the clock driver stops CK and CKD low and CKB high without cutting a clock pulse short, so D and CLK may keep moving. The logic keeps its code and its fault flag, and FAULT keeps its level. IOUTP falls below 1 µA within 121 ns of PD rising. It then decays slowly while the common nodes of the switch pairs discharge through the on switches, to 7.9 nA at tt and 15.5 nA at the fast corner 8 µs later, and, with code 0 registered, carries 1.29 nA at most once settled (the standby run, which starts in power-down from reset). With a high code registered, the closed IOUTP switches pass the leakage of the parked sources, and at the fast corner with code 1023 registered IOUTP fails the 10 nA of the pd_ioutp row. The IREF pin stays a diode to AVSS, at 1.44 V 8 µs into power-down at tt against 1.46 V in operation, so the reference source keeps conducting, and its 16 µA is the only standby current that the macro cannot remove. Apart from it the macro draws 0.073 µA at tt and 2.33 µA at the fast corner with CLK running and D moving. The logic adds 4.68 µW at its fast corner (3.14 µW at slow) in power-down, from the flow's power report, because its input register keeps sampling D.
 
 When PD falls every bias node returns to its value before power-down (0.27 mV at most), and IOUTP is back within 0.5 LSB of its full-scale current after 16.5 to 22.7 µs. It overshoots first, to 1369 µA at most about 2 µs after PD falls, so start a measurement only after the wake-up time. The logic ignores the comparator for 4 rising CLK edges after PD falls, as after RST_N rises.
 
@@ -169,7 +169,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of com
 | false_trips_sine | at most 0 |  | 0 | 0 | 0 |  | schematic, extracted array and switch array |
 | threshold_typical | at least 0.65 and at most 1.2 | V | 0.9225 |  |  |  | schematic, extracted array |
 
-The rows dnl to power, snr, sfdr and model_agreement are the specification's (sfdr is a stretch row); the logic and flow rows are its logic rows. The others are the design's own. The power counts AVDD and DVDD while the sine plays, IREF included, with the logic in d_cosim drawing no current; the flow's power report adds 12.4 µW for the logic at its fast corner (8.17 µW at slow).
+The rows dnl to power, snr, sfdr and model_agreement are the specification's (sfdr is a stretch row); the logic and flow rows are its logic rows. The others are the design's own. The pd_ioutp row is taken with code 0 registered. The power counts AVDD and DVDD while the sine plays, IREF included, with the logic in d_cosim drawing no current; the flow's power report adds 12.4 µW for the logic at its fast corner (8.17 µW at slow).
 
 Over the specification's ranges beyond the three corners (fast and hot at the low supplies, and passives of one extreme against transistors of the other) every row of the transfer, step and ripple benches was met as well; the figures are in the design notes. The 64-die yield record at tt gave no die outside the DNL and INL limits, and neither did 1000 dies of the model drawn from its spread.
 
